@@ -17,7 +17,7 @@ WINDOW_S = 50e-9
 LOAD_OHM = 100.0
 
 # STARTUP
-OPERATING_POINT = "_op"
+FLOOR = "_floor"
 
 # OUTPUT MATCH
 MATCH_HZ = 2.44e9
@@ -141,17 +141,22 @@ def replica_loop(directory, allow_no_crossing=False):
 
 def startup(path, ramp_s):
     record = records.read(path)
-    signals = [name for name in record.names if not name.endswith(OPERATING_POINT)]
+    signals = [name for name in record.names if not name.endswith(FLOOR)]
     if not signals:
         raise MeasurementError(f"{path} holds no signal column")
 
-    # A column NAME_op holds the operating point of NAME, which is then the value to settle to.
-    # It keeps a bias that never starts from settling to its own zero.
+    # Each signal settles to the end of its own record. A column NAME_floor gives the
+    # least final value of a running circuit, and a signal that ends under it never started.
     times = {}
     for name in signals:
-        reference = name + OPERATING_POINT
-        final = float(np.mean(_real(record, reference))) if reference in record.names else None
-        times[name] = settle.settling_time(record.scale, _real(record, name), ramp_s, final) * 1e6
+        signal = _real(record, name)
+        floor = name + FLOOR
+        after = record.scale >= ramp_s
+        if floor in record.names and abs(settle.final_value(record.scale[after], signal[after])) < float(np.max(np.abs(_real(record, floor)))):
+            times[name] = (record.scale[-1] - ramp_s) * 1e6
+            continue
+        final = settle.settled_value(record.scale, signal, ramp_s)
+        times[name] = settle.settling_time(record.scale, signal, ramp_s, final) * 1e6
     signal, slowest = worst.highest(times)
 
     figures = {"settle_us": slowest}

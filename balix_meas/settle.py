@@ -4,6 +4,8 @@ from balix_meas import MeasurementError
 
 BAND = 0.02
 TAIL = 0.02
+CHECK = 0.25
+FLAT = 0.005
 
 
 def final_value(time, signal):
@@ -14,6 +16,19 @@ def final_value(time, signal):
         return float(signal[-1])
     time, signal = time[inside], signal[inside]
     return float(np.sum((signal[1:] + signal[:-1]) / 2 * np.diff(time)) / (time[-1] - time[0]))
+
+
+def settled_value(time, signal, start):
+    """Final value of a record whose last quarter after start stays within 0.5 % of it."""
+    time = np.asarray(time, float)
+    signal = np.asarray(signal, float)
+    after = time >= start
+    final = final_value(time[after], signal[after])
+    tail = signal[time >= time[-1] - CHECK * (time[-1] - start)]
+    spread = float(np.max(np.abs(tail - final)))
+    if spread > FLAT * abs(final):
+        raise MeasurementError(f"the record has not settled: its last {CHECK:.0%} moves {spread:.3g} about a final value of {final:.3g}")
+    return final
 
 
 def settling_time(time, signal, start, final=None):

@@ -2,9 +2,9 @@
 
 .include $ROOT/netlist/balix.spice
 
-* The LO and IF start once the bias and the IF coupling have settled, which takes up to
-* 7 us after the supply ramp. The step limit is 1 ns, and the RF steps are set by the
-* truncation error.
+* The IF runs from the start, so its coupling network has settled with the bias by the
+* time the LO starts with real edges at ton, up to 7 us after the supply ramp. The step
+* limit is 1 ns, and the RF steps are set by the truncation error.
 .param ton=9u
 
 * SUPPLY
@@ -17,8 +17,8 @@ rlop lop_emf lop 50
 rlon lon_emf lon 50
 
 * IF, 100 ohm differential
-vifp ifp_emf 0 sin(0 25m 20meg {ton})
-vifn ifn_emf 0 sin(0 -25m 20meg {ton})
+vifp ifp_emf 0 sin(0 25m 20meg)
+vifn ifn_emf 0 sin(0 -25m 20meg)
 rifp ifp_emf ifp 50
 rifn ifn_emf ifn 50
 

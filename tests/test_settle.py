@@ -50,14 +50,18 @@ def test_signal_that_never_settles_takes_the_whole_record():
     assert settle.settling_time(TIME, np.where(TIME < 19.99e-6, 1.0, 2.0), RAMP) == pytest.approx(20e-6 - RAMP)
 
 
-def test_reference_from_the_operating_point():
-    assert settle.settling_time(TIME, rising(0.5e-6), RAMP, final=100e-6) == pytest.approx(0.5e-6 * np.log(50), rel=1e-3)
+def test_settled_value_is_the_tail_mean():
+    assert settle.settled_value(TIME, rising(0.5e-6), RAMP) == pytest.approx(100e-6, rel=1e-6)
 
 
-def test_bias_stuck_at_zero_never_settles():
-    stuck = np.full_like(TIME, 1e-9)
-    assert settle.settling_time(TIME, stuck, RAMP, final=100e-6) == pytest.approx(20e-6 - RAMP)
-    assert settle.settling_time(TIME, stuck, RAMP) == 0.0
+def test_settled_value_ignores_the_ramp():
+    ramp = np.where(TIME < 15e-6, TIME / 15e-6, 1.0) * 100e-6
+    assert settle.settled_value(TIME, ramp, 15e-6) == pytest.approx(100e-6, rel=1e-6)
+
+
+def test_record_still_moving_at_its_end():
+    with pytest.raises(MeasurementError, match="not settled"):
+        settle.settled_value(TIME, rising(5e-6), RAMP)
 
 
 def test_zero_final_value():
@@ -87,8 +91,20 @@ def test_startup_cli_reads_the_ramp(tmp_path):
     assert float(value) == pytest.approx(0.5 * np.log(50), rel=1e-3)
 
 
-def test_startup_settles_to_the_operating_point(tmp_path):
-    stuck = np.full_like(TIME, 1e-9)
-    records.write(tmp_path / "startup.txt", "time", TIME, {"bias_current": stuck, "bias_current_op": np.full_like(TIME, 100e-6)})
+def test_bias_under_its_floor_never_started(tmp_path):
+    stuck = np.full_like(TIME, 3e-6)
+    records.write(tmp_path / "startup.txt", "time", TIME, {"bias_current": stuck, "bias_current_floor": np.full_like(TIME, 20e-6)})
     figures, notes = post.startup(tmp_path / "startup.txt", RAMP)
     assert figures["settle_us"] == pytest.approx(19.0, rel=1e-3)
+
+
+def test_bias_over_its_floor_settles_normally(tmp_path):
+    records.write(tmp_path / "startup.txt", "time", TIME, {"bias_current": rising(0.5e-6), "bias_current_floor": np.full_like(TIME, 20e-6)})
+    figures, notes = post.startup(tmp_path / "startup.txt", RAMP)
+    assert figures["settle_us"] == pytest.approx(0.5 * np.log(50), rel=1e-3)
+
+
+def test_startup_refuses_a_record_that_has_not_settled(tmp_path):
+    records.write(tmp_path / "startup.txt", "time", TIME, {"bias_current": rising(5e-6)})
+    with pytest.raises(MeasurementError, match="not settled"):
+        post.startup(tmp_path / "startup.txt", RAMP)

@@ -20,7 +20,7 @@ ngspice 45 names a complex AC vector over both of its columns (`vx vx`), while o
 | output_match | match.txt (AC) | v(rfp) v(rfn) |
 | tia_loop | loop_dm_v.txt, loop_dm_i.txt, loop_cm_v.txt, loop_cm_i.txt (AC) | vx ix |
 | replica_loop | loop_v.txt, loop_i.txt (AC) | vx ix |
-| startup | startup.txt | one bias current per column, any names, each with an optional NAME_op column holding its operating point |
+| startup | startup.txt | one current per column, any names, each with an optional NAME_floor column holding the least final value of a running circuit |
 
 ## Figures
 
