@@ -10,8 +10,10 @@ CONFIG := signoff/balix.toml
 CELLS := balix_bias balix_tca balix_quad balix_tia balix_outbuf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNERS := tt ss_3v0_m40 ff_3v6_85
+JOBS ?= 2
+comma := ,
 
-.PHONY: all netlists venv run test signoff tca-dc oppoint dr3 clean
+.PHONY: all netlists venv run test signoff tca-dc oppoint crossings dr3 clean
 
 all: venv netlists
 
@@ -53,6 +55,15 @@ tca-dc: all
 
 oppoint: all
 	for corner in $(CORNERS); do signoff sim $(CONFIG) oppoint --corner $$corner; done 2>&1 | tee build/oppoint.log
+
+# Each block's shortest bench once at every crossing of the ranges
+CROSSINGS := ff_3v0_85 ff_3v6_m40 ss_3v6_85 ss_3v0_m40_rc_bcs ff_3v6_85_rc_wcs
+CROSSING_BENCHES := oppoint conversion tia_loop replica_loop startup output_match
+crossings: all
+	for bench in $(CROSSING_BENCHES); do \
+	    signoff sim tools/crossings.toml $$bench --corner $(subst $(eval) ,$(comma),$(CROSSINGS)) -j $(JOBS) \
+	        --out build/signoff/crossings.$$bench || exit 1; \
+	done 2>&1 | tee build/crossings.log
 
 clean:
 	rm -rf build
