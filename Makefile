@@ -7,7 +7,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/balix.toml
-CELLS := balix_bias balix_tca balix_quad balix_tia balix_outbuf
+CELLS := balix_bias balix_ifin balix_tca balix_quad balix_tia balix_outbuf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNERS := tt ss_3v0_m40 ff_3v6_85
 

@@ -6,7 +6,7 @@ import numpy as np
 
 from balix_meas import MeasurementError, post, records, spectrum
 
-GATES = ("v(xdut.xopen.xcore.xtca.gp)", "v(xdut.xopen.xcore.xtca.gn)")
+GATES = ("v(xdut.xopen.xcore.gp)", "v(xdut.xopen.xcore.gn)")
 TOLERANCE_DB = 0.5
 
 

@@ -23,7 +23,7 @@ cloadn rfn 0 0.2p
 
 .control
 save xdut.xopen.vlob xdut.xopen.tinp xdut.xopen.tinn xdut.xopen.xcore.qep xdut.xopen.xcore.qen
-+ xdut.xopen.xcore.xtca.cs xdut.xopen.xcore.xtca.gp xdut.xopen.xcore.xtca.g3p xdut.xopen.vifcm
++ xdut.xopen.xcore.xtca.cs xdut.xopen.xcore.gp xdut.xopen.xcore.xtca.g3p xdut.xopen.vifcm
 + xdut.outp xdut.xopen.xtia.tail vcc xdut.xopen.xbuf.emitp xdut.xopen.xbuf.coll
 + @n.xdut.xopen.xbias.xm1r.nsg13_hv_nmos[vth] @n.xdut.xopen.xbias.xm3r.nsg13_hv_nmos[vth]
 tran 5p 5n
@@ -36,10 +36,10 @@ let cs = v(xdut.xopen.xcore.xtca.cs)[0]
 let vth1 = @n.xdut.xopen.xbias.xm1r.nsg13_hv_nmos[vth][0]
 let vth3 = @n.xdut.xopen.xbias.xm3r.nsg13_hv_nmos[vth][0]
 let m1_vds = v(xdut.xopen.xcore.qep)[0] - cs
-let m1_vov = v(xdut.xopen.xcore.xtca.gp)[0] - cs - vth1
+let m1_vov = v(xdut.xopen.xcore.gp)[0] - cs - vth1
 let m1_margin = m1_vds - m1_vov
 let m3_vov = v(xdut.xopen.xcore.xtca.g3p)[0] - cs - vth3
-let vb = v(xdut.xopen.xcore.xtca.gp)[0] - v(xdut.xopen.xcore.xtca.g3p)[0]
+let vb = v(xdut.xopen.xcore.gp)[0] - v(xdut.xopen.xcore.xtca.g3p)[0]
 echo tail_vds_v = $&cs
 echo m1_vds_v = $&m1_vds
 echo m1_overdrive_v = $&m1_vov

@@ -11,7 +11,8 @@
 vvcc vcc 0 pwl(0 {vstart*vdd} {ramp} {vdd})
 vbias vcc vccbias 0
 xbias vccbias 0 nbias ntail pbias vifcm ntail balix_bias
-xtca vcc 0 ifp ifn ntail nbias vifcm qepa qena balix_tca
+xifin 0 ifp ifn vifcm gp gn balix_ifin
+xtca vcc 0 gp gn ntail nbias qepa qena balix_tca
 vtailp qepa qep 0
 vtailn qena qen 0
 xquad 0 lop lon vlob qep qen tinp tinn balix_quad

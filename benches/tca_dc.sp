@@ -6,7 +6,8 @@ balix_tca differential transfer with balix_bias
 * SUPPLY AND BIAS
 vcc vcc 0 {vsup}
 xbias vcc 0 nbias ntail pbias vifcm ntail balix_bias
-xtca vcc 0 ifp ifn ntail nbias vifcm qep qen balix_tca
+xifin 0 ifp ifn vifcm gp gn balix_ifin
+xtca vcc 0 gp gn ntail nbias qep qen balix_tca
 
 * IF FROM 2 X 50 OHM
 * The coupling caps block DC, so the sweep is a slow rise from the operating
@@ -30,7 +31,7 @@ vm3 qen1 qen 0
 vm4 qen2 qen 0
 
 .control
-save v(xbias.g3r) v(xtca.gp) v(xtca.gn) v(xtca.g3p) v(xtca.cs) v(vifcm) v(ntail) i(vm1) i(vm2) i(vm3) i(vm4)
+save v(xbias.g3r) v(gp) v(gn) v(xtca.g3p) v(xtca.cs) v(vifcm) v(ntail) i(vm1) i(vm2) i(vm3) i(vm4)
 op
 if abs(v(vifcm)) < 0.5
   echo op_failed = 1
@@ -46,7 +47,7 @@ let i3r = @n.xbias.xm3r.nsg13_hv_nmos[ids]
 let a0sq = (v(vifcm)-v(xbias.g3r))/(sqrt(i1r/i3r)-1)
 let tail_ma_v = tail*1e3
 let cs_v = v(xtca.cs)
-let vb_v = v(xtca.gp)-v(xtca.g3p)
+let vb_v = v(gp)-v(xtca.g3p)
 echo tail_ma = $&tail_ma_v
 echo a0_v = $&a0
 echo a0_square_law_v = $&a0sq
@@ -55,7 +56,7 @@ echo cs_v = $&cs_v
 
 * RAMP
 tran 200p 260n 0 500p
-let vgd = v(xtca.gp)-v(xtca.gn)
+let vgd = v(gp)-v(gn)
 let iout = i(vm1)+i(vm2)-i(vm3)-i(vm4)
 let gm = deriv(iout)/deriv(vgd)
 meas tran gm0 find gm when vgd=0.05

@@ -1,7 +1,8 @@
 * balix_core: transconductor and switching quad, the drawn part of BALIX
 
 .subckt balix_core vcc gnd ifp ifn lop lon ntail nbias vifcm vlob tinp tinn
-xtca vcc gnd ifp ifn ntail nbias vifcm qep qen balix_tca
+xifin gnd ifp ifn vifcm gp gn balix_ifin
+xtca vcc gnd gp gn ntail nbias qep qen balix_tca
 xquad gnd lop lon vlob qep qen tinp tinn balix_quad
 
 * WIRE LOADS
