@@ -1,9 +1,9 @@
 * balix_core: transconductor and switching quad, the drawn part of BALIX
 
-.subckt balix_core vcc gnd ifp ifn lop lon ntail nbias vifcm vlob tinp tinn
+.subckt balix_core vcc gnd ifp ifn lop lon ntail nbias vifcm tinp tinn
 xifin gnd ifp ifn vifcm gp gn balix_ifin
 xtca vcc gnd gp gn ntail nbias qep qen balix_tca
-xquad gnd lop lon vlob qep qen tinp tinn balix_quad
+xquad vcc gnd nbias lop lon qep qen tinp tinn balix_quad
 
 * WIRE LOADS
 * Estimated until the core is drawn: TCA drains to quad emitters run about 150 um
