@@ -1,11 +1,11 @@
-* BALIX LO leakage: wanted sideband near -22 dBm over LO at the load, one mismatch sample
+* BALIX LO leakage: wanted sideband at -22 dBm over LO at the load, one mismatch sample
 
 .include $ROOT/netlist/balix.spice
 
 * The IF coupling starts from the operating point with a decaying offset that the quad
 * puts in the LO bin. A second run with the IF inverted lets the post average it away.
 .param ifsign=1
-.param ifpeak=17.5m
+.param ifpeak=14.8m
 
 vvcc vcc 0 {vdd}
 
@@ -15,7 +15,8 @@ vlon lon_emf 0 sin(0 -0.632 2.42g)
 rlop lop_emf lop 50
 rlon lon_emf lon 50
 
-* IF for about -22 dBm wanted
+* IF for -22.0 dBm wanted at tt, the only corner of this row. It is set here rather than
+* searched, so it must be set again when the core or TIA gain moves.
 vifp ifp_emf 0 sin(0 {ifsign*ifpeak} 20meg)
 vifn ifn_emf 0 sin(0 {-ifsign*ifpeak} 20meg)
 rifp ifp_emf ifp 50

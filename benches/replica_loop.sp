@@ -1,4 +1,4 @@
-* BALIX replica loop gain: Tian's double injection between the replica output and the tail gates
+* BALIX replica loop gain: Tian's double injection between the replica output and the vifcm follower
 
 .include $ROOT/netlist/balix.spice
 
@@ -12,7 +12,7 @@ rlon lon 0 50
 rifp ifp 0 50
 rifn ifn 0 50
 
-* Every tail gate, the TCA's included, stays on ntail as the loop's real load.
+* The follower keeps the IF bias network and every replica gate on vifcm as the loop's real load.
 xdut vcc 0 ifp ifn lop lon rfp rfn outp outn outp outn ntail ntaildrv balix_open
 
 * PROBE

@@ -12,10 +12,10 @@ vvcc vcc 0 pwl(0 {vstart*vdd} {ramp} {vdd})
 vbias vcc vccbias 0
 xbias vccbias 0 nbias ntail pbias vifcm ntail balix_bias
 xifin 0 ifp ifn vifcm gp gn balix_ifin
-xtca vcc 0 gp gn ntail nbias qepa qena balix_tca
+xtca vcc 0 gp gn nbias qepa qena balix_tca
 vtailp qepa qep 0
 vtailn qena qen 0
-xquad 0 lop lon vlob qep qen tinp tinn balix_quad
+xquad vcc 0 nbias lop lon qep qen tinp tinn balix_quad
 xtia vcc 0 tinp tinn nbias pbias outp outn outp outn vlob balix_tia
 xbuf vcc 0 outp outn nbias rfp rfn balix_outbuf
 

@@ -7,7 +7,7 @@ balix_tca differential transfer with balix_bias
 vcc vcc 0 {vsup}
 xbias vcc 0 nbias ntail pbias vifcm ntail balix_bias
 xifin 0 ifp ifn vifcm gp gn balix_ifin
-xtca vcc 0 gp gn ntail nbias qep qen balix_tca
+xtca vcc 0 gp gn nbias qep qen balix_tca
 
 * IF FROM 2 X 50 OHM
 * The coupling caps block DC, so the sweep is a slow rise from the operating
@@ -31,7 +31,7 @@ vm3 qen1 qen 0
 vm4 qen2 qen 0
 
 .control
-save v(xbias.g3r) v(gp) v(gn) v(xtca.g3p) v(xtca.cs) v(vifcm) v(ntail) i(vm1) i(vm2) i(vm3) i(vm4)
+save v(xbias.g3r) v(gp) v(gn) v(xtca.g3p) v(vifcm) v(ntail) i(vm1) i(vm2) i(vm3) i(vm4)
 op
 if abs(v(vifcm)) < 0.5
   echo op_failed = 1
@@ -41,21 +41,19 @@ end
 * REST POINT
 let tail = i(vm1)+i(vm2)+i(vm3)+i(vm4)
 let vth3 = @n.xbias.xm3r.nsg13_hv_nmos[vth]
-let a0 = v(xtca.g3p)-v(xtca.cs)-vth3
+let a0 = v(xtca.g3p)-vth3
 let i1r = @n.xbias.xm1r.nsg13_hv_nmos[ids]
-let i3r = @n.xbias.xm3r.nsg13_hv_nmos[ids]
+let i3r = @n.xbias.xm3r.nsg13_hv_nmos[ids]/4
 let a0sq = (v(vifcm)-v(xbias.g3r))/(sqrt(i1r/i3r)-1)
 let tail_ma_v = tail*1e3
-let cs_v = v(xtca.cs)
 let vb_v = v(gp)-v(xtca.g3p)
 echo tail_ma = $&tail_ma_v
 echo a0_v = $&a0
 echo a0_square_law_v = $&a0sq
 echo vb_v = $&vb_v
-echo cs_v = $&cs_v
 
 * RAMP
-tran 200p 260n 0 500p
+tran 200p 400n 0 500p
 let vgd = v(gp)-v(gn)
 let iout = i(vm1)+i(vm2)-i(vm3)-i(vm4)
 let gm = deriv(iout)/deriv(vgd)

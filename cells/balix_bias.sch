@@ -69,87 +69,85 @@ C {lab_pin.sym} 380 200 0 0 {name=l36 lab=nbias}
 C {lab_pin.sym} 420 230 0 1 {name=l37 lab=gnd}
 C {lab_pin.sym} 420 200 0 1 {name=l38 lab=gnd}
 T {nbias unit, M5 unit current} 460 190 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 400 0 0 {name=M1R model=sg13_hv_nmos spiceprefix=X w=36u l=11u ng=2 m=1}
-C {lab_pin.sym} 420 370 0 1 {name=l39 lab=d1r}
-C {lab_pin.sym} 380 400 0 0 {name=l40 lab=vifcm}
-C {lab_pin.sym} 420 430 0 1 {name=l41 lab=vsr}
-C {lab_pin.sym} 420 400 0 1 {name=l42 lab=gnd}
-T {unit of M1} 460 390 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 600 0 0 {name=M3R model=sg13_hv_nmos spiceprefix=X w=36u l=11u ng=2 m=1}
-C {lab_pin.sym} 420 570 0 1 {name=l43 lab=ntaildrv}
-C {lab_pin.sym} 380 600 0 0 {name=l44 lab=g3r}
-C {lab_pin.sym} 420 630 0 1 {name=l45 lab=vsr}
-C {lab_pin.sym} 420 600 0 1 {name=l46 lab=gnd}
-T {unit of M3, FVF input} 460 590 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 800 0 0 {name=M9R model=sg13_hv_nmos spiceprefix=X w=80u l=1u ng=8 m=1}
-C {lab_pin.sym} 420 770 0 1 {name=l47 lab=vsr}
-C {lab_pin.sym} 380 800 0 0 {name=l48 lab=ntail}
-C {lab_pin.sym} 420 830 0 1 {name=l49 lab=gnd}
-C {lab_pin.sym} 420 800 0 1 {name=l50 lab=gnd}
-T {tail unit} 460 790 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 1000 0 0 {name=MQ model=sg13_hv_pmos spiceprefix=X w=4u l=4u ng=1 m=54}
-C {lab_pin.sym} 420 1030 0 1 {name=l51 lab=d1r}
-C {lab_pin.sym} 380 1000 0 0 {name=l52 lab=d1r}
-C {lab_pin.sym} 420 970 0 1 {name=l53 lab=vcc}
-C {lab_pin.sym} 420 1000 0 1 {name=l54 lab=vcc}
-T {N = 54 units: A0 = VB/(sqrt(N)-1)} 460 990 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 1200 0 0 {name=MQ0 model=sg13_hv_pmos spiceprefix=X w=4u l=4u ng=1 m=1}
-C {lab_pin.sym} 420 1230 0 1 {name=l55 lab=ntaildrv}
-C {lab_pin.sym} 380 1200 0 0 {name=l56 lab=d1r}
-C {lab_pin.sym} 420 1170 0 1 {name=l57 lab=vcc}
-C {lab_pin.sym} 420 1200 0 1 {name=l58 lab=vcc}
-T {1 unit: M3 replica gets I(M1R)/N} 460 1190 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 1400 0 0 {name=MQV model=sg13_hv_pmos spiceprefix=X w=4u l=4u ng=1 m=54}
-C {lab_pin.sym} 420 1430 0 1 {name=l59 lab=vifcm}
-C {lab_pin.sym} 380 1400 0 0 {name=l60 lab=d1r}
-C {lab_pin.sym} 420 1370 0 1 {name=l61 lab=vcc}
-C {lab_pin.sym} 420 1400 0 1 {name=l62 lab=vcc}
-T {54 units: I(M1R) into MV, low vifcm impedance} 460 1390 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=MV model=sg13_hv_nmos spiceprefix=X w=19u l=11u ng=2 m=1}
-C {lab_pin.sym} 820 -30 0 1 {name=l63 lab=vifcm}
-C {lab_pin.sym} 780 0 0 0 {name=l64 lab=vifcm}
-C {lab_pin.sym} 820 30 0 1 {name=l65 lab=gnd}
-C {lab_pin.sym} 820 0 0 1 {name=l66 lab=gnd}
-T {Vgs = Vgs(M1) + common source level} 860 -10 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 400 0 0 {name=M1R model=sg13_hv_nmos spiceprefix=X w=48u l=11u ng=2 m=1}
+C {lab_pin.sym} 420 370 0 1 {name=l101 lab=d1r}
+C {lab_pin.sym} 380 400 0 0 {name=l102 lab=vifcm}
+C {lab_pin.sym} 420 430 0 1 {name=l103 lab=gnd}
+C {lab_pin.sym} 420 400 0 1 {name=l104 lab=gnd}
+T {unit of M1, source grounded like the TCA} 460 390 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 600 0 0 {name=M3R model=sg13_hv_nmos spiceprefix=X w=48u l=11u ng=2 m=4}
+C {lab_pin.sym} 420 570 0 1 {name=l105 lab=ntaildrv}
+C {lab_pin.sym} 380 600 0 0 {name=l106 lab=g3r}
+C {lab_pin.sym} 420 630 0 1 {name=l107 lab=gnd}
+C {lab_pin.sym} 420 600 0 1 {name=l108 lab=gnd}
+T {4 units of M3 against MQ0} 460 590 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 800 0 0 {name=MQ model=sg13_hv_pmos spiceprefix=X w=4u l=4u ng=1 m=54}
+C {lab_pin.sym} 420 830 0 1 {name=l109 lab=d1r}
+C {lab_pin.sym} 380 800 0 0 {name=l110 lab=d1r}
+C {lab_pin.sym} 420 770 0 1 {name=l111 lab=vcc}
+C {lab_pin.sym} 420 800 0 1 {name=l112 lab=vcc}
+T {N = 54 units: A0 = VB/(sqrt(N)-1)} 460 790 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1000 0 0 {name=MQ0 model=sg13_hv_pmos spiceprefix=X w=4u l=4u ng=1 m=4}
+C {lab_pin.sym} 420 1030 0 1 {name=l113 lab=ntaildrv}
+C {lab_pin.sym} 380 1000 0 0 {name=l114 lab=d1r}
+C {lab_pin.sym} 420 970 0 1 {name=l115 lab=vcc}
+C {lab_pin.sym} 420 1000 0 1 {name=l116 lab=vcc}
+T {4 units: 4 I(M1R)/N into M3R} 460 990 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 400 1200 0 0 {name=C1 model=cap_cmim spiceprefix=X w=80u l=80u m=1}
+C {lab_pin.sym} 400 1170 0 1 {name=l117 lab=ntail}
+C {lab_pin.sym} 400 1230 0 1 {name=l118 lab=gnd}
+T {10 pF: dominant pole of the replica loop} 460 1190 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1400 0 0 {name=MF model=sg13_hv_pmos spiceprefix=X w=200u l=1u ng=8 m=1}
+C {lab_pin.sym} 420 1430 0 1 {name=l119 lab=gnd}
+C {lab_pin.sym} 380 1400 0 0 {name=l120 lab=ntail}
+C {lab_pin.sym} 420 1370 0 1 {name=l121 lab=vifcm}
+C {lab_pin.sym} 420 1400 0 1 {name=l122 lab=vifcm}
+T {follower: drives vifcm and the IF bias network} 460 1390 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MFU model=sg13_hv_pmos spiceprefix=X w=10u l=2u ng=2 m=2}
+C {lab_pin.sym} 820 30 0 1 {name=l123 lab=vifcm}
+C {lab_pin.sym} 780 0 0 0 {name=l124 lab=pg}
+C {lab_pin.sym} 820 -30 0 1 {name=l125 lab=vcc}
+C {lab_pin.sym} 820 0 0 1 {name=l126 lab=vcc}
+T {2 mirror units: follower current} 860 -10 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 200 0 0 {name=MD1 model=sg13_hv_pmos spiceprefix=X w=4u l=4u ng=1 m=8}
-C {lab_pin.sym} 820 230 0 1 {name=l67 lab=det}
-C {lab_pin.sym} 780 200 0 0 {name=l68 lab=d1r}
-C {lab_pin.sym} 820 170 0 1 {name=l69 lab=vcc}
-C {lab_pin.sym} 820 200 0 1 {name=l70 lab=vcc}
+C {lab_pin.sym} 820 230 0 1 {name=l127 lab=det}
+C {lab_pin.sym} 780 200 0 0 {name=l128 lab=d1r}
+C {lab_pin.sym} 820 170 0 1 {name=l129 lab=vcc}
+C {lab_pin.sym} 820 200 0 1 {name=l130 lab=vcc}
 T {8 units: I(M1R)/7 against MD2} 860 190 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 400 0 0 {name=MD2 model=sg13_hv_nmos spiceprefix=X w=1u l=2u ng=1 m=1}
-C {lab_pin.sym} 820 370 0 1 {name=l71 lab=det}
-C {lab_pin.sym} 780 400 0 0 {name=l72 lab=nbias}
-C {lab_pin.sym} 820 430 0 1 {name=l73 lab=gnd}
-C {lab_pin.sym} 820 400 0 1 {name=l74 lab=gnd}
+C {lab_pin.sym} 820 370 0 1 {name=l131 lab=det}
+C {lab_pin.sym} 780 400 0 0 {name=l132 lab=nbias}
+C {lab_pin.sym} 820 430 0 1 {name=l133 lab=gnd}
+C {lab_pin.sym} 820 400 0 1 {name=l134 lab=gnd}
 T {10 uA: det low while replica is off} 860 390 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 600 0 0 {name=MD3 model=sg13_hv_pmos spiceprefix=X w=2u l=1u ng=1 m=1}
-C {lab_pin.sym} 820 630 0 1 {name=l75 lab=ntail}
-C {lab_pin.sym} 780 600 0 0 {name=l76 lab=det}
-C {lab_pin.sym} 820 570 0 1 {name=l77 lab=vcc}
-C {lab_pin.sym} 820 600 0 1 {name=l78 lab=vcc}
+C {lab_pin.sym} 820 630 0 1 {name=l135 lab=ntail}
+C {lab_pin.sym} 780 600 0 0 {name=l136 lab=det}
+C {lab_pin.sym} 820 570 0 1 {name=l137 lab=vcc}
+C {lab_pin.sym} 820 600 0 1 {name=l138 lab=vcc}
 T {loop kick, off once det is high} 860 590 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 800 0 0 {name=MD4 model=sg13_hv_pmos spiceprefix=X w=4u l=1u ng=1 m=1}
-C {lab_pin.sym} 820 830 0 1 {name=l79 lab=vifcm}
-C {lab_pin.sym} 780 800 0 0 {name=l80 lab=det}
-C {lab_pin.sym} 820 770 0 1 {name=l81 lab=vcc}
-C {lab_pin.sym} 820 800 0 1 {name=l82 lab=vcc}
+C {lab_pin.sym} 820 830 0 1 {name=l139 lab=vifcm}
+C {lab_pin.sym} 780 800 0 0 {name=l140 lab=det}
+C {lab_pin.sym} 820 770 0 1 {name=l141 lab=vcc}
+C {lab_pin.sym} 820 800 0 1 {name=l142 lab=vcc}
 T {lifts vifcm out of the zero state, off once det is high} 860 790 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1000 0 0 {name=M1P model=sg13_hv_nmos spiceprefix=X w=36u l=11u ng=2 m=1}
-C {lab_pin.sym} 820 970 0 1 {name=l83 lab=pbias}
-C {lab_pin.sym} 780 1000 0 0 {name=l84 lab=vifcm}
-C {lab_pin.sym} 820 1030 0 1 {name=l85 lab=ptc}
-C {lab_pin.sym} 820 1000 0 1 {name=l86 lab=gnd}
-T {M1 unit cascode: copy sees the tail Vds} 860 990 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1200 0 0 {name=M9P model=sg13_hv_nmos spiceprefix=X w=80u l=1u ng=8 m=1}
-C {lab_pin.sym} 820 1170 0 1 {name=l87 lab=ptc}
-C {lab_pin.sym} 780 1200 0 0 {name=l88 lab=ntail}
-C {lab_pin.sym} 820 1230 0 1 {name=l89 lab=gnd}
-C {lab_pin.sym} 820 1200 0 1 {name=l90 lab=gnd}
-T {tail unit copy, I_T/32} 860 1190 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1000 0 0 {name=M1P model=sg13_hv_nmos spiceprefix=X w=48u l=11u ng=2 m=1}
+C {lab_pin.sym} 820 970 0 1 {name=l143 lab=pbias}
+C {lab_pin.sym} 780 1000 0 0 {name=l144 lab=vifcm}
+C {lab_pin.sym} 820 1030 0 1 {name=l145 lab=gnd}
+C {lab_pin.sym} 820 1000 0 1 {name=l146 lab=gnd}
+T {M1 unit copy} 860 990 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1200 0 0 {name=M3P model=sg13_hv_nmos spiceprefix=X w=48u l=11u ng=2 m=1}
+C {lab_pin.sym} 820 1170 0 1 {name=l147 lab=pbias}
+C {lab_pin.sym} 780 1200 0 0 {name=l148 lab=g3r}
+C {lab_pin.sym} 820 1230 0 1 {name=l149 lab=gnd}
+C {lab_pin.sym} 820 1200 0 1 {name=l150 lab=gnd}
+T {M3 unit copy: with M1P, 1/16 of one TCA side} 860 1190 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 1400 0 0 {name=MP model=sg13_hv_pmos spiceprefix=X w=20u l=1u ng=4 m=2}
-C {lab_pin.sym} 820 1430 0 1 {name=l91 lab=pbias}
-C {lab_pin.sym} 780 1400 0 0 {name=l92 lab=pbias}
-C {lab_pin.sym} 820 1370 0 1 {name=l93 lab=vcc}
-C {lab_pin.sym} 820 1400 0 1 {name=l94 lab=vcc}
+C {lab_pin.sym} 820 1430 0 1 {name=l151 lab=pbias}
+C {lab_pin.sym} 780 1400 0 0 {name=l152 lab=pbias}
+C {lab_pin.sym} 820 1370 0 1 {name=l153 lab=vcc}
+C {lab_pin.sym} 820 1400 0 1 {name=l154 lab=vcc}
 T {2 pbias units: I_T/64 each} 860 1390 0 0 0.25 0.25 {}

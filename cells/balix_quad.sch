@@ -37,147 +37,163 @@ C {lab_pin.sym} -20 600 0 0 {name=l14 lab=basep}
 C {lab_pin.sym} 20 630 0 1 {name=l15 lab=en}
 C {lab_pin.sym} 20 600 0 1 {name=l16 lab=gnd}
 T {8 units} 60 590 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 0 800 0 0 {name=QC1[3:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 0 800 0 0 {name=QC1[1:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 770 0 1 {name=l17 lab=ep}
 C {lab_pin.sym} -20 800 0 0 {name=l18 lab=vcasb}
 C {lab_pin.sym} 20 830 0 1 {name=l19 lab=qep}
 C {lab_pin.sym} 20 800 0 1 {name=l20 lab=gnd}
-T {4 units: keeps the TCA drain capacitance off ep} 60 790 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 0 1000 0 0 {name=QC2[3:0] model=npn13G2 spiceprefix=X Nx=1}
+T {2 units: keeps the TCA drain capacitance off ep} 60 790 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} 0 1000 0 0 {name=QC2[1:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 970 0 1 {name=l21 lab=en}
 C {lab_pin.sym} -20 1000 0 0 {name=l22 lab=vcasb}
 C {lab_pin.sym} 20 1030 0 1 {name=l23 lab=qen}
 C {lab_pin.sym} 20 1000 0 1 {name=l24 lab=gnd}
-T {4 units: as QC1} 60 990 0 0 0.25 0.25 {}
+T {2 units: as QC1} 60 990 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=C1 model=cap_cmim spiceprefix=X w=52u l=52u m=1}
 C {lab_pin.sym} 0 1170 0 1 {name=l25 lab=lop}
-C {lab_pin.sym} 0 1230 0 1 {name=l26 lab=basep}
+C {lab_pin.sym} 0 1230 0 1 {name=l26 lab=ltp}
 T {4 pF: 16 ohm at 2.42 GHz} 60 1190 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1400 0 0 {name=C2 model=cap_cmim spiceprefix=X w=52u l=52u m=1}
 C {lab_pin.sym} 0 1370 0 1 {name=l27 lab=lon}
-C {lab_pin.sym} 0 1430 0 1 {name=l28 lab=basen}
+C {lab_pin.sym} 0 1430 0 1 {name=l28 lab=ltn}
 T {4 pF: as C1} 60 1390 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 0 1600 0 0 {name=R1 model=rsil spiceprefix=X w=2u l=13.8u m=1 b=0 body=gnd}
-C {lab_pin.sym} 0 1570 0 1 {name=l29 lab=basep}
+C {sg13g2_pr/rsil.sym} 0 1600 0 0 {name=R1 model=rsil spiceprefix=X w=2u l=18.4u m=1 b=0 body=gnd}
+C {lab_pin.sym} 0 1570 0 1 {name=l29 lab=ltp}
 C {lab_pin.sym} 0 1630 0 1 {name=l30 lab=vlob}
-T {50 ohm LO termination, base bias from vlob} 60 1590 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 0 1800 0 0 {name=R2 model=rsil spiceprefix=X w=2u l=13.8u m=1 b=0 body=gnd}
-C {lab_pin.sym} 0 1770 0 1 {name=l31 lab=basen}
+T {67 ohm: with R9 and R11 the LO sees 50 ohm} 60 1590 0 0 0.25 0.25 {}
+C {sg13g2_pr/rsil.sym} 0 1800 0 0 {name=R2 model=rsil spiceprefix=X w=2u l=18.4u m=1 b=0 body=gnd}
+C {lab_pin.sym} 0 1770 0 1 {name=l31 lab=ltn}
 C {lab_pin.sym} 0 1830 0 1 {name=l32 lab=vlob}
-T {50 ohm: as R1} 60 1790 0 0 0.25 0.25 {}
+T {as R1} 60 1790 0 0 0.25 0.25 {}
+C {sg13g2_pr/rsil.sym} 0 2000 0 0 {name=R9 model=rsil spiceprefix=X w=2u l=30.4u m=1 b=0 body=gnd}
+C {lab_pin.sym} 0 1970 0 1 {name=l33 lab=ltp}
+C {lab_pin.sym} 0 2030 0 1 {name=l34 lab=basep}
+T {110 ohm series arm of the LO attenuator} 60 1990 0 0 0.25 0.25 {}
+C {sg13g2_pr/rsil.sym} 0 2200 0 0 {name=R10 model=rsil spiceprefix=X w=2u l=30.4u m=1 b=0 body=gnd}
+C {lab_pin.sym} 0 2170 0 1 {name=l35 lab=ltn}
+C {lab_pin.sym} 0 2230 0 1 {name=l36 lab=basen}
+T {as R9} 60 2190 0 0 0.25 0.25 {}
+C {sg13g2_pr/rsil.sym} 0 2400 0 0 {name=R11 model=rsil spiceprefix=X w=2u l=24.9u m=1 b=0 body=gnd}
+C {lab_pin.sym} 0 2370 0 1 {name=l37 lab=basep}
+C {lab_pin.sym} 0 2430 0 1 {name=l38 lab=vlob}
+T {90 ohm shunt arm, base bias from vlob} 60 2390 0 0 0.25 0.25 {}
+C {sg13g2_pr/rsil.sym} 0 2600 0 0 {name=R12 model=rsil spiceprefix=X w=2u l=24.9u m=1 b=0 body=gnd}
+C {lab_pin.sym} 0 2570 0 1 {name=l39 lab=basen}
+C {lab_pin.sym} 0 2630 0 1 {name=l40 lab=vlob}
+T {as R11} 60 2590 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 600 0 0 0 {name=R3 model=rhigh spiceprefix=X w=1u l=27u m=1 b=0 body=gnd}
-C {lab_pin.sym} 600 -30 0 1 {name=l33 lab=tinp}
-C {lab_pin.sym} 600 30 0 1 {name=l34 lab=tap1}
+C {lab_pin.sym} 600 -30 0 1 {name=l41 lab=tinp}
+C {lab_pin.sym} 600 30 0 1 {name=l42 lab=tap1}
 T {40k: collector common-mode sense} 660 -10 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 600 200 0 0 {name=R4 model=rhigh spiceprefix=X w=1u l=27u m=1 b=0 body=gnd}
-C {lab_pin.sym} 600 170 0 1 {name=l35 lab=tinn}
-C {lab_pin.sym} 600 230 0 1 {name=l36 lab=tap1}
+C {lab_pin.sym} 600 170 0 1 {name=l43 lab=tinn}
+C {lab_pin.sym} 600 230 0 1 {name=l44 lab=tap1}
 T {40k: as R3} 660 190 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 600 400 0 0 {name=R5 model=rhigh spiceprefix=X w=1u l=8u m=1 b=0 body=gnd}
-C {lab_pin.sym} 600 370 0 1 {name=l37 lab=tap1}
-C {lab_pin.sym} 600 430 0 1 {name=l38 lab=tap2}
+C {lab_pin.sym} 600 370 0 1 {name=l45 lab=tap1}
+C {lab_pin.sym} 600 430 0 1 {name=l46 lab=tap2}
 T {12k: tap1 sits a quarter of tin below it} 660 390 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 600 600 0 0 {name=R6 model=rhigh spiceprefix=X w=1u l=32u m=1 b=0 body=gnd}
-C {lab_pin.sym} 600 570 0 1 {name=l39 lab=tap2}
-C {lab_pin.sym} 600 630 0 1 {name=l40 lab=gnd}
+C {lab_pin.sym} 600 570 0 1 {name=l47 lab=tap2}
+C {lab_pin.sym} 600 630 0 1 {name=l48 lab=gnd}
 T {48k: tap2 at 0.6 tin sets the TCA drains} 660 590 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 600 800 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 620 770 0 1 {name=l41 lab=vcc}
-C {lab_pin.sym} 580 800 0 0 {name=l42 lab=tap1}
-C {lab_pin.sym} 620 830 0 1 {name=l43 lab=fl}
-C {lab_pin.sym} 620 800 0 1 {name=l44 lab=gnd}
+C {lab_pin.sym} 620 770 0 1 {name=l49 lab=vcc}
+C {lab_pin.sym} 580 800 0 0 {name=l50 lab=tap1}
+C {lab_pin.sym} 620 830 0 1 {name=l51 lab=fl}
+C {lab_pin.sym} 620 800 0 1 {name=l52 lab=gnd}
 T {follower, one Vbe below tap1} 660 790 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 600 1000 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 620 970 0 1 {name=l45 lab=vlob}
-C {lab_pin.sym} 580 1000 0 0 {name=l46 lab=vlob}
-C {lab_pin.sym} 620 1030 0 1 {name=l47 lab=dl}
-C {lab_pin.sym} 620 1000 0 1 {name=l48 lab=gnd}
+C {lab_pin.sym} 620 970 0 1 {name=l53 lab=vlob}
+C {lab_pin.sym} 580 1000 0 0 {name=l54 lab=vlob}
+C {lab_pin.sym} 620 1030 0 1 {name=l55 lab=dl}
+C {lab_pin.sym} 620 1000 0 1 {name=l56 lab=gnd}
 T {two diodes up: vlob is tap1 plus a Vbe} 660 990 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 600 1200 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 620 1170 0 1 {name=l49 lab=dl}
-C {lab_pin.sym} 580 1200 0 0 {name=l50 lab=dl}
-C {lab_pin.sym} 620 1230 0 1 {name=l51 lab=fl}
-C {lab_pin.sym} 620 1200 0 1 {name=l52 lab=gnd}
+C {lab_pin.sym} 620 1170 0 1 {name=l57 lab=dl}
+C {lab_pin.sym} 580 1200 0 0 {name=l58 lab=dl}
+C {lab_pin.sym} 620 1230 0 1 {name=l59 lab=fl}
+C {lab_pin.sym} 620 1200 0 1 {name=l60 lab=gnd}
 T {second diode} 660 1190 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 600 1400 0 0 {name=R7 model=rppd spiceprefix=X w=2u l=15u m=1 b=0 body=gnd}
-C {lab_pin.sym} 600 1370 0 1 {name=l53 lab=vcc}
-C {lab_pin.sym} 600 1430 0 1 {name=l54 lab=vlob}
+C {lab_pin.sym} 600 1370 0 1 {name=l61 lab=vcc}
+C {lab_pin.sym} 600 1430 0 1 {name=l62 lab=vlob}
 T {2k feed: the diodes shunt what the quad bases do not take} 660 1390 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 1600 0 0 {name=M1 model=sg13_hv_nmos spiceprefix=X w=10u l=2u ng=2 m=4}
-C {lab_pin.sym} 620 1570 0 1 {name=l55 lab=fl}
-C {lab_pin.sym} 580 1600 0 0 {name=l56 lab=nbias}
-C {lab_pin.sym} 620 1630 0 1 {name=l57 lab=gnd}
-C {lab_pin.sym} 620 1600 0 1 {name=l58 lab=gnd}
+C {lab_pin.sym} 620 1570 0 1 {name=l63 lab=fl}
+C {lab_pin.sym} 580 1600 0 0 {name=l64 lab=nbias}
+C {lab_pin.sym} 620 1630 0 1 {name=l65 lab=gnd}
+C {lab_pin.sym} 620 1600 0 1 {name=l66 lab=gnd}
 T {4 nbias units: follower sink, above the 2k feed current} 660 1590 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 1200 0 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1220 -30 0 1 {name=l59 lab=vcc}
-C {lab_pin.sym} 1180 0 0 0 {name=l60 lab=tap2}
-C {lab_pin.sym} 1220 30 0 1 {name=l61 lab=fc}
-C {lab_pin.sym} 1220 0 0 1 {name=l62 lab=gnd}
+C {lab_pin.sym} 1220 -30 0 1 {name=l67 lab=vcc}
+C {lab_pin.sym} 1180 0 0 0 {name=l68 lab=tap2}
+C {lab_pin.sym} 1220 30 0 1 {name=l69 lab=fc}
+C {lab_pin.sym} 1220 0 0 1 {name=l70 lab=gnd}
 T {follower, one Vbe below tap2} 1260 -10 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 1200 200 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1220 170 0 1 {name=l63 lab=vcasb}
-C {lab_pin.sym} 1180 200 0 0 {name=l64 lab=vcasb}
-C {lab_pin.sym} 1220 230 0 1 {name=l65 lab=dc}
-C {lab_pin.sym} 1220 200 0 1 {name=l66 lab=gnd}
+C {lab_pin.sym} 1220 170 0 1 {name=l71 lab=vcasb}
+C {lab_pin.sym} 1180 200 0 0 {name=l72 lab=vcasb}
+C {lab_pin.sym} 1220 230 0 1 {name=l73 lab=dc}
+C {lab_pin.sym} 1220 200 0 1 {name=l74 lab=gnd}
 T {two diodes up: cascode emitters at tap2} 1260 190 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 1200 400 0 0 {name=Q10 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1220 370 0 1 {name=l67 lab=dc}
-C {lab_pin.sym} 1180 400 0 0 {name=l68 lab=dc}
-C {lab_pin.sym} 1220 430 0 1 {name=l69 lab=fc}
-C {lab_pin.sym} 1220 400 0 1 {name=l70 lab=gnd}
+C {lab_pin.sym} 1220 370 0 1 {name=l75 lab=dc}
+C {lab_pin.sym} 1180 400 0 0 {name=l76 lab=dc}
+C {lab_pin.sym} 1220 430 0 1 {name=l77 lab=fc}
+C {lab_pin.sym} 1220 400 0 1 {name=l78 lab=gnd}
 T {second diode} 1260 390 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1200 600 0 0 {name=R8 model=rppd spiceprefix=X w=2u l=22.7u m=1 b=0 body=gnd}
-C {lab_pin.sym} 1200 570 0 1 {name=l71 lab=vcc}
-C {lab_pin.sym} 1200 630 0 1 {name=l72 lab=vcasb}
+C {lab_pin.sym} 1200 570 0 1 {name=l79 lab=vcc}
+C {lab_pin.sym} 1200 630 0 1 {name=l80 lab=vcasb}
 T {3k feed} 1260 590 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 800 0 0 {name=M2 model=sg13_hv_nmos spiceprefix=X w=10u l=2u ng=2 m=4}
-C {lab_pin.sym} 1220 770 0 1 {name=l73 lab=fc}
-C {lab_pin.sym} 1180 800 0 0 {name=l74 lab=nbias}
-C {lab_pin.sym} 1220 830 0 1 {name=l75 lab=gnd}
-C {lab_pin.sym} 1220 800 0 1 {name=l76 lab=gnd}
+C {lab_pin.sym} 1220 770 0 1 {name=l81 lab=fc}
+C {lab_pin.sym} 1180 800 0 0 {name=l82 lab=nbias}
+C {lab_pin.sym} 1220 830 0 1 {name=l83 lab=gnd}
+C {lab_pin.sym} 1220 800 0 1 {name=l84 lab=gnd}
 T {4 nbias units: follower sink} 1260 790 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 1000 0 0 {name=C3 model=cap_cmim spiceprefix=X w=52u l=52u m=1}
-C {lab_pin.sym} 1200 970 0 1 {name=l77 lab=vlob}
-C {lab_pin.sym} 1200 1030 0 1 {name=l78 lab=gnd}
+C {lab_pin.sym} 1200 970 0 1 {name=l85 lab=vlob}
+C {lab_pin.sym} 1200 1030 0 1 {name=l86 lab=gnd}
 T {4 pF: LO termination return} 1260 990 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 1200 0 0 {name=C4 model=cap_cmim spiceprefix=X w=52u l=52u m=1}
-C {lab_pin.sym} 1200 1170 0 1 {name=l79 lab=vlob}
-C {lab_pin.sym} 1200 1230 0 1 {name=l80 lab=gnd}
+C {lab_pin.sym} 1200 1170 0 1 {name=l87 lab=vlob}
+C {lab_pin.sym} 1200 1230 0 1 {name=l88 lab=gnd}
 T {4 pF: as C3} 1260 1190 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 1400 0 0 {name=C5 model=cap_cmim spiceprefix=X w=37u l=37u m=1}
-C {lab_pin.sym} 1200 1370 0 1 {name=l81 lab=vcasb}
-C {lab_pin.sym} 1200 1430 0 1 {name=l82 lab=gnd}
+C {lab_pin.sym} 1200 1370 0 1 {name=l89 lab=vcasb}
+C {lab_pin.sym} 1200 1430 0 1 {name=l90 lab=gnd}
 T {2 pF: cascode base return} 1260 1390 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 1600 0 0 {name=C6 model=cap_cmim spiceprefix=X w=20u l=20u m=1}
-C {lab_pin.sym} 1200 1570 0 1 {name=l83 lab=tap1}
-C {lab_pin.sym} 1200 1630 0 1 {name=l84 lab=gnd}
+C {lab_pin.sym} 1200 1570 0 1 {name=l91 lab=tap1}
+C {lab_pin.sym} 1200 1630 0 1 {name=l92 lab=gnd}
 T {0.6 pF: keeps the 2LO common mode of tin off vlob} 1260 1590 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 1800 0 0 {name=C7 model=cap_cmim spiceprefix=X w=20u l=20u m=1}
-C {lab_pin.sym} 1200 1770 0 1 {name=l85 lab=tap2}
-C {lab_pin.sym} 1200 1830 0 1 {name=l86 lab=gnd}
+C {lab_pin.sym} 1200 1770 0 1 {name=l93 lab=tap2}
+C {lab_pin.sym} 1200 1830 0 1 {name=l94 lab=gnd}
 T {0.6 pF: as C6} 1260 1790 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 1800 0 0 0 {name=C8 model=cparasitic spiceprefix=X C=15f}
-C {lab_pin.sym} 1800 -30 0 1 {name=l87 lab=ep}
-C {lab_pin.sym} 1800 30 0 1 {name=l88 lab=gnd}
+C {lab_pin.sym} 1800 -30 0 1 {name=l95 lab=ep}
+C {lab_pin.sym} 1800 30 0 1 {name=l96 lab=gnd}
 T {wire load: cascode to quad emitters} 1860 -10 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 1800 200 0 0 {name=C9 model=cparasitic spiceprefix=X C=15f}
-C {lab_pin.sym} 1800 170 0 1 {name=l89 lab=en}
-C {lab_pin.sym} 1800 230 0 1 {name=l90 lab=gnd}
+C {lab_pin.sym} 1800 170 0 1 {name=l97 lab=en}
+C {lab_pin.sym} 1800 230 0 1 {name=l98 lab=gnd}
 T {wire load: as C8} 1860 190 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 1800 400 0 0 {name=C10 model=cparasitic spiceprefix=X C=30f}
-C {lab_pin.sym} 1800 370 0 1 {name=l91 lab=tinp}
-C {lab_pin.sym} 1800 430 0 1 {name=l92 lab=gnd}
+C {lab_pin.sym} 1800 370 0 1 {name=l99 lab=tinp}
+C {lab_pin.sym} 1800 430 0 1 {name=l100 lab=gnd}
 T {wire load: quad collectors to TIA} 1860 390 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 1800 600 0 0 {name=C11 model=cparasitic spiceprefix=X C=30f}
-C {lab_pin.sym} 1800 570 0 1 {name=l93 lab=tinn}
-C {lab_pin.sym} 1800 630 0 1 {name=l94 lab=gnd}
+C {lab_pin.sym} 1800 570 0 1 {name=l101 lab=tinn}
+C {lab_pin.sym} 1800 630 0 1 {name=l102 lab=gnd}
 T {wire load: as C10} 1860 590 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 1800 800 0 0 {name=C12 model=cparasitic spiceprefix=X C=20f}
-C {lab_pin.sym} 1800 770 0 1 {name=l95 lab=basep}
-C {lab_pin.sym} 1800 830 0 1 {name=l96 lab=gnd}
+C {lab_pin.sym} 1800 770 0 1 {name=l103 lab=basep}
+C {lab_pin.sym} 1800 830 0 1 {name=l104 lab=gnd}
 T {wire load: LO base route} 1860 790 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 1800 1000 0 0 {name=C13 model=cparasitic spiceprefix=X C=20f}
-C {lab_pin.sym} 1800 970 0 1 {name=l97 lab=basen}
-C {lab_pin.sym} 1800 1030 0 1 {name=l98 lab=gnd}
+C {lab_pin.sym} 1800 970 0 1 {name=l105 lab=basen}
+C {lab_pin.sym} 1800 1030 0 1 {name=l106 lab=gnd}
 T {wire load: as C12} 1860 990 0 0 0.25 0.25 {}

@@ -8,32 +8,31 @@ C {ipin.sym} -400 0 0 0 {name=p0 lab=vcc}
 C {ipin.sym} -400 40 0 0 {name=p1 lab=gnd}
 C {ipin.sym} -400 80 0 0 {name=p2 lab=gp}
 C {ipin.sym} -400 120 0 0 {name=p3 lab=gn}
-C {ipin.sym} -400 160 0 0 {name=p4 lab=ntail}
-C {ipin.sym} -400 200 0 0 {name=p5 lab=nbias}
-C {opin.sym} -400 240 0 0 {name=p6 lab=qep}
-C {opin.sym} -400 280 0 0 {name=p7 lab=qen}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=M1[15:0] model=sg13_hv_nmos spiceprefix=X w=36u l=11u ng=2 m=1}
+C {ipin.sym} -400 160 0 0 {name=p4 lab=nbias}
+C {opin.sym} -400 200 0 0 {name=p5 lab=qep}
+C {opin.sym} -400 240 0 0 {name=p6 lab=qen}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=M1[15:0] model=sg13_hv_nmos spiceprefix=X w=48u l=11u ng=2 m=1}
 C {lab_pin.sym} 20 770 0 1 {name=l9 lab=qep}
 C {lab_pin.sym} -20 800 0 0 {name=l10 lab=gp}
-C {lab_pin.sym} 20 830 0 1 {name=l11 lab=cs}
+C {lab_pin.sym} 20 830 0 1 {name=l11 lab=gnd}
 C {lab_pin.sym} 20 800 0 1 {name=l12 lab=gnd}
-T {16 units, W/L 52, 6300 um2: offset and L-error averaging} 60 790 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=M2[15:0] model=sg13_hv_nmos spiceprefix=X w=36u l=11u ng=2 m=1}
+T {16 units, W/L 4.4, 8400 um2: offset and L-error averaging} 60 790 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=M2[15:0] model=sg13_hv_nmos spiceprefix=X w=48u l=11u ng=2 m=1}
 C {lab_pin.sym} 20 970 0 1 {name=l13 lab=qen}
 C {lab_pin.sym} -20 1000 0 0 {name=l14 lab=gn}
-C {lab_pin.sym} 20 1030 0 1 {name=l15 lab=cs}
+C {lab_pin.sym} 20 1030 0 1 {name=l15 lab=gnd}
 C {lab_pin.sym} 20 1000 0 1 {name=l16 lab=gnd}
 T {16 units, same k as M1} 60 990 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=M3[15:0] model=sg13_hv_nmos spiceprefix=X w=36u l=11u ng=2 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=M3[15:0] model=sg13_hv_nmos spiceprefix=X w=48u l=11u ng=2 m=1}
 C {lab_pin.sym} 20 1170 0 1 {name=l17 lab=qen}
 C {lab_pin.sym} -20 1200 0 0 {name=l18 lab=g3p}
-C {lab_pin.sym} 20 1230 0 1 {name=l19 lab=cs}
+C {lab_pin.sym} 20 1230 0 1 {name=l19 lab=gnd}
 C {lab_pin.sym} 20 1200 0 1 {name=l20 lab=gnd}
 T {16 units, same k as M1, crossed to qen} 60 1190 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1400 0 0 {name=M4[15:0] model=sg13_hv_nmos spiceprefix=X w=36u l=11u ng=2 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1400 0 0 {name=M4[15:0] model=sg13_hv_nmos spiceprefix=X w=48u l=11u ng=2 m=1}
 C {lab_pin.sym} 20 1370 0 1 {name=l21 lab=qep}
 C {lab_pin.sym} -20 1400 0 0 {name=l22 lab=g3n}
-C {lab_pin.sym} 20 1430 0 1 {name=l23 lab=cs}
+C {lab_pin.sym} 20 1430 0 1 {name=l23 lab=gnd}
 C {lab_pin.sym} 20 1400 0 1 {name=l24 lab=gnd}
 T {16 units, same k as M1, crossed to qep} 60 1390 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=M5[3:0] model=sg13_hv_nmos spiceprefix=X w=200u l=1u ng=8 m=1}
@@ -60,34 +59,20 @@ C {lab_pin.sym} 380 600 0 0 {name=l38 lab=nbias}
 C {lab_pin.sym} 420 630 0 1 {name=l39 lab=gnd}
 C {lab_pin.sym} 420 600 0 1 {name=l40 lab=gnd}
 T {4 nbias units: 0.4 mA follower sink} 460 590 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 800 0 0 {name=M9 model=sg13_hv_nmos spiceprefix=X w=80u l=1u ng=8 m=32}
-C {lab_pin.sym} 420 770 0 1 {name=l41 lab=cs}
-C {lab_pin.sym} 380 800 0 0 {name=l42 lab=ntail}
-C {lab_pin.sym} 420 830 0 1 {name=l43 lab=gnd}
-C {lab_pin.sym} 420 800 0 1 {name=l44 lab=gnd}
-T {32 tail units of I_T/32, Vdsat 0.21 V at 0.3 V cs} 460 790 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 400 1000 0 0 {name=C3 model=cparasitic spiceprefix=X C=80f}
-C {lab_pin.sym} 400 970 0 1 {name=l45 lab=cs}
-C {lab_pin.sym} 400 1030 0 1 {name=l46 lab=gnd}
-T {wire load, common source across the array} 460 990 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 400 1200 0 0 {name=C4 model=cparasitic spiceprefix=X C=50f}
+C {sg13g2_pr/cap_cpara.sym} 400 1200 0 0 {name=C1 model=cparasitic spiceprefix=X C=50f}
 C {lab_pin.sym} 400 1170 0 1 {name=l47 lab=qep}
 C {lab_pin.sym} 400 1230 0 1 {name=l48 lab=gnd}
 T {wire load, drain bus to the quad} 460 1190 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 400 1400 0 0 {name=C5 model=cparasitic spiceprefix=X C=50f}
+C {sg13g2_pr/cap_cpara.sym} 400 1400 0 0 {name=C2 model=cparasitic spiceprefix=X C=50f}
 C {lab_pin.sym} 400 1370 0 1 {name=l49 lab=qen}
 C {lab_pin.sym} 400 1430 0 1 {name=l50 lab=gnd}
 T {wire load, drain bus to the quad} 460 1390 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 800 400 0 0 {name=C8 model=cparasitic spiceprefix=X C=30f}
+C {sg13g2_pr/cap_cpara.sym} 800 400 0 0 {name=C3 model=cparasitic spiceprefix=X C=30f}
 C {lab_pin.sym} 800 370 0 1 {name=l55 lab=g3p}
 C {lab_pin.sym} 800 430 0 1 {name=l56 lab=gnd}
 T {wire load, M3 gate bus} 860 390 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 800 600 0 0 {name=C9 model=cparasitic spiceprefix=X C=30f}
+C {sg13g2_pr/cap_cpara.sym} 800 600 0 0 {name=C4 model=cparasitic spiceprefix=X C=30f}
 C {lab_pin.sym} 800 570 0 1 {name=l57 lab=g3n}
 C {lab_pin.sym} 800 630 0 1 {name=l58 lab=gnd}
 T {wire load, M4 gate bus} 860 590 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 800 800 0 0 {name=C10 model=cparasitic spiceprefix=X C=40f}
-C {lab_pin.sym} 800 770 0 1 {name=l59 lab=ntail}
-C {lab_pin.sym} 800 830 0 1 {name=l60 lab=gnd}
-T {wire load, tail gate bus} 860 790 0 0 0.25 0.25 {}
 

@@ -10,7 +10,7 @@ xopen vcc gnd ifp ifn lop lon rfp rfn outp outn outp outn ntail ntail balix_open
 * loop-gain bench can put its probe in them. balix ties each pair.
 .subckt balix_open vcc gnd ifp ifn lop lon rfp rfn outp outn fbp fbn ntail ntaildrv
 xbias vcc gnd nbias ntail pbias vifcm ntaildrv balix_bias
-xcore vcc gnd ifp ifn lop lon ntail nbias vifcm tinp tinn balix_core
+xcore vcc gnd ifp ifn lop lon nbias vifcm tinp tinn balix_core
 xtia vcc gnd tinp tinn nbias pbias outp outn fbp fbn vlob balix_tia
 xbuf vcc gnd outp outn nbias rfp rfn balix_outbuf
 

@@ -1,8 +1,8 @@
 * balix_core: transconductor and switching quad, the drawn part of BALIX
 
-.subckt balix_core vcc gnd ifp ifn lop lon ntail nbias vifcm tinp tinn
+.subckt balix_core vcc gnd ifp ifn lop lon nbias vifcm tinp tinn
 xifin gnd ifp ifn vifcm gp gn balix_ifin
-xtca vcc gnd gp gn ntail nbias qep qen balix_tca
+xtca vcc gnd gp gn nbias qep qen balix_tca
 xquad vcc gnd nbias lop lon qep qen tinp tinn balix_quad
 
 * WIRE LOADS
