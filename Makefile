@@ -11,7 +11,7 @@ CELLS := balix_bias balix_ifin balix_tca balix_quad balix_tia balix_outbuf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNERS := tt ss_3v0_m40 ff_3v6_85
 
-.PHONY: all netlists venv run test signoff tca-dc oppoint dr3 clean
+.PHONY: all netlists venv run test signoff tca-dc oppoint replica-loop lo-leakage dr3 clean
 
 all: venv netlists
 
@@ -53,6 +53,15 @@ tca-dc: all
 
 oppoint: all
 	for corner in $(CORNERS); do signoff sim $(CONFIG) oppoint --corner $$corner; done 2>&1 | tee build/oppoint.log
+
+replica-loop: all
+	for corner in $(CORNERS); do signoff sim $(CONFIG) replica_loop --corner $$corner; done 2>&1 | tee build/replica_loop.log
+
+# The 16 samples as a list and a histogram; doc/lo_leakage_hist.png is this target's output.
+LO_RUN := build/signoff/balix.sim.lo_leakage
+lo-leakage: all
+	signoff sim $(CONFIG) lo_leakage --corner tt -j 3 | tee build/lo_leakage.log
+	$(PY) tools/lo_hist.py $(LO_RUN)/spec/lo_leakage doc/lo_leakage_hist.png | tee build/lo_leakage_samples.txt
 
 clean:
 	rm -rf build

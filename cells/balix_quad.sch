@@ -13,30 +13,30 @@ C {ipin.sym} -400 200 0 0 {name=p5 lab=qep}
 C {ipin.sym} -400 240 0 0 {name=p6 lab=qen}
 C {opin.sym} -400 280 0 0 {name=p7 lab=tinp}
 C {opin.sym} -400 320 0 0 {name=p8 lab=tinn}
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1[7:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1[15:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=tinp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=basep}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=ep}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=gnd}
-T {8 separate units: the area draw averages as 1/sqrt(N)} 60 -10 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 0 200 0 0 {name=Q2[7:0] model=npn13G2 spiceprefix=X Nx=1}
+T {16 separate units: the area draw averages as 1/sqrt(N)} 60 -10 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} 0 200 0 0 {name=Q2[15:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 170 0 1 {name=l5 lab=tinn}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=basen}
 C {lab_pin.sym} 20 230 0 1 {name=l7 lab=ep}
 C {lab_pin.sym} 20 200 0 1 {name=l8 lab=gnd}
-T {8 units, pair on ep} 60 190 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 0 400 0 0 {name=Q3[7:0] model=npn13G2 spiceprefix=X Nx=1}
+T {16 units, pair on ep} 60 190 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} 0 400 0 0 {name=Q3[15:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 370 0 1 {name=l9 lab=tinp}
 C {lab_pin.sym} -20 400 0 0 {name=l10 lab=basen}
 C {lab_pin.sym} 20 430 0 1 {name=l11 lab=en}
 C {lab_pin.sym} 20 400 0 1 {name=l12 lab=gnd}
-T {8 units, pair on en} 60 390 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 0 600 0 0 {name=Q4[7:0] model=npn13G2 spiceprefix=X Nx=1}
+T {16 units, pair on en} 60 390 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} 0 600 0 0 {name=Q4[15:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 570 0 1 {name=l13 lab=tinn}
 C {lab_pin.sym} -20 600 0 0 {name=l14 lab=basep}
 C {lab_pin.sym} 20 630 0 1 {name=l15 lab=en}
 C {lab_pin.sym} 20 600 0 1 {name=l16 lab=gnd}
-T {8 units} 60 590 0 0 0.25 0.25 {}
+T {16 units} 60 590 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 0 800 0 0 {name=QC1[1:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 770 0 1 {name=l17 lab=ep}
 C {lab_pin.sym} -20 800 0 0 {name=l18 lab=vcasb}
@@ -65,38 +65,38 @@ C {sg13g2_pr/rsil.sym} 0 1800 0 0 {name=R2 model=rsil spiceprefix=X w=2u l=18.4u
 C {lab_pin.sym} 0 1770 0 1 {name=l31 lab=ltn}
 C {lab_pin.sym} 0 1830 0 1 {name=l32 lab=vlob}
 T {as R1} 60 1790 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 0 2000 0 0 {name=R9 model=rsil spiceprefix=X w=2u l=30.4u m=1 b=0 body=gnd}
+C {sg13g2_pr/rsil.sym} 0 2000 0 0 {name=R9 model=rsil spiceprefix=X w=2u l=35.9u m=1 b=0 body=gnd}
 C {lab_pin.sym} 0 1970 0 1 {name=l33 lab=ltp}
 C {lab_pin.sym} 0 2030 0 1 {name=l34 lab=basep}
-T {110 ohm series arm of the LO attenuator} 60 1990 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 0 2200 0 0 {name=R10 model=rsil spiceprefix=X w=2u l=30.4u m=1 b=0 body=gnd}
+T {130 ohm series arm of the LO attenuator} 60 1990 0 0 0.25 0.25 {}
+C {sg13g2_pr/rsil.sym} 0 2200 0 0 {name=R10 model=rsil spiceprefix=X w=2u l=35.9u m=1 b=0 body=gnd}
 C {lab_pin.sym} 0 2170 0 1 {name=l35 lab=ltn}
 C {lab_pin.sym} 0 2230 0 1 {name=l36 lab=basen}
 T {as R9} 60 2190 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 0 2400 0 0 {name=R11 model=rsil spiceprefix=X w=2u l=24.9u m=1 b=0 body=gnd}
+C {sg13g2_pr/rsil.sym} 0 2400 0 0 {name=R11 model=rsil spiceprefix=X w=2u l=19.3u m=1 b=0 body=gnd}
 C {lab_pin.sym} 0 2370 0 1 {name=l37 lab=basep}
 C {lab_pin.sym} 0 2430 0 1 {name=l38 lab=vlob}
-T {90 ohm shunt arm, base bias from vlob} 60 2390 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 0 2600 0 0 {name=R12 model=rsil spiceprefix=X w=2u l=24.9u m=1 b=0 body=gnd}
+T {70 ohm shunt arm, base bias from vlob} 60 2390 0 0 0.25 0.25 {}
+C {sg13g2_pr/rsil.sym} 0 2600 0 0 {name=R12 model=rsil spiceprefix=X w=2u l=19.3u m=1 b=0 body=gnd}
 C {lab_pin.sym} 0 2570 0 1 {name=l39 lab=basen}
 C {lab_pin.sym} 0 2630 0 1 {name=l40 lab=vlob}
 T {as R11} 60 2590 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 600 0 0 0 {name=R3 model=rhigh spiceprefix=X w=1u l=27u m=1 b=0 body=gnd}
+C {sg13g2_pr/rhigh.sym} 600 0 0 0 {name=R3 model=rhigh spiceprefix=X w=1u l=23.6u m=1 b=0 body=gnd}
 C {lab_pin.sym} 600 -30 0 1 {name=l41 lab=tinp}
 C {lab_pin.sym} 600 30 0 1 {name=l42 lab=tap1}
-T {40k: collector common-mode sense} 660 -10 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 600 200 0 0 {name=R4 model=rhigh spiceprefix=X w=1u l=27u m=1 b=0 body=gnd}
+T {35k: collector common-mode sense} 660 -10 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 600 200 0 0 {name=R4 model=rhigh spiceprefix=X w=1u l=23.6u m=1 b=0 body=gnd}
 C {lab_pin.sym} 600 170 0 1 {name=l43 lab=tinn}
 C {lab_pin.sym} 600 230 0 1 {name=l44 lab=tap1}
-T {40k: as R3} 660 190 0 0 0.25 0.25 {}
+T {35k: as R3} 660 190 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 600 400 0 0 {name=R5 model=rhigh spiceprefix=X w=1u l=8u m=1 b=0 body=gnd}
 C {lab_pin.sym} 600 370 0 1 {name=l45 lab=tap1}
 C {lab_pin.sym} 600 430 0 1 {name=l46 lab=tap2}
-T {12k: tap1 sits a quarter of tin below it} 660 390 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 600 600 0 0 {name=R6 model=rhigh spiceprefix=X w=1u l=32u m=1 b=0 body=gnd}
+T {12k: tap1 at 0.78 of tin sets the quad emitters} 660 390 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 600 600 0 0 {name=R6 model=rhigh spiceprefix=X w=1u l=33.8u m=1 b=0 body=gnd}
 C {lab_pin.sym} 600 570 0 1 {name=l47 lab=tap2}
 C {lab_pin.sym} 600 630 0 1 {name=l48 lab=gnd}
-T {48k: tap2 at 0.6 tin sets the TCA drains} 660 590 0 0 0.25 0.25 {}
+T {50k: tap2 at 0.63 of tin sets the TCA drains} 660 590 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 600 800 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 620 770 0 1 {name=l49 lab=vcc}
 C {lab_pin.sym} 580 800 0 0 {name=l50 lab=tap1}

@@ -61,7 +61,8 @@ Two commands do all the set-up on a fresh machine, from the repository root:
 `make signoff` runs the sign-off on `signoff/balix.toml` and prints `signoff/pending`.
 The design-review runs are make targets whose results are kept in `doc/runs.rst`:
 `make tca-dc` (DC sweep of balix_tca at the three corners), `make oppoint` (headroom at
-the three corners) and `make dr3` (LO leakage with mismatch off, then with a planted input
+the three corners), `make replica-loop` (replica loop margin at the three corners),
+`make lo-leakage` (the 16 LO leakage samples as a list and `doc/lo_leakage_hist.png`) and `make dr3` (LO leakage with mismatch off, then with a planted input
 offset in a copy of the project).
 
 The project needs these tools, which the machine image provides: ngspice, xschem, the IHP
@@ -77,11 +78,12 @@ packages (numpy, scipy, scikit-rf, matplotlib, pytest) are installed from PyPI i
 |---|---|---|
 | balix | vcc gnd ifp ifn lop lon rfp rfn | the whole IP |
 | balix_open | as balix, plus outp outn fbp fbn ntail ntaildrv | balix with its two feedback loops brought out for the loop benches; balix ties each pair |
-| balix_core | vcc gnd ifp ifn lop lon ntail nbias vifcm vlob tinp tinn | TCA and quad; ntail replaces pbias, which only the TIA uses |
-| balix_bias | vcc gnd nbias ntail pbias vifcm ntaildrv | ntail is the replica's own tail bias, apart from nbias; ntaildrv is the replica loop's driving end, tied to ntail above |
-| balix_tca | vcc gnd ifp ifn ntail nbias vifcm qep qen | |
-| balix_quad | gnd lop lon vlob qep qen tinp tinn | |
-| balix_tia | vcc gnd tinp tinn nbias pbias outp outn fbp fbn vlob | Rf runs from fbp to tinp, so the loop can be opened; vlob is made here because it follows the quad collector level |
+| balix_core | vcc gnd ifp ifn lop lon nbias vifcm tinp tinn | IF input network, TCA and quad; vlob and the cascode base are made in the quad |
+| balix_bias | vcc gnd nbias ntail pbias vifcm ntaildrv | ntail is the gate of the vifcm follower; ntaildrv is the replica loop's driving end, tied to ntail above |
+| balix_ifin | gnd ifp ifn vifcm gp gn | IF coupling caps and bias resistors, not drawn |
+| balix_tca | vcc gnd gp gn nbias qep qen | sources grounded, no tail sink |
+| balix_quad | vcc gnd nbias lop lon qep qen tinp tinn | quad, cascode, LO attenuator, vlob and cascode base |
+| balix_tia | vcc gnd tinp tinn nbias pbias outp outn fbp fbn vlob | Rf runs from fbp to tinp, so the loop can be opened; its vlob output is no longer used by the core |
 | balix_outbuf | vcc gnd inp inn nbias rfp rfn | |
 
 Leaf cells are xschem schematics in `cells/`, netlisted into `build/netlist/` by the
@@ -91,13 +93,16 @@ are plain ngspice decks in `benches/`, and the measurements are the Python packa
 
 ## Simulation notes
 
-- Every npn13G2 is simulated with self-heating off (`selft=0`), because the operating
-  point failed with it in a mismatch sample. The design notes give the case.
+- The npn13G2 devices of balix_quad are simulated with self-heating on, and the operating
+  point converged at the three corners and in every LO leakage sample. Those of balix_tia
+  and balix_outbuf still have it off (`selft=0`), because the operating point failed
+  with it in a mismatch sample of the first circuit. The design notes give the case.
 - The simulator options carry `rshunt=1e10`, without which the whole circuit's operating
   point falls back to ngspice's transient operating point.
 - Sinks and mirrors are kit devices with `m`. M1 to M4 of the TCA are 16 separate unit
   instances each, and the follower units M5 and M6 are 4 each, so that their length
-  errors average as the LO leakage budget assumes.
+  errors average as the LO leakage budget assumes. Every npn13G2 of the quad and its
+  cascode is a separate Nx=1 instance, because the kit draws the area per instance.
 
 ## Documents
 
