@@ -11,7 +11,7 @@ CELLS := balix_bias balix_ifin balix_tca balix_quad balix_tia balix_outbuf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNERS := tt ss_3v0_m40 ff_3v6_85
 
-.PHONY: all netlists venv run test signoff tca-dc oppoint replica-loop lo-leakage dr3 clean
+.PHONY: all netlists venv run test signoff tca-dc oppoint replica-loop lo-leakage offset-split dr3 clean
 
 all: venv netlists
 
@@ -62,6 +62,12 @@ LO_RUN := build/signoff/balix.sim.lo_leakage
 lo-leakage: all
 	signoff sim $(CONFIG) lo_leakage --corner tt -j 3 | tee build/lo_leakage.log
 	$(PY) tools/lo_hist.py $(LO_RUN)/spec/lo_leakage doc/lo_leakage_hist.png | tee build/lo_leakage_samples.txt
+
+# Input offset of one TCA sample split over its device groups (design review DR2)
+SPLIT := build/offset_split
+offset-split: all
+	signoff sim $(CONFIG) tca_offset --corner tt --out $(SPLIT)
+	$(PY) -m balix_meas.offset split $(SPLIT) --seed 2 | tee build/offset_split.log
 
 clean:
 	rm -rf build

@@ -10,14 +10,14 @@ C {ipin.sym} -400 80 0 0 {name=p2 lab=ifn}
 C {ipin.sym} -400 120 0 0 {name=p3 lab=vifcm}
 C {opin.sym} -400 160 0 0 {name=p4 lab=gp}
 C {opin.sym} -400 200 0 0 {name=p5 lab=gn}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1[13:0] model=cap_cmim spiceprefix=X w=70u l=70u m=1}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1[27:0] model=cap_cmim spiceprefix=X w=70u l=70u m=1}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=ifp}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=gp}
-T {14 x 7.4 pF: about 5x the 20 pF gate of M1 and M5} 60 -10 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=C2[13:0] model=cap_cmim spiceprefix=X w=70u l=70u m=1}
+T {28 x 7.4 pF: about 4x the 50 pF gate of M1 and M5} 60 -10 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=C2[27:0] model=cap_cmim spiceprefix=X w=70u l=70u m=1}
 C {lab_pin.sym} 0 170 0 1 {name=l3 lab=ifn}
 C {lab_pin.sym} 0 230 0 1 {name=l4 lab=gn}
-T {14 x 7.4 pF: about 5x the 20 pF gate of M2 and M6} 60 190 0 0 0.25 0.25 {}
+T {28 x 7.4 pF: about 4x the 50 pF gate of M2 and M6} 60 190 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=R1 model=rppd spiceprefix=X w=2u l=9u m=1 b=0 body=gnd}
 C {lab_pin.sym} 0 370 0 1 {name=l5 lab=gp}
 C {lab_pin.sym} 0 430 0 1 {name=l6 lab=vifcm}

@@ -89,14 +89,14 @@ C {sg13g2_pr/rhigh.sym} 600 200 0 0 {name=R4 model=rhigh spiceprefix=X w=1u l=23
 C {lab_pin.sym} 600 170 0 1 {name=l43 lab=tinn}
 C {lab_pin.sym} 600 230 0 1 {name=l44 lab=tap1}
 T {35k: as R3} 660 190 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 600 400 0 0 {name=R5 model=rhigh spiceprefix=X w=1u l=8u m=1 b=0 body=gnd}
+C {sg13g2_pr/rhigh.sym} 600 400 0 0 {name=R5 model=rhigh spiceprefix=X w=1u l=7.3u m=1 b=0 body=gnd}
 C {lab_pin.sym} 600 370 0 1 {name=l45 lab=tap1}
 C {lab_pin.sym} 600 430 0 1 {name=l46 lab=tap2}
-T {12k: tap1 at 0.78 of tin sets the quad emitters} 660 390 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 600 600 0 0 {name=R6 model=rhigh spiceprefix=X w=1u l=33.8u m=1 b=0 body=gnd}
+T {11k: tap1 at 0.78 of tin sets the quad emitters} 660 390 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 600 600 0 0 {name=R6 model=rhigh spiceprefix=X w=1u l=34.6u m=1 b=0 body=gnd}
 C {lab_pin.sym} 600 570 0 1 {name=l47 lab=tap2}
 C {lab_pin.sym} 600 630 0 1 {name=l48 lab=gnd}
-T {50k: tap2 at 0.63 of tin sets the TCA drains} 660 590 0 0 0.25 0.25 {}
+T {52k: tap2 at 0.645 of tin sets the TCA drains} 660 590 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 600 800 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 620 770 0 1 {name=l49 lab=vcc}
 C {lab_pin.sym} 580 800 0 0 {name=l50 lab=tap1}

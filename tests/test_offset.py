@@ -49,3 +49,66 @@ def test_missing_gate_columns(tmp_path):
     records.write(tmp_path / "lo_a.txt", "time", TIME, {"v(rfp)": np.zeros_like(TIME), "v(rfn)": np.zeros_like(TIME)})
     with pytest.raises(MeasurementError):
         offset.gate_amplitude(tmp_path / "lo_a.txt")
+
+
+# OFFSET SPLIT
+CARDS = """.subckt sg13_hv_nmos d g s b
++ w=0.35u l=0.34u ng=1 m=1 mm_ok=1 as=0
+              + l='agauss(l, sg13g2_hv_nmos_dl_mm, (mm_ok != 1 ? 0 : 1))'
+              + delvto='agauss(0, sg13g2_hv_nmos_delvto_mm/sqrt(m*l*w*1e12), (mm_ok != 1 ? 0 : 1))'
+"""
+
+DECK = """XM1[1] qep gp gnd gnd sg13_hv_nmos w=48u l=11u ng=2 m=1
+XM2[0] qen gn gnd gnd sg13_hv_nmos w=48u l=11u ng=2 m=1
+XM7 g3p nbias gnd gnd sg13_hv_nmos w=10u l=2u ng=2 m=4
+XMQ d1r d1r vcc vcc sg13_hv_pmos w=4u l=4u ng=1 m=54
+XR1 a b gnd rppd w=1u l=9u m=1 b=0
+"""
+
+
+def test_scaled_library_keeps_every_draw():
+    scaled, count = offset.scaled_library(CARDS)
+    assert count == 2
+    assert "mm_ok=1 mms=1 " in scaled
+    assert "l='(l)+mms*(agauss(l, sg13g2_hv_nmos_dl_mm, 1)-(l))'" in scaled
+    assert "delvto='(0)+mms*(agauss(0, sg13g2_hv_nmos_delvto_mm/sqrt(m*l*w*1e12), 1)-(0))'" in scaled
+    assert "mm_ok != 1" not in scaled
+
+
+def test_scaled_library_without_draws_fails():
+    with pytest.raises(MeasurementError):
+        offset.scaled_library(".subckt nokit d g s b\n+ w=1u mm_ok=1\n")
+
+
+def test_only_turns_off_every_other_mos():
+    lines = offset.only(DECK, "M7").splitlines()
+    assert lines[0].endswith("mms=0") and lines[1].endswith("mms=0") and lines[3].endswith("mms=0")
+    assert lines[2].endswith("m=4")
+    assert lines[4].endswith("b=0")
+    assert offset.only(DECK, None) == DECK
+
+
+def test_only_matches_array_units():
+    lines = offset.only(DECK, "M1").splitlines()
+    assert lines[0].endswith("m=1") and lines[1].endswith("mms=0")
+
+
+def test_split_table_sums_groups():
+    table = offset.split_table({"all": -96e-6, "M1": 53e-6, "M2": -150e-6})
+    assert table["sum"] == pytest.approx(-97e-6)
+    assert table["rest"] == pytest.approx(1e-6)
+
+
+def test_split_table_needs_the_full_run():
+    with pytest.raises(MeasurementError):
+        offset.split_table({"M1": 53e-6, "M2": -150e-6})
+
+
+def test_read_offset(tmp_path):
+    (tmp_path / "good.log").write_text("gm_s = 6.7e-3\nvos_v = -9.6e-05\n")
+    assert offset.read_offset(tmp_path / "good.log") == pytest.approx(-9.6e-5)
+    (tmp_path / "garbled.log").write_text("vos_v = nan\n")
+    with pytest.raises(MeasurementError):
+        offset.read_offset(tmp_path / "garbled.log")
+    with pytest.raises(MeasurementError):
+        offset.read_offset(tmp_path / "missing.log")
