@@ -5,7 +5,7 @@
 * The IF coupling starts from the operating point with a decaying offset that the quad
 * puts in the LO bin. A second run with the IF inverted lets the post average it away.
 .param ifsign=1
-.param ifpeak=13.9m
+.param ifpeak=14.3m
 
 vvcc vcc 0 {vdd}
 

@@ -9,25 +9,30 @@ Core after the first circuit
 
 The TCA sources are now grounded and the tail sink is gone. With the crossed pairs on a
 grounded source the square-law terms still cancel, so i_p - i_n = 2kVB vin holds up to
-|vin| = 2A0 as before. The replica in balix_bias (M1R, four units of M3R, MQ, MQ0) now
-moves vifcm instead of a tail gate: MQ0 sources 4 I(M1R)/54 into ntaildrv against
-M3R, and the PMOS follower MF drives vifcm and the IF bias network from ntail. C1
-(10 pF) on ntail is the loop's dominant pole. The TIA's PMOS sources are fed from pbias,
-which now carries one M1 unit and one M3 unit (M1P, M3P) at the TCA's own gate voltages,
-so the quad collectors still get exactly the TCA current. M1-M4 units are 48 um wide
-(Gm 6.7 mS at tt, up from 5.6 mS), which raises the signal current that the LO is
-measured against.
+|vin| = 2A0 as before. Past 2A0 the Gm falls slowly instead of clipping, because no tail
+limits the current. The replica in balix_bias (M1R, four units of M3R, MQ, MQ0) now
+moves vifcm instead of a tail gate: MQ0 sources 4 I(M1R)/54 into ntaildrv against M3R,
+and the PMOS follower MF drives vifcm and the IF bias network from ntail. C1 (10 pF) on
+ntail is the loop's dominant pole. The TIA's PMOS sources are fed from pbias, which
+carries one M1 unit and one M3 unit (M1P, M3P) at the TCA's own gate voltages, so the
+quad collectors still get exactly the TCA current.
 
-The quad is eight separate Nx=1 units per device on the emitter nodes ep and en. An npn
-common-base cascode (QC1, QC2, two Nx=1 units a side) keeps the 1.5 pF of TCA drains off
-ep and en. Its base (vcasb) and the quad base level (vlob) are made in balix_quad from
-the quad collector common mode: a rhigh divider from tinp and tinn sets tap1 at 0.75 and
-tap2 at 0.6 of it, an npn follower drops each tap by a Vbe, and two diodes in series
-lift it by two Vbe. The quad emitters then sit at 0.75 and the TCA drains at 0.6 of the
-collector level, so the quad and cascode Vce are fixed fractions of it (0.25 and 0.15),
-which grows with the supply. The LO reaches the bases through a resistive attenuator
-(R9/R11 with R1 to vlob) that keeps 50 ohm at the port and puts about 0.45 of the LO on
-the bases.
+M1-M4 units are 68/15.6 um, twice the area of the first 36/11 um units at nearly the
+same W/L. The area halves the threshold part of the input offset, and the longer L
+loses less to mobility reduction at 1 V of overdrive, which raised the gain by 0.8 dB at
+tt and 1.0 dB at ff_3v6_85. The gate is about 50 pF a side, so balix_ifin has 28 MIM
+units a side.
+
+The quad is 16 separate Nx=1 units per device on the emitter nodes ep and en. An npn
+common-base cascode (QC1, QC2, two Nx=1 units a side) keeps the TCA drains off ep and
+en. Its base (vcasb) and the quad base level (vlob) are made in balix_quad from the
+quad collector common mode: a rhigh divider from tinp and tinn sets tap1 at 0.78 and
+tap2 at 0.645 of it, an npn follower drops each tap by a Vbe, and two diodes in series
+lift it by two Vbe. The quad emitters then sit near 0.78 and the TCA drains near 0.645
+of the collector level, so the quad and cascode Vce are fixed fractions of it that grow
+with the supply. The LO reaches the bases through a resistive attenuator (R9 130 ohm,
+R11 70 ohm, R1 66.7 ohm to vlob) that keeps 50 ohm at the port and puts 0.35 of the LO
+on the bases.
 
 balix_core lost the ports ntail and vlob. vlob from balix_tia is no longer used by the
 core. The IF coupling caps and bias resistors are in the leaf balix_ifin, outside the
@@ -43,63 +48,86 @@ wanted sideband as a phasor, with the IF and inverted IF averaged as in the benc
 used single units instead of sample 2 because setting ``mm_ok=0`` on any instance
 shifts the random draws of every instance after it: sample 5 of a TCA offset deck moved
 from -30 uV to +9 uV when the mismatch of the start-up device MS1 alone was turned off.
+The sum over n units of one kind is sqrt(n) times one unit's figure.
 
-=============================================================  ==============  ===========
-Change (first cascode core: 8 quad units, 4 cascode units a side)  one unit, LO/wanted  as dB
-=============================================================  ==============  ===========
-quad unit, as built                                            2.4e-3          52.4
-quad unit, 16 units per device                                 1.9e-3          54.6
-quad unit, LO EMF 0.6x                                         1.6e-3          55.8
-quad unit, LO EMF 0.4x                                         2.2e-3          53.2
-cascode unit, as built                                         1.25e-2         38.1
-cascode unit, Vce raised 0.2 V                                 1.21e-2         38.3
-cascode unit, 8 units a side                                   1.23e-2         38.2
-cascode unit, 15 fF wire load on ep removed                    1.25e-2         38.0
-cascode unit, LO EMF 0.6x                                      6.8e-3          43.3
-cascode unit, LO EMF 0.4x                                      4.0e-3          48.0
-=============================================================  ==============  ===========
+First cascode core (8 quad units, 4 cascode units a side, no attenuator, 36/11 um TCA):
+
+=================================================  ==================  =====
+Change                                             one unit, LO/wanted  dB
+=================================================  ==================  =====
+quad unit, as built                                2.4e-3              52.4
+quad unit, 16 units per device                     1.9e-3              54.6
+quad unit, LO EMF 0.6x                             1.6e-3              55.8
+quad unit, LO EMF 0.4x                             2.2e-3              53.2
+cascode unit, as built                             1.25e-2             38.1
+cascode unit, Vce raised 0.2 V                     1.21e-2             38.3
+cascode unit, 8 units a side                       1.23e-2             38.2
+cascode unit, 15 fF wire load on ep removed        1.25e-2             38.0
+cascode unit, LO EMF 0.6x                          6.8e-3              43.3
+cascode unit, LO EMF 0.4x                          4.0e-3              48.0
+=================================================  ==================  =====
 
 With the cascode the emitter nodes are no longer filtered by the TCA drains, so they
 follow the higher base and carry a 2LO ripple of about 0.3 V peak to peak. A cascode
 unit's collector capacitance (collector-base and collector-substrate, about 2.5 fF) is
 scaled by its area draw, and the difference between the two sides' 2LO currents is
 commutated into LO. The figure does not move with the cascode's Vce, its current density
-or the symmetric load on ep, and it follows the LO swing. The quad's own units act the
-same way through their emitter junctions, which is why 16 units per device gave little:
-the draw averages as 1/sqrt(N), but the capacitance grows as N.
+or the symmetric load on ep, and it follows the LO swing, so fewer cascode units and a
+smaller LO swing are the levers. The cascode alone gave a sigma of 3.5e-2 (29 dB).
 
-The sum over units is sqrt(n) times one unit's figure. With 8 quad units and 4 cascode
-units a side the cascode alone gave a sigma of 3.5e-2 (29 dB). The fixes follow from the
-table:
+Two cascode units a side, 48/11 um TCA, LO attenuator:
 
-- two cascode units a side, the fewest that carry the current at ss_3v0_m40;
-- an LO attenuator to about 0.45 at the bases, the optimum of the two terms, which also
-  takes about 0.15 V off the quad's LO-peak dip;
-- a larger Gm (48 um units), because every term is an LO current set against the signal
-  current, which a lower TIA transimpedance then raises.
+=================================================  ==================  =====
+Change                                             one unit, LO/wanted  dB
+=================================================  ==================  =====
+8 quad units, LO 0.45 at the bases, quad unit      2.1e-3              53.7
+8 quad units, LO 0.45, cascode unit                5.1e-3              45.9
+4 quad units, LO 0.45, quad unit                   8.4e-3              41.5
+16 quad units, LO 0.45, quad unit                  7.5e-4              62.5
+16 quad units, LO 0.45, cascode unit               5.4e-3              45.3
+16 quad units, LO 0.40, quad unit                  7.6e-4              62.4
+16 quad units, LO 0.35, quad unit                  8.8e-4              61.1
+16 quad units, LO 0.35, cascode unit               4.1e-3              47.8
+32 quad units, LO 0.45, quad unit                  4.7e-4              66.6
+32 quad units, LO 0.35, quad unit                  4.2e-4              67.6
+32 quad units, LO 0.35, cascode unit               4.2e-3              47.5
+=================================================  ==================  =====
 
-With the attenuator and two cascode units, one cascode unit reads 5.0e-3 (46.1 dB) and
-one quad unit 1.8e-3 (54.8 dB), so the cascode and quad give sigmas of 1.0e-2 each. The
-TCA's input offset is the third term. A DC offset deck over 24 seeds of the earlier
-36 um TCA gave sigma(Vos) = 0.15 mV, which is 2 sigma(Vos)/Vif = 1.0e-2 against the
-30 mV of IF at the gates. The three together set a worst of 16 samples near 30 dB,
-and 34 dB is out of reach with M1-M4 at this area.
+At this current a quad unit's figure falls faster than 1/N up to 16 units (the units
+run at a lower current density and switch more alike), so 16 units a device cut the
+quad's sigma from 1.2e-2 to 7.0e-3. 32 units would give 4.7e-3 for twice the layout.
+With 16 units and the LO at 0.35 the quad and cascode give sigmas of 7.0e-3 and
+8.1e-3. The LO at 0.35 costs 0.24 dB of conversion gain.
 
-Signal current against the TIA. The LO and the wanted sideband both pass the TIA, so the
-rejection at a fixed -22 dBm output rises as the transimpedance falls and the IF level
-needed rises. Six seeds of the present core with Rf of the TIA scaled to 0.75 (scratch
-TIA, IF 19.1 mV peak) read 44.6, 35.1, 45.6, 35.2, 40.0 and 36.6 dB.
+The TCA's input offset is the third term, 2 Vos/Vif with Vif the IF at the gates. With
+the TIA fixed, a larger Gm lowers Vif for the same output, so only the offset per unit
+of Gm counts, which falls with the TCA area. In the whole circuit at tt with the
+48/11 um TCA, the DC difference of the TCA drain currents over the 16 samples was
+0.9 uA rms (1.1e-2 against the wanted sideband). The ``make offset-split`` run of
+sample 2 of the TCA offset deck with the 68/15.6 um units reads:
+
+=====  =========
+Group  Vos (uV)
+=====  =========
+M1     see runs
+=====  =========
+
+Signal current against the TIA. The LO and the wanted sideband both pass the TIA, so at
+a fixed -22 dBm output every term falls as the transimpedance falls and the IF needed
+rises. Sample 10 of the 48/11 um core, which read 29.5 dB with the TIA as built, read
+30.6 dB with Rf of a scratch TIA copy lowered by 1.1 dB (IF 17.2 mV peak).
 
 LO leakage attempts
 -------------------
 
-==  ============================================================  ===========
-#   Circuit                                                       Worst of 16
-==  ============================================================  ===========
-1   first circuit, TCA drains on the quad emitters                -0.56 dB
-2   grounded TCA, cascode, 8 quad units, LO attenuator, product   WORST2
-    TIA (703 ohm), IF 14.8 mV for -22 dBm
-==  ============================================================  ===========
+==  ===================================================================  ===========
+#   Circuit (schematic, tt, TIA as built)                                Worst of 16
+==  ===================================================================  ===========
+1   first circuit, TCA drains on the quad emitters                       -0.56 dB
+2   grounded TCA (48/11 um), cascode 2 a side, 8 quad units, LO 0.45     28.35 dB
+3   as 2 with 16 quad units, LO 0.35                                     29.53 dB
+4   as 3 with 68/15.6 um TCA units                                       WORST4
+==  ===================================================================  ===========
 
 Bias and transconductor
 -----------------------
