@@ -75,7 +75,7 @@ C {lab_pin.sym} 380 400 0 0 {name=l102 lab=vifcm}
 C {lab_pin.sym} 420 430 0 1 {name=l103 lab=gnd}
 C {lab_pin.sym} 420 400 0 1 {name=l104 lab=gnd}
 T {unit of M1, source grounded like the TCA} 460 390 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 600 0 0 {name=M3R model=sg13_hv_nmos spiceprefix=X w=68u l=15.6u ng=2 m=4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 600 0 0 {name=M3R model=sg13_hv_nmos spiceprefix=X w=48u l=11u ng=2 m=4}
 C {lab_pin.sym} 420 570 0 1 {name=l105 lab=ntaildrv}
 C {lab_pin.sym} 380 600 0 0 {name=l106 lab=g3r}
 C {lab_pin.sym} 420 630 0 1 {name=l107 lab=gnd}
@@ -139,7 +139,7 @@ C {lab_pin.sym} 780 1000 0 0 {name=l144 lab=vifcm}
 C {lab_pin.sym} 820 1030 0 1 {name=l145 lab=gnd}
 C {lab_pin.sym} 820 1000 0 1 {name=l146 lab=gnd}
 T {M1 unit copy} 860 990 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1200 0 0 {name=M3P model=sg13_hv_nmos spiceprefix=X w=68u l=15.6u ng=2 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1200 0 0 {name=M3P model=sg13_hv_nmos spiceprefix=X w=48u l=11u ng=2 m=1}
 C {lab_pin.sym} 820 1170 0 1 {name=l147 lab=pbias}
 C {lab_pin.sym} 780 1200 0 0 {name=l148 lab=g3r}
 C {lab_pin.sym} 820 1230 0 1 {name=l149 lab=gnd}

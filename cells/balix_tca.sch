@@ -23,18 +23,18 @@ C {lab_pin.sym} -20 1000 0 0 {name=l14 lab=gn}
 C {lab_pin.sym} 20 1030 0 1 {name=l15 lab=gnd}
 C {lab_pin.sym} 20 1000 0 1 {name=l16 lab=gnd}
 T {16 units, same k as M1} 60 990 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=M3[15:0] model=sg13_hv_nmos spiceprefix=X w=68u l=15.6u ng=2 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=M3[15:0] model=sg13_hv_nmos spiceprefix=X w=48u l=11u ng=2 m=1}
 C {lab_pin.sym} 20 1170 0 1 {name=l17 lab=qen}
 C {lab_pin.sym} -20 1200 0 0 {name=l18 lab=g3p}
 C {lab_pin.sym} 20 1230 0 1 {name=l19 lab=gnd}
 C {lab_pin.sym} 20 1200 0 1 {name=l20 lab=gnd}
-T {16 units, same k as M1, crossed to qen} 60 1190 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1400 0 0 {name=M4[15:0] model=sg13_hv_nmos spiceprefix=X w=68u l=15.6u ng=2 m=1}
+T {16 units, W/L of M1 at half its gate: keeps the follower pole off the IF} 60 1190 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1400 0 0 {name=M4[15:0] model=sg13_hv_nmos spiceprefix=X w=48u l=11u ng=2 m=1}
 C {lab_pin.sym} 20 1370 0 1 {name=l21 lab=qep}
 C {lab_pin.sym} -20 1400 0 0 {name=l22 lab=g3n}
 C {lab_pin.sym} 20 1430 0 1 {name=l23 lab=gnd}
 C {lab_pin.sym} 20 1400 0 1 {name=l24 lab=gnd}
-T {16 units, same k as M1, crossed to qep} 60 1390 0 0 0.25 0.25 {}
+T {16 units, as M3, crossed to qep} 60 1390 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=M5[3:0] model=sg13_hv_nmos spiceprefix=X w=200u l=1u ng=8 m=1}
 C {lab_pin.sym} 420 -30 0 1 {name=l25 lab=vcc}
 C {lab_pin.sym} 380 0 0 0 {name=l26 lab=gp}

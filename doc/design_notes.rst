@@ -106,11 +106,21 @@ of Gm counts, which falls with the TCA area. In the whole circuit at tt with the
 0.9 uA rms (1.1e-2 against the wanted sideband). The ``make offset-split`` run of
 sample 2 of the TCA offset deck with the 68/15.6 um units reads:
 
-=====  =========
-Group  Vos (uV)
-=====  =========
-M1     see runs
-=====  =========
+=====  ========  =====  ========
+Group  Vos (uV)  Group  Vos (uV)
+=====  ========  =====  ========
+M1     37.6      M5     42.3
+M2     -105.6    M6     -21.2
+M3     -3.2      M7     -5.7
+M4     2.0       M8     -13.5
+=====  ========  =====  ========
+
+The groups add up to the -67.1 uV of the whole sample. The split turns a group's
+mismatch on alone through a copy of the kit's hv MOS mismatch cards whose draws are
+scaled by an instance parameter, so every draw is still taken and the other devices
+keep theirs. The same sample with the 48/11 um units read 53.3 and -149.7 uV for M1
+and M2, which is the expected 1/sqrt(2). The followers M5 and M6 now count about as
+much as M1 and M2, through VB on the M3 and M4 gates.
 
 Signal current against the TIA. The LO and the wanted sideband both pass the TIA, so at
 a fixed -22 dBm output every term falls as the transimpedance falls and the IF needed
@@ -126,8 +136,15 @@ LO leakage attempts
 1   first circuit, TCA drains on the quad emitters                       -0.56 dB
 2   grounded TCA (48/11 um), cascode 2 a side, 8 quad units, LO 0.45     28.35 dB
 3   as 2 with 16 quad units, LO 0.35                                     29.53 dB
-4   as 3 with 68/15.6 um TCA units                                       WORST4
+4   as 3 with 68/15.6 um TCA units, IF 13.9 mV (wanted -22.25 dBm)      32.02 dB
+5   as 4 with the IF at 14.3 mV for -22.0 dBm                            32.26 dB
 ==  ===================================================================  ===========
+
+Attempt 5 meets the row on the schematic with 2.3 dB to spare, short of the 4 dB that
+was wanted for extraction. The three terms are now of similar size, so no single change
+gives much more. The next steps in order of cost are a lower TIA transimpedance (every
+dB of conversion gain given up at ff_3v6_85, which reads +0.1 dB, is a dB of rejection),
+32 quad units a device, and a larger TCA.
 
 Bias and transconductor
 -----------------------
@@ -229,6 +246,12 @@ HBT self-heating in the operating point
     in every npn13G2 instance (an instance ``format`` in the schematics). The largest
     dissipation is about 6 mW in an output follower, so the Vbe shifts that are left out
     are some tens of mV at most. Figures with self-heating on are not run.
+
+Self-heating back on in the quad
+    Every npn13G2 of balix_quad (64 quad units, 4 cascode units and the six level
+    devices) now runs with the kit's default self-heating. The operating point converged
+    at the three corners and in all 16 LO leakage samples, so
+    no instance of the core needs it off. balix_tia and balix_outbuf keep ``selft=0``.
 
 Benches an order of magnitude slower than planned
     The first whole-circuit conversion run took 5.5 min at tt, most of it in some 470

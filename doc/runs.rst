@@ -7,6 +7,97 @@ models. No layout has been drawn, so nothing here is extracted, and no model exi
 The runs were made on 2026-12-23 on the source of commit e1bd755, whose circuit the
 later commits do not change.
 
+Core rework runs
+----------------
+
+These runs were made with ``signoff sim`` at -j 3 on the source of commit c34a3f5
+(grounded TCA of 68/15.6 um units, npn cascode, 16 quad units a device, LO at 0.35 on
+the bases, vlob made in the quad) with balix_tia and balix_outbuf as in the first
+circuit. They are schematic runs. Function, compression, output_match, breakdown,
+tia_loop and the sign-off itself were not rerun with this core, so the figures for them
+in the next section belong to the first circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - ss_3v0_m40
+     - ff_3v6_85
+     - Limit
+   * - lo_leakage, worst of 16 samples (dB)
+     - 32.26
+     -
+     -
+     - >= 30 dB
+   * - conversion_gain (dB)
+     - 2.42
+     - 3.82
+     - 0.12
+     - >= -3 dB
+   * - replica_stability (deg)
+     - 62.7
+     - 65.4
+     - 59.6
+     - >= 45 deg
+   * - bias_startup, 10 ns ramp (us)
+     - 3.74
+     -
+     -
+     - <= 10 us
+   * - bias_startup, 1 ms ramp (us)
+     - 0
+     -
+     -
+     - <= 10 us
+   * - power (mW)
+     - 82.8
+     -
+     -
+     - <= 90 mW
+
+The 16 LO leakage samples read, in order of sample: 32.9, 36.8, 37.2, 32.3, 35.7, 36.9,
+35.8, 46.1, 45.3, 43.6, 38.1, 46.3, 46.8, 36.2, 37.9 and 41.4 dB, with the wanted
+sideband between -22.25 and -21.92 dBm (IF 14.3 mV peak per side). ``make lo-leakage``
+writes the list and ``doc/lo_leakage_hist.png``. The attempts before it are in the design
+notes. Four full 16-sample runs were made on this branch.
+
+Headroom from ``make oppoint``. Every margin must be at least 0.2 V: Vds less the
+overdrive for M1 and the replica M3R, Vce at the LO peak for the quad, and the lowest
+Vce over the LO cycle for the cascode.
+
+==========================  =====  ==========  =========
+Figure (V)                  tt     ss_3v0_m40  ff_3v6_85
+==========================  =====  ==========  =========
+M1 Vds                      1.678  1.429       1.843
+M1 overdrive                0.974  1.130       0.821
+M1 margin                   0.705  0.299       1.022
+M3R margin                  0.518  0.652       0.366
+VB                          0.850  0.954       0.746
+quad Vce, DC                0.527  0.550       0.438
+quad Vce, LO peak           0.410  0.438       0.323
+cascode Vce, DC             0.450  0.470       0.450
+cascode Vce, lowest         0.448  0.466       0.448
+level follower sink Vds     0.963  0.740       1.125
+==========================  =====  ==========  =========
+
+``make tca-dc`` with the grounded TCA:
+
+==========================  =====  ==========  =========
+Figure                      tt     ss_3v0_m40  ff_3v6_85
+==========================  =====  ==========  =========
+TCA current (mA)            6.65   11.20       3.93
+A0, square law (V)          0.134  0.150       0.118
+Gm (mS)                     6.84   10.33       4.67
+flat range, 1 dB (V)        1.48   1.53        1.49
+==========================  =====  ==========  =========
+
+At ss_3v0_m40 each cascode unit carries 2.8 mA, under the kit's 3 mA for an Nx=1
+npn13G2 but close to it.
+
+``make offset-split`` split sample 2 of the TCA offset deck (-67.1 uV) into its device
+groups. The design notes give the table.
+
 Sign-off run
 ------------
 

@@ -8,6 +8,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.ticker import MaxNLocator  # noqa: E402
 
 LIMIT_DB = 30.0
 FIGURE = re.compile(r"^rejection_db\s*=\s*(\S+)\s*$", re.M)
@@ -34,6 +35,7 @@ def plot(figures, path):
     axes.axvline(LIMIT_DB, color="tab:red", linestyle="--", label=f"limit {LIMIT_DB:.0f} dB")
     axes.set_xlabel("LO rejection below the -22 dBm wanted sideband (dB)")
     axes.set_ylabel("samples")
+    axes.yaxis.set_major_locator(MaxNLocator(integer=True))
     axes.set_title(f"LO leakage, {len(values)} mismatch samples at tt (schematic)", fontsize=9)
     axes.legend(fontsize=8)
     figure.tight_layout()

@@ -17,28 +17,30 @@ OP1dB. A beta-multiplier bias generator with a TCA replica feeds every block.
             │M1..M6 │qe│           │          │ (rsil)    │   │ + series │ rfn  0.2 pF/side
             └───┬───┘  └─────┬─────┘          └─────┬─────┘   └────┬─────┘
  lop/lon ─┤├── 50 ohm ──────►┘ bases at vlob        │              │
-            nbias, ntail, pbias, vifcm from balix_bias, vlob from balix_tia
+            nbias, pbias, vifcm from balix_bias; vlob and the cascode base made in the quad
 ```
 
 ## Results
 
 All figures are schematic simulations (the leaf cells netlisted by xschem, with junction
-areas and estimated wire loads) from the sign-off run recorded in `doc/runs.rst`, made on
-the source of commit e1bd755. Nothing is drawn or extracted yet, and the model is not
+areas and estimated wire loads), recorded in `doc/runs.rst`. Rows marked (core) come from
+the runs of the reworked core (grounded TCA, npn cascode, 16 quad units a device). The
+other rows come from the sign-off run of the first circuit on commit e1bd755 and were not
+rerun with the new core. Nothing is drawn or extracted yet, and the model is not
 written, so no figure is from a layout or a model.
 
 | Row | Limit | tt | ss_3v0_m40 | ff_3v6_85 | Status |
 |---|---|---|---|---|---|
 | function, whole circuit from power-up | >= -3 dB | 1.04 dB | 2.28 dB | -0.86 dB | met (schematic) |
-| conversion gain, 20 MHz IF | >= -3 dB | 1.03 dB | 2.35 dB | -0.89 dB | met (schematic) |
+| conversion gain, 20 MHz IF (core) | >= -3 dB | 2.42 dB | 3.82 dB | 0.12 dB | met (schematic) |
 | compression at -12 dBm wanted | <= 1 dB | 0.07 dB | 0.33 dB | 0.02 dB | met (schematic) |
-| LO leakage, worst of 16 samples | >= 30 dB | -0.56 dB | | | missed (schematic), open |
+| LO leakage, worst of 16 samples at -22 dBm wanted (core) | >= 30 dB | 32.3 dB | | | met (schematic) |
 | output return loss at 2.44 GHz | >= 10 dB | 19.3 dB | 18.9 dB | 18.4 dB | met (schematic) |
 | highest npn13G2 Vce at 3.6 V | <= 1.5 V | 1.40 V | 1.36 V | 1.33 V | met (schematic) |
-| supply power | <= 90 mW | 78.9 mW | | | met (schematic) |
+| supply power (core) | <= 90 mW | 82.8 mW | | | met (schematic) |
 | TIA loop phase margin | >= 45 deg | 79.3 deg | 88.5 deg | 75.0 deg | met (schematic) |
-| replica loop phase margin | >= 45 deg | 83.5 deg | 83.0 deg | 84.4 deg | met (schematic) |
-| bias start-up, 10 ns and 1 ms ramps | <= 10 us | 6.1 us | 5.5 us | 6.9 us | met (schematic) |
+| replica loop phase margin (core) | >= 45 deg | 62.7 deg | 65.4 deg | 59.6 deg | met (schematic) |
+| bias start-up, 10 ns and 1 ms ramps (core, tt only) | <= 10 us | 3.7 us | | | met (schematic) |
 | OIP3 - OP1dB | >= 14 dB | | | | open, no model |
 | model against transistors | <= 0.5 dB | | | | open, no model |
 
