@@ -17,11 +17,12 @@ ntail is the loop's dominant pole. The TIA's PMOS sources are fed from pbias, wh
 carries one M1 unit and one M3 unit (M1P, M3P) at the TCA's own gate voltages, so the
 quad collectors still get exactly the TCA current.
 
-M1-M4 units are 68/15.6 um, twice the area of the first 36/11 um units at nearly the
-same W/L. The area halves the threshold part of the input offset, and the longer L
-loses less to mobility reduction at 1 V of overdrive, which raised the gain by 0.8 dB at
-tt and 1.0 dB at ff_3v6_85. The gate is about 50 pF a side, so balix_ifin has 28 MIM
-units a side.
+M1 and M2 units are 68/15.6 um, 2.7 times the area of the first 36/11 um units. The
+area lowers the threshold part of the input offset, and the longer L loses less to
+mobility reduction at 1 V of overdrive. M3 and M4 units are 48/11 um, the same W/L at
+half the gate, because their offset counts only A0/VB as much and their gate is the
+load of the followers M5 and M6. The M1 gate is about 50 pF a side, so balix_ifin has
+28 MIM units a side.
 
 The quad is 16 separate Nx=1 units per device on the emitter nodes ep and en. An npn
 common-base cascode (QC1, QC2, two Nx=1 units a side) keeps the TCA drains off ep and
@@ -109,13 +110,13 @@ sample 2 of the TCA offset deck with the 68/15.6 um units reads:
 =====  ========  =====  ========
 Group  Vos (uV)  Group  Vos (uV)
 =====  ========  =====  ========
-M1     37.6      M5     42.3
-M2     -105.6    M6     -21.2
-M3     -3.2      M7     -5.7
-M4     2.0       M8     -13.5
+M1     37.7      M5     42.5
+M2     -105.6    M6     -21.3
+M3     -4.5      M7     -5.7
+M4     2.9       M8     -13.5
 =====  ========  =====  ========
 
-The groups add up to the -67.1 uV of the whole sample. The split turns a group's
+The groups add up to the -67.6 uV of the whole sample. The split turns a group's
 mismatch on alone through a copy of the kit's hv MOS mismatch cards whose draws are
 scaled by an instance parameter, so every draw is still taken and the other devices
 keep theirs. The same sample with the 48/11 um units read 53.3 and -149.7 uV for M1
@@ -138,13 +139,15 @@ LO leakage attempts
 3   as 2 with 16 quad units, LO 0.35                                     29.53 dB
 4   as 3 with 68/15.6 um TCA units, IF 13.9 mV (wanted -22.25 dBm)      32.02 dB
 5   as 4 with the IF at 14.3 mV for -22.0 dBm                            32.26 dB
+6   as 5 with M3 and M4 at 48/11 um, IF 15.1 mV                          32.37 dB
 ==  ===================================================================  ===========
 
-Attempt 5 meets the row on the schematic with 2.3 dB to spare, short of the 4 dB that
-was wanted for extraction. The three terms are now of similar size, so no single change
-gives much more. The next steps in order of cost are a lower TIA transimpedance (every
-dB of conversion gain given up at ff_3v6_85, which reads +0.1 dB, is a dB of rejection),
-32 quad units a device, and a larger TCA.
+Attempt 6 is the circuit as committed. It meets the row on the schematic with 2.4 dB
+to spare, short of the 4 dB that was wanted for extraction. The three terms are now of
+similar size, so no single change gives much more. The next steps in order of cost are
+a lower TIA transimpedance, 32 quad units a device, and a larger TCA. Conversion gain at
+ff_3v6_85 reads -0.27 dB, so about 1.7 dB of transimpedance can be given up before the
+-2 dB aim, and each dB of it is a dB of rejection.
 
 Bias and transconductor
 -----------------------
@@ -195,6 +198,15 @@ Replica loop node at 0.1 V
     The first vifcm follower (one hv PMOS of 20/1 um) needed 1.45 V of Vsg for the
     200 uA of its pull-up, which held ntail at 0.10 V and put M3R in triode. MF was made
     200/1 um, which brings ntail to 0.65 V at tt and 0.45 V at ff_3v6_85.
+
+Gm at 20 MHz above its DC value
+    With M3 and M4 at 68/15.6 um like M1, an AC run of balix_tca with balix_bias read a
+    Gm of 7.70 mS at 20 MHz against 6.70 mS at DC (+1.2 dB, 9 degrees of lag). The
+    followers M5 and M6 lag on the M3 and M4 gates, so less of the M3 current is taken
+    back at the IF, and the planted-offset check of ``make dr3`` read 1.1 dB above
+    20 log10(Vif/2Vos). M3 and M4 went back to 48/11 um, which gives +0.6 dB at 20 MHz.
+    Doubling the follower current and width as well gave +0.4 dB for 2.6 mW, which was
+    not taken because the power is close to its limit.
 
 Flat range not found in the TCA sweep
     Without a tail sink the TCA's Gm falls slowly past 2A0, and the 260 ns sweep ended

@@ -1,21 +1,21 @@
 Recorded runs
 =============
 
-Every figure here is from the schematic: the five leaf cells netlisted by xschem, with
+Every figure here is from the schematic: the leaf cells netlisted by xschem, with
 junction areas and estimated wire loads, simulated in ngspice 45 with the IHP SG13G2
 models. No layout has been drawn, so nothing here is extracted, and no model exists yet.
-The runs were made on 2026-12-23 on the source of commit e1bd755, whose circuit the
-later commits do not change.
+The runs were made on 2026-12-23. The core rework runs name their commit, and the
+sections after them were made on the source of commit e1bd755, the first circuit.
 
 Core rework runs
 ----------------
 
-These runs were made with ``signoff sim`` at -j 3 on the source of commit c34a3f5
-(grounded TCA of 68/15.6 um units, npn cascode, 16 quad units a device, LO at 0.35 on
-the bases, vlob made in the quad) with balix_tia and balix_outbuf as in the first
-circuit. They are schematic runs. Function, compression, output_match, breakdown,
-tia_loop and the sign-off itself were not rerun with this core, so the figures for them
-in the next section belong to the first circuit.
+These runs were made with ``signoff sim`` at -j 3 on the source of commit 9017142
+(grounded TCA with M1 and M2 of 68/15.6 um and M3 and M4 of 48/11 um units, npn
+cascode, 16 quad units a device, LO at 0.35 on the bases, vlob made in the quad) with
+balix_tia and balix_outbuf as in the first circuit. They are schematic runs. Function,
+output_match, breakdown, tia_loop and the sign-off itself were not rerun with this
+core, so the figures for them in the next section belong to the first circuit.
 
 .. list-table::
    :header-rows: 1
@@ -26,22 +26,27 @@ in the next section belong to the first circuit.
      - ff_3v6_85
      - Limit
    * - lo_leakage, worst of 16 samples (dB)
-     - 32.26
+     - 32.37
      -
      -
      - >= 30 dB
    * - conversion_gain (dB)
-     - 2.42
-     - 3.82
-     - 0.12
+     - 1.94
+     - 3.35
+     - -0.27
      - >= -3 dB
+   * - compression (dB)
+     - COMPTT
+     - COMPSS
+     - COMPFF
+     - <= 1 dB
    * - replica_stability (deg)
-     - 62.7
-     - 65.4
-     - 59.6
+     - 68.6
+     - 72.1
+     - 65.1
      - >= 45 deg
    * - bias_startup, 10 ns ramp (us)
-     - 3.74
+     - 3.79
      -
      -
      - <= 10 us
@@ -51,16 +56,16 @@ in the next section belong to the first circuit.
      -
      - <= 10 us
    * - power (mW)
-     - 82.8
+     - 82.9
      -
      -
      - <= 90 mW
 
-The 16 LO leakage samples read, in order of sample: 32.9, 36.8, 37.2, 32.3, 35.7, 36.9,
-35.8, 46.1, 45.3, 43.6, 38.1, 46.3, 46.8, 36.2, 37.9 and 41.4 dB, with the wanted
-sideband between -22.25 and -21.92 dBm (IF 14.3 mV peak per side). ``make lo-leakage``
+The 16 LO leakage samples read, in order of sample: 32.7, 36.4, 37.2, 32.4, 35.7, 37.0,
+35.7, 46.4, 45.4, 43.9, 38.4, 45.9, 47.2, 36.2, 38.1 and 41.6 dB, with the wanted
+sideband between -22.27 and -21.93 dBm (IF 15.1 mV peak per side). ``make lo-leakage``
 writes the list and ``doc/lo_leakage_hist.png``. The attempts before it are in the design
-notes. Four full 16-sample runs were made on this branch.
+notes. Five full 16-sample runs were made on this branch.
 
 Headroom from ``make oppoint``. Every margin must be at least 0.2 V: Vds less the
 overdrive for M1 and the replica M3R, Vce at the LO peak for the quad, and the lowest
@@ -69,16 +74,16 @@ Vce over the LO cycle for the cascode.
 ==========================  =====  ==========  =========
 Figure (V)                  tt     ss_3v0_m40  ff_3v6_85
 ==========================  =====  ==========  =========
-M1 Vds                      1.678  1.429       1.843
-M1 overdrive                0.974  1.130       0.821
-M1 margin                   0.705  0.299       1.022
-M3R margin                  0.518  0.652       0.366
+M1 Vds                      1.678  1.428       1.842
+M1 overdrive                0.976  1.132       0.824
+M1 margin                   0.701  0.296       1.018
+M3R margin                  0.521  0.654       0.369
 VB                          0.850  0.954       0.746
-quad Vce, DC                0.527  0.550       0.438
+quad Vce, DC                0.527  0.549       0.439
 quad Vce, LO peak           0.410  0.438       0.323
-cascode Vce, DC             0.450  0.470       0.450
-cascode Vce, lowest         0.448  0.466       0.448
-level follower sink Vds     0.963  0.740       1.125
+cascode Vce, DC             0.451  0.471       0.450
+cascode Vce, lowest         0.448  0.466       0.449
+level follower sink Vds     0.963  0.739       1.125
 ==========================  =====  ==========  =========
 
 ``make tca-dc`` with the grounded TCA:
@@ -86,17 +91,26 @@ level follower sink Vds     0.963  0.740       1.125
 ==========================  =====  ==========  =========
 Figure                      tt     ss_3v0_m40  ff_3v6_85
 ==========================  =====  ==========  =========
-TCA current (mA)            6.65   11.20       3.93
+TCA current (mA)            6.69   11.24       3.97
 A0, square law (V)          0.134  0.150       0.118
-Gm (mS)                     6.84   10.33       4.67
-flat range, 1 dB (V)        1.48   1.53        1.49
+Gm (mS)                     6.70   10.10       4.60
+flat range, 1 dB (V)        1.64   1.68        1.60
 ==========================  =====  ==========  =========
 
 At ss_3v0_m40 each cascode unit carries 2.8 mA, under the kit's 3 mA for an Nx=1
 npn13G2 but close to it.
 
-``make offset-split`` split sample 2 of the TCA offset deck (-67.1 uV) into its device
+``make offset-split`` split sample 2 of the TCA offset deck (-67.6 uV) into its device
 groups. The design notes give the table.
+
+``make dr3`` with this core read 211.3 dB with mismatch off. With the planted 0.53 mV
+offset it read 27.09 dB against 20 log10(Vif/2Vos) = 26.49 dB for 22.4 mV of IF at the
+gates, an error of +0.60 dB, so the check failed its 0.5 dB tolerance. An AC run of
+balix_tca with balix_bias gives a Gm of 7.22 mS at 20 MHz against 6.72 mS at DC
+(+0.62 dB), because the followers lag on the M3 and M4 gates. The planted DC offset is
+therefore converted 0.6 dB more weakly than the IF, and the bench reads the circuit
+correctly. The check stays failed until the follower pole moves or the check allows for
+the ratio.
 
 Sign-off run
 ------------

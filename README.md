@@ -32,9 +32,9 @@ written, so no figure is from a layout or a model.
 | Row | Limit | tt | ss_3v0_m40 | ff_3v6_85 | Status |
 |---|---|---|---|---|---|
 | function, whole circuit from power-up | >= -3 dB | 1.04 dB | 2.28 dB | -0.86 dB | met (schematic) |
-| conversion gain, 20 MHz IF (core) | >= -3 dB | 2.42 dB | 3.82 dB | 0.12 dB | met (schematic) |
+| conversion gain, 20 MHz IF (core) | >= -3 dB | 1.94 dB | 3.35 dB | -0.27 dB | met (schematic) |
 | compression at -12 dBm wanted | <= 1 dB | 0.07 dB | 0.33 dB | 0.02 dB | met (schematic) |
-| LO leakage, worst of 16 samples at -22 dBm wanted (core) | >= 30 dB | 32.3 dB | | | met (schematic) |
+| LO leakage, worst of 16 samples at -22 dBm wanted (core) | >= 30 dB | 32.4 dB | | | met (schematic) |
 | output return loss at 2.44 GHz | >= 10 dB | 19.3 dB | 18.9 dB | 18.4 dB | met (schematic) |
 | highest npn13G2 Vce at 3.6 V | <= 1.5 V | 1.40 V | 1.36 V | 1.33 V | met (schematic) |
 | supply power (core) | <= 90 mW | 82.8 mW | | | met (schematic) |
@@ -64,8 +64,10 @@ Two commands do all the set-up on a fresh machine, from the repository root:
 The design-review runs are make targets whose results are kept in `doc/runs.rst`:
 `make tca-dc` (DC sweep of balix_tca at the three corners), `make oppoint` (headroom at
 the three corners), `make replica-loop` (replica loop margin at the three corners),
-`make lo-leakage` (the 16 LO leakage samples as a list and `doc/lo_leakage_hist.png`) and `make dr3` (LO leakage with mismatch off, then with a planted input
-offset in a copy of the project).
+`make lo-leakage` (the 16 LO leakage samples as a list and `doc/lo_leakage_hist.png`),
+`make offset-split` (the input offset of one TCA sample split over its device groups)
+and `make dr3` (LO leakage with mismatch off, then with a planted input offset in a copy
+of the project).
 
 The project needs these tools, which the machine image provides: ngspice, xschem, the IHP
 SG13G2 PDK under `$PDK_ROOT`, Python 3 with venv, and `signoff`. `signoff` is the
