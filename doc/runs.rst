@@ -36,9 +36,9 @@ core, so the figures for them in the next section belong to the first circuit.
      - -0.27
      - >= -3 dB
    * - compression (dB)
-     - COMPTT
-     - COMPSS
-     - COMPFF
+     - 0.094
+     - 0.318
+     - 0.033
      - <= 1 dB
    * - replica_stability (deg)
      - 68.6

@@ -33,7 +33,7 @@ written, so no figure is from a layout or a model.
 |---|---|---|---|---|---|
 | function, whole circuit from power-up | >= -3 dB | 1.04 dB | 2.28 dB | -0.86 dB | met (schematic) |
 | conversion gain, 20 MHz IF (core) | >= -3 dB | 1.94 dB | 3.35 dB | -0.27 dB | met (schematic) |
-| compression at -12 dBm wanted | <= 1 dB | 0.07 dB | 0.33 dB | 0.02 dB | met (schematic) |
+| compression at -12 dBm wanted (core) | <= 1 dB | 0.09 dB | 0.32 dB | 0.03 dB | met (schematic) |
 | LO leakage, worst of 16 samples at -22 dBm wanted (core) | >= 30 dB | 32.4 dB | | | met (schematic) |
 | output return loss at 2.44 GHz | >= 10 dB | 19.3 dB | 18.9 dB | 18.4 dB | met (schematic) |
 | highest npn13G2 Vce at 3.6 V | <= 1.5 V | 1.40 V | 1.36 V | 1.33 V | met (schematic) |
