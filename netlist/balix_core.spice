@@ -6,7 +6,7 @@ xtca vcc gnd gp gn nbias qep qen balix_tca
 xquad vcc gnd nbias lop lon qep qen tinp tinn balix_quad
 
 * WIRE LOADS
-* Estimated until the core is drawn: TCA drains to quad emitters run about 150 um
+* Estimated until the core is drawn: TCA drains to the cascode emitters run about 150 um
 * along the transconductor array.
 xcqep qep gnd cparasitic C=30f
 xcqen qen gnd cparasitic C=30f
