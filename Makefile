@@ -7,13 +7,13 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/balix.toml
-CELLS := balix_bias balix_tca balix_quad balix_tia balix_outbuf
+CELLS := balix_bias balix_ifin balix_tca balix_quad balix_tia balix_outbuf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNERS := tt ss_3v0_m40 ff_3v6_85
 JOBS ?= 2
 comma := ,
 
-.PHONY: all netlists venv run test signoff tca-dc oppoint crossings dr3 clean
+.PHONY: all netlists venv run test signoff tca-dc oppoint replica-loop lo-leakage offset-split crossings dr3 clean
 
 all: venv netlists
 
@@ -64,6 +64,21 @@ crossings: all
 	    signoff sim tools/crossings.toml $$bench --corner $(subst $(eval) ,$(comma),$(CROSSINGS)) -j $(JOBS) \
 	        --out build/signoff/crossings.$$bench || exit 1; \
 	done 2>&1 | tee build/crossings.log
+
+replica-loop: all
+	for corner in $(CORNERS); do signoff sim $(CONFIG) replica_loop --corner $$corner; done 2>&1 | tee build/replica_loop.log
+
+# The 16 samples as a list and a histogram; doc/lo_leakage_hist.png is this target's output.
+LO_RUN := build/signoff/balix.sim.lo_leakage
+lo-leakage: all
+	signoff sim $(CONFIG) lo_leakage --corner tt -j 3 | tee build/lo_leakage.log
+	$(PY) tools/lo_hist.py $(LO_RUN)/spec/lo_leakage doc/lo_leakage_hist.png | tee build/lo_leakage_samples.txt
+
+# Input offset of one TCA sample split over its device groups (design review DR2)
+SPLIT := build/offset_split
+offset-split: all
+	signoff sim $(CONFIG) tca_offset --corner tt --out $(SPLIT)
+	$(PY) -m balix_meas.offset split $(SPLIT) --seed 2 | tee build/offset_split.log
 
 clean:
 	rm -rf build

@@ -4,6 +4,151 @@ Design notes
 Each failure met while building BALIX, with its cause and the fix. Figures name the run
 that showed them. All are schematic simulations.
 
+Core after the first circuit
+----------------------------
+
+The TCA sources are now grounded and the tail sink is gone. With the crossed pairs on a
+grounded source the square-law terms still cancel, so i_p - i_n = 2kVB vin holds up to
+|vin| = 2A0 as before. Past 2A0 the Gm falls slowly instead of clipping, because no tail
+limits the current. The replica in balix_bias (M1R, four units of M3R, MQ, MQ0) now
+moves vifcm instead of a tail gate: MQ0 sources 4 I(M1R)/54 into ntaildrv against M3R,
+and the PMOS follower MF drives vifcm and the IF bias network from ntail. C1 (10 pF) on
+ntail is the loop's dominant pole. The TIA's PMOS sources are fed from pbias, which
+carries one M1 unit and one M3 unit (M1P, M3P) at the TCA's own gate voltages, so the
+quad collectors still get exactly the TCA current.
+
+M1 and M2 units are 68/15.6 um, 2.7 times the area of the first 36/11 um units. The
+area lowers the threshold part of the input offset, and the longer L loses less to
+mobility reduction at 1 V of overdrive. M3 and M4 units are 48/11 um, the same W/L at
+half the gate, because their offset counts only A0/VB as much and their gate is the
+load of the followers M5 and M6. The M1 gate is about 50 pF a side, so balix_ifin has
+28 MIM units a side.
+
+The quad is 16 separate Nx=1 units per device on the emitter nodes ep and en. An npn
+common-base cascode (QC1, QC2, two Nx=1 units a side) keeps the TCA drains off ep and
+en. Its base (vcasb) and the quad base level (vlob) are made in balix_quad from the
+quad collector common mode: a rhigh divider from tinp and tinn sets tap1 at 0.78 and
+tap2 at 0.645 of it, an npn follower drops each tap by a Vbe, and two diodes in series
+lift it by two Vbe. The quad emitters then sit near 0.78 and the TCA drains near 0.645
+of the collector level, so the quad and cascode Vce are fixed fractions of it that grow
+with the supply. The LO reaches the bases through a resistive attenuator (R9 130 ohm,
+R11 70 ohm, R1 66.7 ohm to vlob) that keeps 50 ohm at the port and puts 0.35 of the LO
+on the bases.
+
+balix_core lost the ports ntail and vlob. vlob from balix_tia is no longer used by the
+core. The IF coupling caps and bias resistors are in the leaf balix_ifin, outside the
+drawn core.
+
+LO leakage mechanism
+--------------------
+
+These runs are scratch decks on the schematic at tt. Mismatch was off everywhere and one
+npn13G2 unit got an area factor of 1.1 (the kit's one-sigma draw) through a copy of the
+kit's mismatch subcircuit with the area as a parameter. Each run reads the LO over the
+wanted sideband as a phasor, with the IF and inverted IF averaged as in the bench. We
+used single units instead of sample 2 because setting ``mm_ok=0`` on any instance
+shifts the random draws of every instance after it: sample 5 of a TCA offset deck moved
+from -30 uV to +9 uV when the mismatch of the start-up device MS1 alone was turned off.
+The sum over n units of one kind is sqrt(n) times one unit's figure.
+
+First cascode core (8 quad units, 4 cascode units a side, no attenuator, 36/11 um TCA):
+
+=================================================  ==================  =====
+Change                                             one unit, LO/wanted  dB
+=================================================  ==================  =====
+quad unit, as built                                2.4e-3              52.4
+quad unit, 16 units per device                     1.9e-3              54.6
+quad unit, LO EMF 0.6x                             1.6e-3              55.8
+quad unit, LO EMF 0.4x                             2.2e-3              53.2
+cascode unit, as built                             1.25e-2             38.1
+cascode unit, Vce raised 0.2 V                     1.21e-2             38.3
+cascode unit, 8 units a side                       1.23e-2             38.2
+cascode unit, 15 fF wire load on ep removed        1.25e-2             38.0
+cascode unit, LO EMF 0.6x                          6.8e-3              43.3
+cascode unit, LO EMF 0.4x                          4.0e-3              48.0
+=================================================  ==================  =====
+
+With the cascode the emitter nodes are no longer filtered by the TCA drains, so they
+follow the higher base and carry a 2LO ripple of about 0.3 V peak to peak. A cascode
+unit's collector capacitance (collector-base and collector-substrate, about 2.5 fF) is
+scaled by its area draw, and the difference between the two sides' 2LO currents is
+commutated into LO. The figure does not move with the cascode's Vce, its current density
+or the symmetric load on ep, and it follows the LO swing, so fewer cascode units and a
+smaller LO swing are the levers. The cascode alone gave a sigma of 3.5e-2 (29 dB).
+
+Two cascode units a side, 48/11 um TCA, LO attenuator:
+
+=================================================  ==================  =====
+Change                                             one unit, LO/wanted  dB
+=================================================  ==================  =====
+8 quad units, LO 0.45 at the bases, quad unit      2.1e-3              53.7
+8 quad units, LO 0.45, cascode unit                5.1e-3              45.9
+4 quad units, LO 0.45, quad unit                   8.4e-3              41.5
+16 quad units, LO 0.45, quad unit                  7.5e-4              62.5
+16 quad units, LO 0.45, cascode unit               5.4e-3              45.3
+16 quad units, LO 0.40, quad unit                  7.6e-4              62.4
+16 quad units, LO 0.35, quad unit                  8.8e-4              61.1
+16 quad units, LO 0.35, cascode unit               4.1e-3              47.8
+32 quad units, LO 0.45, quad unit                  4.7e-4              66.6
+32 quad units, LO 0.35, quad unit                  4.2e-4              67.6
+32 quad units, LO 0.35, cascode unit               4.2e-3              47.5
+=================================================  ==================  =====
+
+At this current a quad unit's figure falls faster than 1/N up to 16 units (the units
+run at a lower current density and switch more alike), so 16 units a device cut the
+quad's sigma from 1.2e-2 to 7.0e-3. 32 units would give 4.7e-3 for twice the layout.
+With 16 units and the LO at 0.35 the quad and cascode give sigmas of 7.0e-3 and
+8.1e-3. The LO at 0.35 costs 0.24 dB of conversion gain.
+
+The TCA's input offset is the third term, 2 Vos/Vif with Vif the IF at the gates. With
+the TIA fixed, a larger Gm lowers Vif for the same output, so only the offset per unit
+of Gm counts, which falls with the TCA area. In the whole circuit at tt with the
+48/11 um TCA, the DC difference of the TCA drain currents over the 16 samples was
+0.9 uA rms (1.1e-2 against the wanted sideband). The ``make offset-split`` run of
+sample 2 of the TCA offset deck with the 68/15.6 um units reads:
+
+=====  ========  =====  ========
+Group  Vos (uV)  Group  Vos (uV)
+=====  ========  =====  ========
+M1     37.7      M5     42.5
+M2     -105.6    M6     -21.3
+M3     -4.5      M7     -5.7
+M4     2.9       M8     -13.5
+=====  ========  =====  ========
+
+The groups add up to the -67.6 uV of the whole sample. The split turns a group's
+mismatch on alone through a copy of the kit's hv MOS mismatch cards whose draws are
+scaled by an instance parameter, so every draw is still taken and the other devices
+keep theirs. The same sample with the 48/11 um units read 53.3 and -149.7 uV for M1
+and M2, which is the expected 1/sqrt(2). The followers M5 and M6 now count about as
+much as M1 and M2, through VB on the M3 and M4 gates.
+
+Signal current against the TIA. The LO and the wanted sideband both pass the TIA, so at
+a fixed -22 dBm output every term falls as the transimpedance falls and the IF needed
+rises. Sample 10 of the 48/11 um core, which read 29.5 dB with the TIA as built, read
+30.6 dB with Rf of a scratch TIA copy lowered by 1.1 dB (IF 17.2 mV peak).
+
+LO leakage attempts
+-------------------
+
+==  ===================================================================  ===========
+#   Circuit (schematic, tt, TIA as built)                                Worst of 16
+==  ===================================================================  ===========
+1   first circuit, TCA drains on the quad emitters                       -0.56 dB
+2   grounded TCA (48/11 um), cascode 2 a side, 8 quad units, LO 0.45     28.35 dB
+3   as 2 with 16 quad units, LO 0.35                                     29.53 dB
+4   as 3 with 68/15.6 um TCA units, IF 13.9 mV (wanted -22.25 dBm)      32.02 dB
+5   as 4 with the IF at 14.3 mV for -22.0 dBm                            32.26 dB
+6   as 5 with M3 and M4 at 48/11 um, IF 15.1 mV                          32.37 dB
+==  ===================================================================  ===========
+
+Attempt 6 is the circuit as committed. It meets the row on the schematic with 2.4 dB
+to spare, short of the 4 dB that was wanted for extraction. The three terms are now of
+similar size, so no single change gives much more. The next steps in order of cost are
+a lower TIA transimpedance, 32 quad units a device, and a larger TCA. Conversion gain at
+ff_3v6_85 reads -0.27 dB, so about 1.7 dB of transimpedance can be given up before the
+-2 dB aim, and each dB of it is a dB of rejection.
+
 Bias and transconductor
 -----------------------
 
@@ -48,6 +193,25 @@ Array instances through @
     ``benches/tca_dc.sp`` therefore takes A0 as Vgs of M3 less the threshold of the
     replica M3R at the same source voltage, and ``benches/oppoint.sp`` takes Vth from the
     replica M1R.
+
+Replica loop node at 0.1 V
+    The first vifcm follower (one hv PMOS of 20/1 um) needed 1.45 V of Vsg for the
+    200 uA of its pull-up, which held ntail at 0.10 V and put M3R in triode. MF was made
+    200/1 um, which brings ntail to 0.65 V at tt and 0.45 V at ff_3v6_85.
+
+Gm at 20 MHz above its DC value
+    With M3 and M4 at 68/15.6 um like M1, an AC run of balix_tca with balix_bias read a
+    Gm of 7.70 mS at 20 MHz against 6.70 mS at DC (+1.2 dB, 9 degrees of lag). The
+    followers M5 and M6 lag on the M3 and M4 gates, so less of the M3 current is taken
+    back at the IF, and the planted-offset check of ``make dr3`` read 1.1 dB above
+    20 log10(Vif/2Vos). M3 and M4 went back to 48/11 um, which gives +0.6 dB at 20 MHz.
+    Doubling the follower current and width as well gave +0.4 dB for 2.6 mW, which was
+    not taken because the power is close to its limit.
+
+Flat range not found in the TCA sweep
+    Without a tail sink the TCA's Gm falls slowly past 2A0, and the 260 ns sweep ended
+    before Gm was 1 dB down. The sweep now runs 400 ns. The square-law A0 in the same
+    bench divides the M3R current by its four units.
 
 Quad, TIA and followers
 -----------------------
@@ -94,6 +258,12 @@ HBT self-heating in the operating point
     in every npn13G2 instance (an instance ``format`` in the schematics). The largest
     dissipation is about 6 mW in an output follower, so the Vbe shifts that are left out
     are some tens of mV at most. Figures with self-heating on are not run.
+
+Self-heating back on in the quad
+    Every npn13G2 of balix_quad (64 quad units, 4 cascode units and the six level
+    devices) now runs with the kit's default self-heating. The operating point converged
+    at the three corners and in all 16 LO leakage samples, so
+    no instance of the core needs it off. balix_tia and balix_outbuf keep ``selft=0``.
 
 Benches an order of magnitude slower than planned
     The first whole-circuit conversion run took 5.5 min at tt, most of it in some 470

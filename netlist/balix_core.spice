@@ -1,11 +1,12 @@
 * balix_core: transconductor and switching quad, the drawn part of BALIX
 
-.subckt balix_core vcc gnd ifp ifn lop lon ntail nbias vifcm vlob tinp tinn
-xtca vcc gnd ifp ifn ntail nbias vifcm qep qen balix_tca
-xquad gnd lop lon vlob qep qen tinp tinn balix_quad
+.subckt balix_core vcc gnd ifp ifn lop lon nbias vifcm tinp tinn
+xifin gnd ifp ifn vifcm gp gn balix_ifin
+xtca vcc gnd gp gn nbias qep qen balix_tca
+xquad vcc gnd nbias lop lon qep qen tinp tinn balix_quad
 
 * WIRE LOADS
-* Estimated until the core is drawn: TCA drains to quad emitters run about 150 um
+* Estimated until the core is drawn: TCA drains to the cascode emitters run about 150 um
 * along the transconductor array.
 xcqep qep gnd cparasitic C=30f
 xcqen qen gnd cparasitic C=30f

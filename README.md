@@ -17,28 +17,30 @@ OP1dB. A beta-multiplier bias generator with a TCA replica feeds every block.
             │M1..M6 │qe│           │          │ (rsil)    │   │ + series │ rfn  0.2 pF/side
             └───┬───┘  └─────┬─────┘          └─────┬─────┘   └────┬─────┘
  lop/lon ─┤├── 50 ohm ──────►┘ bases at vlob        │              │
-            nbias, ntail, pbias, vifcm from balix_bias, vlob from balix_tia
+            nbias, pbias, vifcm from balix_bias; vlob and the cascode base made in the quad
 ```
 
 ## Results
 
 All figures are schematic simulations (the leaf cells netlisted by xschem, with junction
-areas and estimated wire loads) from the sign-off run recorded in `doc/runs.rst`, made on
-the source of commit e1bd755. Nothing is drawn or extracted yet, and the model is not
+areas and estimated wire loads), recorded in `doc/runs.rst`. Rows marked (core) come from
+the runs of the reworked core (grounded TCA, npn cascode, 16 quad units a device). The
+other rows come from the sign-off run of the first circuit on commit e1bd755 and were not
+rerun with the new core. Nothing is drawn or extracted yet, and the model is not
 written, so no figure is from a layout or a model.
 
 | Row | Limit | tt | ss_3v0_m40 | ff_3v6_85 | Status |
 |---|---|---|---|---|---|
 | function, whole circuit from power-up | >= -3 dB | 1.04 dB | 2.28 dB | -0.86 dB | met (schematic) |
-| conversion gain, 20 MHz IF | >= -3 dB | 1.03 dB | 2.35 dB | -0.89 dB | met (schematic) |
-| compression at -12 dBm wanted | <= 1 dB | 0.07 dB | 0.33 dB | 0.02 dB | met (schematic) |
-| LO leakage, worst of 16 samples | >= 30 dB | -0.56 dB | | | missed (schematic), open |
+| conversion gain, 20 MHz IF (core) | >= -3 dB | 1.94 dB | 3.35 dB | -0.27 dB | met (schematic) |
+| compression at -12 dBm wanted (core) | <= 1 dB | 0.09 dB | 0.32 dB | 0.03 dB | met (schematic) |
+| LO leakage, worst of 16 samples at -22 dBm wanted (core) | >= 30 dB | 32.4 dB | | | met (schematic) |
 | output return loss at 2.44 GHz | >= 10 dB | 19.3 dB | 18.9 dB | 18.4 dB | met (schematic) |
 | highest npn13G2 Vce at 3.6 V | <= 1.5 V | 1.40 V | 1.36 V | 1.33 V | met (schematic) |
-| supply power | <= 90 mW | 78.9 mW | | | met (schematic) |
+| supply power (core) | <= 90 mW | 82.8 mW | | | met (schematic) |
 | TIA loop phase margin | >= 45 deg | 79.3 deg | 88.5 deg | 75.0 deg | met (schematic) |
-| replica loop phase margin | >= 45 deg | 83.5 deg | 83.0 deg | 84.4 deg | met (schematic) |
-| bias start-up, 10 ns and 1 ms ramps | <= 10 us | 6.1 us | 5.5 us | 6.9 us | met (schematic) |
+| replica loop phase margin (core) | >= 45 deg | 62.7 deg | 65.4 deg | 59.6 deg | met (schematic) |
+| bias start-up, 10 ns and 1 ms ramps (core, tt only) | <= 10 us | 3.7 us | | | met (schematic) |
 | OIP3 - OP1dB | >= 14 dB | | | | open, no model |
 | model against transistors | <= 0.5 dB | | | | open, no model |
 
@@ -61,8 +63,11 @@ Two commands do all the set-up on a fresh machine, from the repository root:
 `make signoff` runs the sign-off on `signoff/balix.toml` and prints `signoff/pending`.
 The design-review runs are make targets whose results are kept in `doc/runs.rst`:
 `make tca-dc` (DC sweep of balix_tca at the three corners), `make oppoint` (headroom at
-the three corners) and `make dr3` (LO leakage with mismatch off, then with a planted input
-offset in a copy of the project).
+the three corners), `make replica-loop` (replica loop margin at the three corners),
+`make lo-leakage` (the 16 LO leakage samples as a list and `doc/lo_leakage_hist.png`),
+`make offset-split` (the input offset of one TCA sample split over its device groups)
+and `make dr3` (LO leakage with mismatch off, then with a planted input offset in a copy
+of the project).
 
 The project needs these tools, which the machine image provides: ngspice, xschem, the IHP
 SG13G2 PDK under `$PDK_ROOT`, Python 3 with venv, and `signoff`. `signoff` is the
@@ -77,11 +82,12 @@ packages (numpy, scipy, scikit-rf, matplotlib, pytest) are installed from PyPI i
 |---|---|---|
 | balix | vcc gnd ifp ifn lop lon rfp rfn | the whole IP |
 | balix_open | as balix, plus outp outn fbp fbn ntail ntaildrv | balix with its two feedback loops brought out for the loop benches; balix ties each pair |
-| balix_core | vcc gnd ifp ifn lop lon ntail nbias vifcm vlob tinp tinn | TCA and quad; ntail replaces pbias, which only the TIA uses |
-| balix_bias | vcc gnd nbias ntail pbias vifcm ntaildrv | ntail is the replica's own tail bias, apart from nbias; ntaildrv is the replica loop's driving end, tied to ntail above |
-| balix_tca | vcc gnd ifp ifn ntail nbias vifcm qep qen | |
-| balix_quad | gnd lop lon vlob qep qen tinp tinn | |
-| balix_tia | vcc gnd tinp tinn nbias pbias outp outn fbp fbn vlob | Rf runs from fbp to tinp, so the loop can be opened; vlob is made here because it follows the quad collector level |
+| balix_core | vcc gnd ifp ifn lop lon nbias vifcm tinp tinn | IF input network, TCA and quad; vlob and the cascode base are made in the quad |
+| balix_bias | vcc gnd nbias ntail pbias vifcm ntaildrv | ntail is the gate of the vifcm follower; ntaildrv is the replica loop's driving end, tied to ntail above |
+| balix_ifin | gnd ifp ifn vifcm gp gn | IF coupling caps and bias resistors, not drawn |
+| balix_tca | vcc gnd gp gn nbias qep qen | sources grounded, no tail sink |
+| balix_quad | vcc gnd nbias lop lon qep qen tinp tinn | quad, cascode, LO attenuator, vlob and cascode base |
+| balix_tia | vcc gnd tinp tinn nbias pbias outp outn fbp fbn vlob | Rf runs from fbp to tinp, so the loop can be opened; its vlob output is no longer used by the core |
 | balix_outbuf | vcc gnd inp inn nbias rfp rfn | |
 
 Leaf cells are xschem schematics in `cells/`, netlisted into `build/netlist/` by the
@@ -91,13 +97,16 @@ are plain ngspice decks in `benches/`, and the measurements are the Python packa
 
 ## Simulation notes
 
-- Every npn13G2 is simulated with self-heating off (`selft=0`), because the operating
-  point failed with it in a mismatch sample. The design notes give the case.
+- The npn13G2 devices of balix_quad are simulated with self-heating on, and the operating
+  point converged at the three corners and in every LO leakage sample. Those of balix_tia
+  and balix_outbuf still have it off (`selft=0`), because the operating point failed
+  with it in a mismatch sample of the first circuit. The design notes give the case.
 - The simulator options carry `rshunt=1e10`, without which the whole circuit's operating
   point falls back to ngspice's transient operating point.
 - Sinks and mirrors are kit devices with `m`. M1 to M4 of the TCA are 16 separate unit
   instances each, and the follower units M5 and M6 are 4 each, so that their length
-  errors average as the LO leakage budget assumes.
+  errors average as the LO leakage budget assumes. Every npn13G2 of the quad and its
+  cascode is a separate Nx=1 instance, because the kit draws the area per instance.
 
 ## Documents
 
