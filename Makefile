@@ -10,8 +10,9 @@ CONFIG := signoff/balix.toml
 CELLS := balix_bias balix_tca balix_quad balix_tia balix_outbuf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNERS := tt ss_3v0_m40 ff_3v6_85
+comma := ,
 
-.PHONY: all netlists venv run test signoff tca-dc oppoint dr3 clean
+.PHONY: all netlists venv run test signoff tca-dc oppoint im3 dr3 clean
 
 all: venv netlists
 
@@ -53,6 +54,12 @@ tca-dc: all
 
 oppoint: all
 	for corner in $(CORNERS); do signoff sim $(CONFIG) oppoint --corner $$corner; done 2>&1 | tee build/oppoint.log
+
+# Two-tone IM3 and OP1dB on transistors, two corners at a time, recorded in doc/runs.rst
+IM3_OUT := build/signoff/im3
+im3: all
+	-signoff sim $(CONFIG) im3 --corner $(subst $(eval) ,$(comma),$(CORNERS)) -j 2 --out $(IM3_OUT) 2>&1 | tee build/im3.log
+	$(PY) -m balix_meas.im3 record $(IM3_OUT)/spec/im3 doc/runs.rst
 
 clean:
 	rm -rf build

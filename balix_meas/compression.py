@@ -67,25 +67,31 @@ def search(measure, target_dbm=TARGET_DBM, tolerance_db=TOLERANCE_DB, small_sign
 
 def deck(body, amplitude, header, netlist, root):
     """The body with its title and .end replaced, and the IF amplitude set last so that it wins."""
-    if not re.search(r"\bif_amplitude\b", body, re.I):
-        raise MeasurementError("the body never uses if_amplitude")
+    return compose(body, {"if_amplitude": amplitude}, header, netlist, root, f"BALIX compression, IF {amplitude:.6g} V peak per side")
+
+
+def compose(body, parameters, header, netlist, root, title):
+    """The body under a new title with header and netlist included first and the parameters set last."""
+    for name in parameters:
+        if not re.search(rf"\b{name}\b", body, re.I):
+            raise MeasurementError(f"the body never uses {name}")
     lines = [line for line in body.splitlines()[1:] if not re.fullmatch(r"\s*\.end\s*", line, re.I)]
     return "\n".join([
-        f"* BALIX compression, IF {amplitude:.6g} V peak per side",
+        f"* {title}",
         f'.include "{header}"',
         f'.include "{netlist}"',
         *(line.replace("$ROOT", str(root)) for line in lines),
-        f".param if_amplitude={amplitude:.9g}",
+        *(f".param {name}={value:.9g}" for name, value in parameters.items()),
         ".end",
         "",
     ])
 
 
-def simulate(folder, index, text):
-    """Run one deck in the folder and measure its record."""
-    path = folder / f"compression_{index}.sp"
+def run(folder, name, text, record_name):
+    """Run one deck as folder/NAME.sp and keep its record as folder/NAME.txt."""
+    path = folder / f"{name}.sp"
     log = path.with_suffix(".log")
-    record = folder / RECORD
+    record = folder / record_name
     record.unlink(missing_ok=True)
     path.write_text(text)
 
@@ -95,10 +101,13 @@ def simulate(folder, index, text):
     if done.returncode or problems:
         raise MeasurementError(f"ngspice failed on {path} (exit {done.returncode}): {problems[0] if problems else 'no message'}; see {log}")
     if not record.exists():
-        raise MeasurementError(f"ngspice ran {path} but wrote no {RECORD}")
+        raise MeasurementError(f"ngspice ran {path} but wrote no {record_name}")
+    return record.rename(folder / f"{name}.txt")
 
-    kept = record.rename(folder / f"compression_{index}.txt")
-    figures, _ = post.conversion(kept)
+
+def simulate(folder, index, text):
+    """Run one deck in the folder and measure its record."""
+    figures, _ = post.conversion(run(folder, f"compression_{index}", text, RECORD))
     return figures
 
 
@@ -111,7 +120,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     try:
-        folder, header, netlist = (_given(value, name) for value, name in
+        folder, header, netlist = (given(value, name) for value, name in
                                    ((options.dir, "SIGNOFF_DIR"), (options.header, "SIGNOFF_HEADER"), (options.netlist, "SIGNOFF_NETLIST")))
         try:
             body = Path(options.body).read_text()
@@ -142,7 +151,7 @@ def main(argv=None):
     return 0
 
 
-def _given(value, variable):
+def given(value, variable):
     value = value or os.environ.get(variable)
     if not value:
         raise MeasurementError(f"{variable} is not set")

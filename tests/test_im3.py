@@ -1,0 +1,306 @@
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from balix_meas import MeasurementError, im3, records, spectrum
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+LO = 2 * np.pi * im3.LO_HZ
+
+
+def uneven_time(stop=500e-9, step=4e-12, seed=3):
+    """A time axis with ragged steps, as ngspice writes it."""
+    steps = step * np.random.default_rng(seed).uniform(0.5, 1.5, int(stop / step * 1.1))
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    return time[time <= stop]
+
+
+def two_tone_signal(time, tone_low, tone_high, lower, upper):
+    return (tone_low * np.cos(2 * np.pi * im3.LOW_HZ * time + 0.3)
+            + tone_high * np.cos(2 * np.pi * im3.HIGH_HZ * time - 1.1)
+            + lower * np.cos(2 * np.pi * im3.PRODUCT_HZ["lower"] * time + 2.0)
+            + upper * np.cos(2 * np.pi * im3.PRODUCT_HZ["upper"] * time - 0.4)
+            + tone_low * (0.3 * np.cos(LO * time) + np.cos(LO * time - 2 * np.pi * 15e6 * time)))
+
+
+def tanh_tones(amplitude, gain=1.2, limit_v=0.5, points=4000):
+    """Tones and products at the load of the ideal tanh upconverter of tests/cases, in dBm."""
+    time = np.arange(points) / points * 200e-9
+    drive = 2 * amplitude * (np.sin(2 * np.pi * 15e6 * time) + np.sin(2 * np.pi * 25e6 * time))
+    baseband = limit_v * np.tanh(gain * drive / limit_v)
+    # each baseband tone reaches the wanted side at half its size
+    spectrum_ = np.fft.rfft(baseband) / points
+    peak = {frequency: abs(spectrum_[int(round(frequency * 200e-9))]) for frequency in (5e6, 15e6, 25e6, 35e6)}
+    return {name: spectrum.dbm(peak[frequency]) for name, frequency in
+            (("tone_low", 15e6), ("tone_high", 25e6), ("lower", 5e6), ("upper", 35e6))}
+
+
+def tanh_wanted(amplitude, gain=1.2, limit_v=0.5):
+    angle = 2 * np.pi * np.arange(256) / 256
+    return np.mean(limit_v * np.tanh(gain * 2 * amplitude * np.cos(angle) / limit_v) * np.cos(angle))
+
+
+def tanh_op1db(gain=1.2, limit_v=0.5):
+    small = tanh_wanted(1e-4, gain, limit_v) / 1e-4
+    amplitude = brentq(lambda a: 20 * np.log10(tanh_wanted(a, gain, limit_v) / a / small) + 1, 1e-3, 1.0, xtol=1e-12)
+    return spectrum.dbm(tanh_wanted(amplitude, gain, limit_v))
+
+
+# TONES AND PRODUCTS
+
+def test_two_tone_reads_each_product_against_its_own_tone():
+    time = uneven_time()
+    signal = two_tone_signal(time, 0.1, 0.08, 0.1 * 10 ** (-60 / 20), 0.08 * 10 ** (-50 / 20))
+    tones = im3.two_tone(time, signal, 300e-9, 500e-9)
+    assert tones.tone_low == pytest.approx(0.1, rel=1e-3)
+    assert tones.tone_high == pytest.approx(0.08, rel=1e-3)
+    assert tones.lower_dbc == pytest.approx(-60.0, abs=0.05)
+    assert tones.upper_dbc == pytest.approx(-50.0, abs=0.05)
+    assert tones.worst() == ("upper", pytest.approx(-50.0, abs=0.05))
+
+
+def test_worst_product_in_the_other_order():
+    time = uneven_time()
+    signal = two_tone_signal(time, 0.1, 0.08, 0.1 * 10 ** (-47 / 20), 0.08 * 10 ** (-58 / 20))
+    tones = im3.two_tone(time, signal, 300e-9, 500e-9)
+    assert tones.lower_dbc == pytest.approx(-47.0, abs=0.05)
+    assert tones.upper_dbc == pytest.approx(-58.0, abs=0.05)
+    assert tones.worst() == ("lower", pytest.approx(-47.0, abs=0.05))
+
+
+def test_two_tone_window_must_be_coherent():
+    time = uneven_time()
+    signal = two_tone_signal(time, 0.1, 0.1, 1e-4, 1e-4)
+    with pytest.raises(MeasurementError, match="not a whole number"):
+        im3.two_tone(time, signal, 310e-9, 500e-9)
+
+
+def write_stages(path, quad, tia, load, stop=500e-9):
+    time = uneven_time(stop)
+    columns = {"quad": two_tone_signal(time, *quad), "tia": two_tone_signal(time, *tia), "load": two_tone_signal(time, *load)}
+    records.write(path, "time", time, columns)
+
+
+def test_stages_from_a_record(tmp_path):
+    path = tmp_path / "im3.txt"
+    write_stages(path, (1e-3, 1e-3, 1e-3 * 10 ** (-70 / 20), 1e-3 * 10 ** (-66 / 20)),
+                 (0.2, 0.2, 0.2 * 10 ** (-55 / 20), 0.2 * 10 ** (-52 / 20)),
+                 (0.1, 0.1, 0.1 * 10 ** (-51 / 20), 0.1 * 10 ** (-54 / 20)))
+    result = im3.stages(path)
+    assert result["quad"].worst() == ("upper", pytest.approx(-66.0, abs=0.05))
+    assert result["tia"].worst() == ("upper", pytest.approx(-52.0, abs=0.05))
+    assert result["load"].worst() == ("lower", pytest.approx(-51.0, abs=0.05))
+    assert spectrum.dbm(result["load"].tone_high) == pytest.approx(spectrum.dbm(0.1), abs=0.01)
+
+
+def test_stages_refuse_unequal_tones(tmp_path):
+    path = tmp_path / "im3.txt"
+    tones = (0.1, 0.1, 1e-5, 1e-5)
+    write_stages(path, tones, tones, (0.1, 0.05, 1e-5, 1e-5))
+    with pytest.raises(MeasurementError, match="tones at the load differ by 6.0"):
+        im3.stages(path)
+
+
+def test_stages_need_every_column(tmp_path):
+    path = tmp_path / "im3.txt"
+    time = uneven_time()
+    records.write(path, "time", time, {"quad": time, "load": time})
+    with pytest.raises(MeasurementError, match="no column tia"):
+        im3.stages(path)
+
+
+def test_stages_need_the_whole_record(tmp_path):
+    path = tmp_path / "im3.txt"
+    tones = (0.1, 0.1, 1e-5, 1e-5)
+    write_stages(path, tones, tones, tones, stop=150e-9)
+    with pytest.raises(MeasurementError, match="shorter than"):
+        im3.stages(path)
+
+
+def test_stages_refuse_missing_and_garbled_records(tmp_path):
+    with pytest.raises(MeasurementError, match="missing"):
+        im3.stages(tmp_path / "im3.txt")
+    with pytest.raises(MeasurementError, match="not a number"):
+        im3.stages(CASES / "garbled_value.txt")
+
+
+# OIP3
+
+def test_oip3_on_the_three_to_one_slope():
+    levels = [(tone, 3 * tone - 2 * 10.0) for tone in (-20.0, -17.0, -14.0)]
+    value, rise, index = im3.oip3(levels)
+    assert value == pytest.approx(10.0, abs=1e-9)
+    assert rise == pytest.approx(3.0)
+    assert index == 0
+
+
+def test_oip3_skips_levels_under_the_floor():
+    # the lowest product sits on the numerical floor and does not rise
+    levels = [(-26.0, -95.0), (-20.0, 3 * -20.0 - 2 * 6.0), (-17.0, 3 * -17.0 - 2 * 6.0)]
+    value, _, index = im3.oip3(levels)
+    assert index == 1
+    assert value == pytest.approx(6.0, abs=1e-9)
+
+
+def test_oip3_needs_the_slope():
+    levels = [(-20.0, -60.0), (-17.0, -54.0), (-14.0, -48.0)]
+    with pytest.raises(MeasurementError, match="slopes 2.00, 2.00"):
+        im3.oip3(levels)
+
+
+def test_oip3_refuses_bad_levels():
+    with pytest.raises(MeasurementError, match="at least two"):
+        im3.oip3([(-20.0, -80.0)])
+    with pytest.raises(MeasurementError, match="must rise"):
+        im3.oip3([(-17.0, -71.0), (-20.0, -80.0)])
+    with pytest.raises(MeasurementError, match="not a number"):
+        im3.oip3([(-20.0, float("nan")), (-17.0, -71.0)])
+
+
+# OP1DB
+
+def tanh_point(amplitude):
+    return 20 * np.log10(amplitude), spectrum.dbm(tanh_wanted(amplitude))
+
+
+def test_op1db_of_a_tanh_limit():
+    points = [tanh_point(amplitude) for amplitude in (0.01, 0.04, 0.06, 0.08, 0.1, 0.12, 0.14, 0.16)]
+    assert im3.op1db(points) == pytest.approx(tanh_op1db(), abs=0.05)
+
+
+def test_op1db_is_an_output_level_not_an_input_level():
+    points = [(level, level + 20.0) for level in (-40.0, -30.0)] + [(-20.0, -2.0)]
+    # gain 20 dB and 2 dB down at -20 dBV in, so 1 dB down at -25 dBV in
+    assert im3.op1db(points) == pytest.approx(-25.0 + 20.0 - 1.0, abs=1e-9)
+
+
+def test_op1db_needs_compression():
+    points = [tanh_point(amplitude) for amplitude in (0.01, 0.02, 0.03)]
+    with pytest.raises(MeasurementError, match="fell by only"):
+        im3.op1db(points)
+    with pytest.raises(MeasurementError, match="small-signal point"):
+        im3.op1db(points[:1])
+
+
+def test_sweep_brackets_and_refines():
+    calls = []
+
+    def measure(amplitude):
+        calls.append(amplitude)
+        return spectrum.dbm(tanh_wanted(amplitude))
+
+    points = im3.sweep(measure)
+    assert calls[0] == im3.SMALL_SIGNAL_V
+    assert len(calls) <= im3.MAX_SWEEP_RUNS + 2
+    assert im3.op1db(points) == pytest.approx(tanh_op1db(), abs=0.03)
+
+
+def test_sweep_gives_up():
+    with pytest.raises(MeasurementError, match="less than 1.0 dB in 4 runs"):
+        im3.sweep(lambda amplitude: 20 * np.log10(amplitude), max_runs=4)
+
+
+# RECORDED TABLE
+
+def summary(oip3, op1db):
+    level = {"tone_amplitude_v": 0.02, "tone_dbm": -20.0, "product_dbm": -80.0}
+    for stage in im3.STAGES:
+        level[stage] = {"lower_dbc": -70.0, "upper_dbc": -60.0, "worst": "upper", "worst_dbc": -60.0}
+    return {"oip3_dbm": oip3, "op1db_dbm": op1db, "oip3_slope": 3.0, "levels": [level]}
+
+
+def test_record_replaces_the_table(tmp_path):
+    for corner, figures in (("tt", (10.0, -5.0)), ("ss", (8.0, -6.5))):
+        (tmp_path / corner).mkdir()
+        (tmp_path / corner / im3.SUMMARY).write_text(json.dumps(summary(*figures)))
+    document = tmp_path / "runs.rst"
+    document.write_text("Runs\n====\n\nTwo-tone\n--------\n\nText before.\n\nOld text.\n\nNext\n----\n\nKept.\n")
+    im3.record(tmp_path, ["tt", "ss"], document, "Two-tone")
+    first = document.read_text()
+    assert "Kept." in first and "Text before." in first
+    difference = next(line for line in first.splitlines() if line.startswith("OIP3 - OP1dB"))
+    assert difference.split()[-2:] == ["15.0", "14.5"]
+
+    (tmp_path / "tt" / im3.SUMMARY).write_text(json.dumps(summary(11.0, -5.0)))
+    im3.record(tmp_path, ["tt", "ss"], document, "Two-tone")
+    second = document.read_text()
+    assert second.count("OIP3 - OP1dB") == 1
+    assert next(line for line in second.splitlines() if line.startswith("OIP3 - OP1dB")).split()[-2:] == ["16.0", "14.5"]
+
+
+def test_record_needs_its_section(tmp_path):
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt" / im3.SUMMARY).write_text(json.dumps(summary(10.0, -5.0)))
+    document = tmp_path / "runs.rst"
+    document.write_text("Runs\n====\n")
+    with pytest.raises(MeasurementError, match="no section"):
+        im3.record(tmp_path, ["tt"], document, "Two-tone")
+
+
+def test_record_refuses_a_garbled_summary(tmp_path):
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt" / im3.SUMMARY).write_text("{oip3")
+    document = tmp_path / "runs.rst"
+    document.write_text("Two-tone\n--------\n\n")
+    with pytest.raises(MeasurementError, match="can't be read"):
+        im3.record(tmp_path, ["tt"], document, "Two-tone")
+
+
+# COMMAND WITH NGSPICE
+
+def run_command(folder, two_tone_body, single_tone_body=CASES / "compression_body_ideal.sp", *options):
+    (folder / "header.spice").write_text("* corner\n")
+    (folder / "cells.spice").write_text("* cells\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    environment = os.environ | {
+        "PYTHONPATH": str(ROOT), "SIGNOFF_DIR": str(folder), "OMP_NUM_THREADS": "1",
+        "SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(folder / "cells.spice"),
+    }
+    command = [sys.executable, "-m", "balix_meas.im3", "--two-tone-body", str(two_tone_body),
+               "--single-tone-body", str(single_tone_body), *options]
+    return subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True)
+
+
+def test_command_on_an_ideal_upconverter(tmp_path):
+    done = run_command(tmp_path, CASES / "im3_body_ideal.sp")
+    assert done.returncode == 0, done.stderr
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines())}
+
+    expected = {amplitude: tanh_tones(amplitude) for amplitude in im3.TONE_LEVELS_V}
+    for amplitude, tones in expected.items():
+        millivolts = f"{amplitude * 1e3:.0f}mv"
+        assert figures[f"tone_{millivolts}_dbm"] == pytest.approx(tones["tone_high"], abs=0.02)
+        assert figures[f"im3_load_{millivolts}_dbc"] == pytest.approx(tones["upper"] - tones["tone_high"], abs=0.1)
+        assert figures[f"im3_quad_{millivolts}_dbc"] < -100
+
+    first = expected[im3.TONE_LEVELS_V[0]]
+    second = expected[im3.TONE_LEVELS_V[1]]
+    oip3 = np.mean([first["tone_high"] + (first["tone_high"] - first["upper"]) / 2,
+                    second["tone_high"] + (second["tone_high"] - second["upper"]) / 2])
+    assert figures["oip3_dbm"] == pytest.approx(oip3, abs=0.1)
+    assert figures["op1db_dbm"] == pytest.approx(tanh_op1db(), abs=0.1)
+    assert figures["oip3_minus_op1db_db"] == pytest.approx(figures["oip3_dbm"] - figures["op1db_dbm"], abs=1e-4)
+    assert json.loads((tmp_path / im3.SUMMARY).read_text())["oip3_levels"] == [1, 2]
+
+
+def test_command_fails_when_ngspice_does(tmp_path):
+    done = run_command(tmp_path, CASES / "compression_body_broken.sp", CASES / "compression_body_broken.sp")
+    assert done.returncode != 0
+    assert "ngspice failed" in done.stderr or "never uses" in done.stderr
+    assert done.stdout == ""
+
+
+def test_command_fails_without_a_record(tmp_path):
+    silent = tmp_path / "silent.sp"
+    silent.write_text((CASES / "compression_body_silent.sp").read_text().replace("if_amplitude", "tone_amplitude"))
+    done = run_command(tmp_path, silent, CASES / "compression_body_ideal.sp", "--skip-op1db")
+    assert done.returncode != 0
+    assert "wrote no im3.txt" in done.stderr
+    assert done.stdout == ""

@@ -21,6 +21,8 @@ ngspice 45 names a complex AC vector over both of its columns (`vx vx`), while o
 | tia_loop | loop_dm_v.txt, loop_dm_i.txt, loop_cm_v.txt, loop_cm_i.txt (AC) | vx ix |
 | replica_loop | loop_v.txt, loop_i.txt (AC) | vx ix |
 | startup | startup.txt | one bias current per column, any names, each with an optional NAME_op column holding its operating point |
+| im3 (two tones) | im3_N.txt, one per level | quad, tia, load: i(vquadp) - i(vquadn), v(outp) - v(outn), v(rfp) - v(rfn) |
+| im3 (single tone) | op1db_N.txt, one per level | as compression |
 
 ## Figures
 
@@ -78,6 +80,25 @@ The first run is at 10 mV and gives the small-signal gain. The IF level is then 
 | if_amplitude_v | IF peak per side at the level |
 | wanted_dbm | wanted sideband at the level |
 | small_signal_gain_db, gain_at_level_db | the two gains |
+
+## Two-tone linearity
+
+`python -m balix_meas.im3` is a command bench like the compression search, with the bodies benches/im3_body.sp (parameter `tone_amplitude`, the peak of each IF tone per side) and benches/compression_body.sp. It first sweeps a single 20 MHz tone for OP1dB: 10 mV for the small-signal gain, then 40 mV and up in 3 dB steps until the gain has fallen by 1 dB, then one more run at the level interpolated between the last two. OP1dB is the wanted output at that level, interpolated linearly in input dB.
+
+The two-tone body puts IF tones at 15 and 25 MHz on each side, raised under a 100 ns raised cosine, and records 500 ns. The wanted tones (LO + 15 and LO + 25 MHz) and the IM3 products (LO + 5 and LO + 35 MHz) are single-bin DFTs over the last 200 ns, resampled to 32768 points. Each product is given against its neighbouring tone, and the larger one is named as the worst. The tones at the load must agree within 1 dB.
+
+The body wires the blocks as balix_open does, with 0 V sources between the quad collectors and the TIA, so the quad output current is read at the bench and the TIA output and load as nets.
+
+OIP3 is P + (P - Pim3)/2 of the upper product at the load, averaged over the lowest pair of neighbouring levels whose products are above -90 dBm and rise at 3 ± 0.75 dB per dB. No such pair is an error. The default levels are 20, 28 and 40 mV (the `im3_levels` entry of [vars] in signoff/balix.toml), and `--skip-op1db` leaves the sweep out.
+
+| Figure | Meaning |
+|---|---|
+| oip3_dbm, op1db_dbm, oip3_minus_op1db_db | the main figure and its parts, at the load |
+| oip3_slope | the IM3 slope of the pair that OIP3 came from |
+| tone_NNmv_dbm | the upper tone at the load for a tone peak of NN mV per side |
+| im3_quad_NNmv_dbc, im3_tia_NNmv_dbc, im3_load_NNmv_dbc | the worse product at each stage |
+
+Each run also leaves im3.json in its folder, and `python -m balix_meas.im3 record FOLDER doc/runs.rst` writes the table of every CORNER/im3.json under FOLDER into the section "Two-tone linearity (make im3)", replacing the table that is there. A corner with no summary is left blank.
 
 ## Plots
 
