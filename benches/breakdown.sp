@@ -25,7 +25,7 @@ cloadn rfn 0 0.2p
 
 .control
 save xdut.xopen.vlob xdut.xopen.tinp xdut.xopen.tinn xdut.xopen.xcore.qep xdut.xopen.xcore.qen
-+ xdut.outp xdut.outn xdut.xopen.xtia.tail
++ xdut.outp xdut.outn xdut.xopen.xtia.tail xdut.xopen.xtia.rq
 + xdut.xopen.xbuf.coll xdut.xopen.xbuf.emitp xdut.xopen.xbuf.emitn
 tran 5p 60n
 if (v(xdut.xopen.vlob)[0] < 1)
@@ -37,10 +37,11 @@ let vce_quad_q3 = v(xdut.xopen.tinp) - v(xdut.xopen.xcore.qen)
 let vce_quad_q4 = v(xdut.xopen.tinn) - v(xdut.xopen.xcore.qen)
 let vce_tia_q1 = v(xdut.outp) - v(xdut.xopen.xtia.tail)
 let vce_tia_q2 = v(xdut.outn) - v(xdut.xopen.xtia.tail)
+let vce_tia_qr = v(xdut.xopen.xtia.rq)
 let vce_buf_q1 = v(xdut.xopen.xbuf.coll) - v(xdut.xopen.xbuf.emitp)
 let vce_buf_q2 = v(xdut.xopen.xbuf.coll) - v(xdut.xopen.xbuf.emitn)
 set wr_singlescale
 set wr_vecnames
-wrdata breakdown.txt vce_quad_q1 vce_quad_q2 vce_quad_q3 vce_quad_q4 vce_tia_q1 vce_tia_q2 vce_buf_q1 vce_buf_q2
+wrdata breakdown.txt vce_quad_q1 vce_quad_q2 vce_quad_q3 vce_quad_q4 vce_tia_q1 vce_tia_q2 vce_tia_qr vce_buf_q1 vce_buf_q2
 .endc
 .end

@@ -15,8 +15,8 @@ xtca vcc 0 ifp ifn ntail nbias vifcm qepa qena balix_tca
 vtailp qepa qep 0
 vtailn qena qen 0
 xquad 0 lop lon vlob qep qen tinp tinn balix_quad
-xtia vcc 0 tinp tinn nbias pbias outp outn outp outn vlob balix_tia
-xbuf vcc 0 outp outn nbias rfp rfn balix_outbuf
+xtia vcc 0 tinp tinn nbias outp outn outp outn vlob nref balix_tia
+xbuf vcc 0 outp outn nref rfp rfn balix_outbuf
 
 * LO and IF ports idle behind their 50 ohm sources
 rlop lop 0 50

@@ -11,63 +11,63 @@ C {ipin.sym} -400 120 0 0 {name=p3 lab=inn}
 C {ipin.sym} -400 160 0 0 {name=p4 lab=nbias}
 C {opin.sym} -400 200 0 0 {name=p5 lab=rfp}
 C {opin.sym} -400 240 0 0 {name=p6 lab=rfn}
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=4 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=coll}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=inp}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=emitp}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=gnd}
-T {Nx=4: 6 mA plus 2.3 mA peak stays near peak fT} 60 -10 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 0 200 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=4 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-C {lab_pin.sym} 20 170 0 1 {name=l5 lab=coll}
-C {lab_pin.sym} -20 200 0 0 {name=l6 lab=inn}
-C {lab_pin.sym} 20 230 0 1 {name=l7 lab=emitn}
-C {lab_pin.sym} 20 200 0 1 {name=l8 lab=gnd}
-T {Nx=4: as Q1} 60 190 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 0 400 0 0 {name=R1 model=rsil spiceprefix=X w=12u l=79u m=1 b=0 body=gnd}
-C {lab_pin.sym} 0 370 0 1 {name=l9 lab=vcc}
-C {lab_pin.sym} 0 430 0 1 {name=l10 lab=coll}
-T {46 ohm: 0.55 V drop at 12 mA, follower Vce about 0.95 V} 60 390 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=C1 model=cap_cmim spiceprefix=X w=58u l=58u m=1}
-C {lab_pin.sym} 0 570 0 1 {name=l11 lab=coll}
-C {lab_pin.sym} 0 630 0 1 {name=l12 lab=gnd}
-T {5 pF: collector bypass, 13 ohm at 2.44 GHz} 60 590 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=Ma model=sg13_hv_nmos spiceprefix=X w=10u l=2u ng=2 m=60}
-C {lab_pin.sym} 20 770 0 1 {name=l13 lab=emitp}
-C {lab_pin.sym} -20 800 0 0 {name=l14 lab=nbias}
-C {lab_pin.sym} 20 830 0 1 {name=l15 lab=gnd}
-C {lab_pin.sym} 20 800 0 1 {name=l16 lab=gnd}
-T {60 units: 6 mA a side} 60 790 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=Mb model=sg13_hv_nmos spiceprefix=X w=10u l=2u ng=2 m=60}
-C {lab_pin.sym} 20 970 0 1 {name=l17 lab=emitn}
-C {lab_pin.sym} -20 1000 0 0 {name=l18 lab=nbias}
-C {lab_pin.sym} 20 1030 0 1 {name=l19 lab=gnd}
-C {lab_pin.sym} 20 1000 0 1 {name=l20 lab=gnd}
-T {60 units: as Ma} 60 990 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 0 1200 0 0 {name=R2 model=rsil spiceprefix=X w=6u l=25.4u m=1 b=0 body=gnd}
-C {lab_pin.sym} 0 1170 0 1 {name=l21 lab=emitp}
-C {lab_pin.sym} 0 1230 0 1 {name=l22 lab=rfp}
-T {30 ohm back-termination} 60 1190 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 0 1400 0 0 {name=R3 model=rsil spiceprefix=X w=6u l=25.4u m=1 b=0 body=gnd}
-C {lab_pin.sym} 0 1370 0 1 {name=l23 lab=emitn}
-C {lab_pin.sym} 0 1430 0 1 {name=l24 lab=rfn}
-T {30 ohm: as R2} 60 1390 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 400 0 0 0 {name=C2 model=cparasitic spiceprefix=X C=20f}
-C {lab_pin.sym} 400 -30 0 1 {name=l25 lab=emitp}
-C {lab_pin.sym} 400 30 0 1 {name=l26 lab=gnd}
-T {wire load: emitter to sinks} 460 -10 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 400 200 0 0 {name=C3 model=cparasitic spiceprefix=X C=20f}
-C {lab_pin.sym} 400 170 0 1 {name=l27 lab=emitn}
-C {lab_pin.sym} 400 230 0 1 {name=l28 lab=gnd}
-T {wire load: as C2} 460 190 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 400 400 0 0 {name=C4 model=cparasitic spiceprefix=X C=30f}
-C {lab_pin.sym} 400 370 0 1 {name=l29 lab=rfp}
-C {lab_pin.sym} 400 430 0 1 {name=l30 lab=gnd}
-T {wire load: output route} 460 390 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 400 600 0 0 {name=C5 model=cparasitic spiceprefix=X C=30f}
-C {lab_pin.sym} 400 570 0 1 {name=l31 lab=rfn}
-C {lab_pin.sym} 400 630 0 1 {name=l32 lab=gnd}
-T {wire load: as C4} 460 590 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 400 800 0 0 {name=C6 model=cparasitic spiceprefix=X C=20f}
-C {lab_pin.sym} 400 770 0 1 {name=l33 lab=coll}
-C {lab_pin.sym} 400 830 0 1 {name=l34 lab=gnd}
-T {wire load: collector} 460 790 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=1"}
+C {lab_pin.sym} 20 -30 0 1 {name=l0 lab=coll}
+C {lab_pin.sym} -20 0 0 0 {name=l1 lab=inp}
+C {lab_pin.sym} 20 30 0 1 {name=l2 lab=emitp}
+C {lab_pin.sym} 20 0 0 1 {name=l3 lab=gnd}
+T {Nx=8: 6 mA plus the load peak stays under the Kirk knee} 60 -10 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=8 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=1"}
+C {lab_pin.sym} 420 -30 0 1 {name=l4 lab=coll}
+C {lab_pin.sym} 380 0 0 0 {name=l5 lab=inn}
+C {lab_pin.sym} 420 30 0 1 {name=l6 lab=emitn}
+C {lab_pin.sym} 420 0 0 1 {name=l7 lab=gnd}
+T {Nx=8: as Q1} 460 -10 0 0 0.25 0.25 {}
+C {sg13g2_pr/rsil.sym} 800 0 0 0 {name=R1 model=rsil spiceprefix=X w=12u l=137u m=1 b=0 body=gnd}
+C {lab_pin.sym} 800 -30 0 1 {name=l8 lab=vcc}
+C {lab_pin.sym} 800 30 0 1 {name=l9 lab=coll}
+T {80 ohm: 0.94 V at 12 mA, a ratio of Vbe(Qr), so Vce is about 0.95 V} 860 -10 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=C1 model=cap_cmim spiceprefix=X w=58u l=58u m=1}
+C {lab_pin.sym} 0 170 0 1 {name=l10 lab=coll}
+C {lab_pin.sym} 0 230 0 1 {name=l11 lab=gnd}
+T {5 pF: collector bypass, 13 ohm at 2.44 GHz} 60 190 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 200 0 0 {name=Ma model=sg13_hv_nmos spiceprefix=X w=10u l=2u ng=2 m=60}
+C {lab_pin.sym} 420 170 0 1 {name=l12 lab=emitp}
+C {lab_pin.sym} 380 200 0 0 {name=l13 lab=nbias}
+C {lab_pin.sym} 420 230 0 1 {name=l14 lab=gnd}
+C {lab_pin.sym} 420 200 0 1 {name=l15 lab=gnd}
+T {60 nref units: 6 mA a side} 460 190 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 200 0 0 {name=Mb model=sg13_hv_nmos spiceprefix=X w=10u l=2u ng=2 m=60}
+C {lab_pin.sym} 820 170 0 1 {name=l16 lab=emitn}
+C {lab_pin.sym} 780 200 0 0 {name=l17 lab=nbias}
+C {lab_pin.sym} 820 230 0 1 {name=l18 lab=gnd}
+C {lab_pin.sym} 820 200 0 1 {name=l19 lab=gnd}
+T {60 units: as Ma} 860 190 0 0 0.25 0.25 {}
+C {sg13g2_pr/rsil.sym} 0 400 0 0 {name=R2 model=rsil spiceprefix=X w=6u l=18.6u m=1 b=0 body=gnd}
+C {lab_pin.sym} 0 370 0 1 {name=l20 lab=emitp}
+C {lab_pin.sym} 0 430 0 1 {name=l21 lab=rfp}
+T {22 ohm back-termination: 11 dB return loss with the follower} 60 390 0 0 0.25 0.25 {}
+C {sg13g2_pr/rsil.sym} 400 400 0 0 {name=R3 model=rsil spiceprefix=X w=6u l=18.6u m=1 b=0 body=gnd}
+C {lab_pin.sym} 400 370 0 1 {name=l22 lab=emitn}
+C {lab_pin.sym} 400 430 0 1 {name=l23 lab=rfn}
+T {22 ohm: as R2} 460 390 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 800 400 0 0 {name=C2 model=cparasitic spiceprefix=X C=20f}
+C {lab_pin.sym} 800 370 0 1 {name=l24 lab=emitp}
+C {lab_pin.sym} 800 430 0 1 {name=l25 lab=gnd}
+T {wire load: emitter to sinks} 860 390 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=C3 model=cparasitic spiceprefix=X C=20f}
+C {lab_pin.sym} 0 570 0 1 {name=l26 lab=emitn}
+C {lab_pin.sym} 0 630 0 1 {name=l27 lab=gnd}
+T {wire load: as C2} 60 590 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 400 600 0 0 {name=C4 model=cparasitic spiceprefix=X C=30f}
+C {lab_pin.sym} 400 570 0 1 {name=l28 lab=rfp}
+C {lab_pin.sym} 400 630 0 1 {name=l29 lab=gnd}
+T {wire load: output route} 460 590 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 800 600 0 0 {name=C5 model=cparasitic spiceprefix=X C=30f}
+C {lab_pin.sym} 800 570 0 1 {name=l30 lab=rfn}
+C {lab_pin.sym} 800 630 0 1 {name=l31 lab=gnd}
+T {wire load: as C4} 860 590 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 0 800 0 0 {name=C6 model=cparasitic spiceprefix=X C=20f}
+C {lab_pin.sym} 0 770 0 1 {name=l32 lab=coll}
+C {lab_pin.sym} 0 830 0 1 {name=l33 lab=gnd}
+T {wire load: collector} 60 790 0 0 0.25 0.25 {}

@@ -11,12 +11,13 @@ xopen vcc gnd ifp ifn lop lon rfp rfn outp outn outp outn ntail ntail balix_open
 .subckt balix_open vcc gnd ifp ifn lop lon rfp rfn outp outn fbp fbn ntail ntaildrv
 xbias vcc gnd nbias ntail pbias vifcm ntaildrv balix_bias
 xcore vcc gnd ifp ifn lop lon ntail nbias vifcm vlob tinp tinn balix_core
-xtia vcc gnd tinp tinn nbias pbias outp outn fbp fbn vlob balix_tia
-xbuf vcc gnd outp outn nbias rfp rfn balix_outbuf
+xtia vcc gnd tinp tinn nbias outp outn fbp fbn vlob nref balix_tia
+xbuf vcc gnd outp outn nref rfp rfn balix_outbuf
 
 * WIRE LOADS
 * Bias lines cross the whole block; the quad-to-TIA and TIA-to-follower nets are short.
 xcnbias nbias gnd cparasitic C=60f
+xcnref nref gnd cparasitic C=60f
 xcntail ntail gnd cparasitic C=30f
 xcpbias pbias gnd cparasitic C=40f
 xcvifcm vifcm gnd cparasitic C=30f
