@@ -23,10 +23,10 @@ C {lab_pin.sym} 380 0 0 0 {name=l5 lab=inn}
 C {lab_pin.sym} 420 30 0 1 {name=l6 lab=emitn}
 C {lab_pin.sym} 420 0 0 1 {name=l7 lab=gnd}
 T {Nx=8: as Q1} 460 -10 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 800 0 0 0 {name=R1 model=rsil spiceprefix=X w=12u l=137u m=1 b=0 body=gnd}
+C {sg13g2_pr/rsil.sym} 800 0 0 0 {name=R1 model=rsil spiceprefix=X w=12u l=147u m=1 b=0 body=gnd}
 C {lab_pin.sym} 800 -30 0 1 {name=l8 lab=vcc}
 C {lab_pin.sym} 800 30 0 1 {name=l9 lab=coll}
-T {80 ohm: 0.94 V at 12 mA, a ratio of Vbe(Qr), so Vce is about 0.95 V} 860 -10 0 0 0.25 0.25 {}
+T {86 ohm: 1.0 V at 12 mA, a ratio of Vbe(Qr), so Vce is about 0.9 V} 860 -10 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=C1 model=cap_cmim spiceprefix=X w=58u l=58u m=1}
 C {lab_pin.sym} 0 170 0 1 {name=l10 lab=coll}
 C {lab_pin.sym} 0 230 0 1 {name=l11 lab=gnd}

@@ -75,6 +75,112 @@ Bus instances in a hand deck
     xschem expands instance arrays. Every bench now takes the cells from the xschem
     netlists that the build writes.
 
+TIA and followers, second cut
+-----------------------------
+
+The first TIA was the soft stage at every corner. Two-tone runs at tt put its IM3 13 to 17
+dB above the quad's, and it also set OP1dB, which left OIP3 - OP1dB at 10.5 dB. The second
+cut keeps the shunt-shunt feedback CE pair and the emitter followers and changes how they
+are biased:
+
+- The quad collectors (tinp, tinn) reach the TIA bases (bp, bn) through 3 pF MIM caps
+  (C7, C8). The TIA collectors can then sit 1.0 V below vcc while the quad collectors stay
+  0.5 V below it. The collector swing at the -12 dBm row is a fifth of the drop instead of
+  two fifths, and gm times the load doubles at the same current. The CE pair runs at 3 mA a
+  side. The TIA only ever carries the commutated current near the LO and its harmonics, so
+  nothing is lost below the coupling corner (about 50 MHz).
+- The quad's DC current comes from PMOS sources (Mp, Mn) whose gate ``pgate`` is driven by
+  a small OTA (Ma, Mb, Mla, Mlb) that holds the quad collector common mode at
+  vref = vcc - 0.5 V. The sources no longer copy pbias, so a mismatch between them and the
+  TCA tail can't reach Rf. They are 1200 um wide at L = 0.5 um, which leaves 0.2 V of Vsd
+  beyond the overdrive at ss_3v0_m40 with 5.5 mA.
+- Every collector drop is a ratio of one Vbe. Qr's Vbe across Rr sets Iref, ``nref``
+  carries Iref/2 per unit to the TIA tail and to the follower sinks, and the TIA loads, the
+  follower collector resistor and Rv (which sets vref) are rsil like Rr. Qr is biased from
+  an nbias unit, whose rise with temperature offsets part of the fall of Vbe.
+- The followers are Nx=8 at 6 mA, with 22 ohm series resistors, and Rf is 775 ohm, which
+  sets the typical gain near +0.6 dB.
+
+The OTA loop has a DC gain of about 4900 and 73 to 78 deg of phase margin at 10.5 to
+11.2 MHz over the three corners, with the 2 pF Cc and the PMOS gates as its dominant pole.
+This was taken with Tian's probe between ``tcm`` and the gate of Ma in a scratch copy of the
+netlist, because the loop lies inside balix_tia and the tia_loop bench does not open it.
+The TIA's own loop keeps 68 to 69 deg with Rf = 500 ohm and 73 to 74 deg with 850 ohm at the
+three corners (scratch runs of tia_loop), so Rf can move anywhere in that range if the
+transconductor's Gm is raised.
+
+The change to the TIA's topology (coupling caps and the common-mode loop) has not been
+through a design review.
+
+Attempts at OIP3 - OP1dB
+    Every figure below is from the schematic at tt: two-tone runs at 20 and 40 mV per tone
+    and the OP1dB sweep of ``balix_meas.im3``, OIP3 from the upper product.
+
+    ==========================================================  =====  =====  ==========
+    Circuit                                                     OIP3   OP1dB  Difference
+    ==========================================================  =====  =====  ==========
+    first circuit                                               +5.7   -4.8   10.5
+    ratio drops, OTA on the sources, CE 3 mA, 0.5 V drop        +5.4   -5.5   10.9
+    coupling caps and a 1.0 V drop                              +10.3  -2.9   13.2
+    as above, TIA 2.5 mA a side and followers 6.8 mA            +10.1  -2.0   12.1
+    as the third row, followers Nx=8 and Rf 775 ohm (built)     +10.3  -2.8   13.2
+    ==========================================================  =====  =====  ==========
+
+    ``make im3`` on the built circuit, with levels of 20, 28 and 40 mV, reads 13.4 dB at
+    tt, 13.3 dB at ss_3v0_m40 and 10.7 dB at ff_3v6_85 (recorded runs). The row is missed
+    at every corner, by 3.3 dB at ff. At ff the gain is 2.5 dB lower than at tt while
+    OP1dB falls by only 0.4 dB, so the followers rather than the transconductor's clip
+    set it there. The quad current also carries 7 dB more IM3 per level at ff, where the
+    replica gives A0 = 0.11 V, and the TIA and followers run on 7 % less current, because
+    nref follows Vbe.
+
+    In the built circuit the followers set IM3 at tt. At 20 mV per tone the load reads -62.3
+    dBc, the TIA output -66.6 dBc and the quad output current -79.3 dBc. At -8 dBm wanted
+    the followers swing about 70 % of their 6 mA, and more current would both cost power (86.9
+    mW at tt now) and raise OP1dB with it, so the fourth row came out worse.
+
+Ideas that were tried and dropped
+    These came from 60 ns single-tone runs that read the product at LO + 60 MHz, which the
+    TIA and followers make from the wanted sideband and the image. They rank circuits,
+    but they are not IM3.
+
+    - Cross-coupled neutralizing caps of 30 fF from each TIA base to the opposite
+      collector raised the loop gain at 2.44 GHz from 1.65 to 3.7 but left 38 deg of
+      margin, and 20 fF made the product 5 dB worse. The cancellation follows the CE
+      gain, which itself moves with the signal.
+    - A multi-tanh doublet (Nx 1:4 pairs) in place of the CE pair cost 1.8 dB of gain and
+      made the product 3 dB worse.
+    - Driving each follower sink through 0.5 to 1.8 pF from the opposite emitter, for a
+      class-AB pull-down, made it 1 to 15 dB worse.
+    - With the TIA alone on ideal quad currents, taking tin from 0.33 pF to 0.03 pF made
+      the TIA's own product 10 dB better, while a square commutated current in place of
+      the two sidebands changed it by under 2 dB, so the quad's 3LO content is not what
+      limits it. An ideal current-source collector load (1.2 kohm carrying 0.5 mA) made it
+      14 dB better, which led to the larger drop behind the coupling caps.
+
+PMOS sources in triode at ss
+    The first sources (640 um at L = 1 um) need 0.65 V of overdrive for 5.5 mA at
+    ss_3v0_m40, against 0.54 V of Vsd (a DC sweep of the device alone). They were made
+    1200 um at L = 0.5 um, which needs 0.33 V.
+
+Quad current in Rf
+    With the sources copying pbias, 40 uA (tt), 132 uA (ss_3v0_m40) and 9 uA (ff_3v6_85)
+    of difference between the sources and the quad flowed in Rf and moved tin by up to
+    0.11 V (scratch operating points). The OTA now sets the sources to the quad's current,
+    and the coupling caps keep any residue out of the TIA.
+
+Follower Vce at ss
+    With an 80 ohm collector resistor the followers reached 1.419 V in the breakdown bench
+    at ss_3v0_m40, where Vbe is highest. 86 ohm brings their DC Vce to about 0.9 V at tt
+    and the peak at ss to 1.346 V. The TIA pair still reaches 1.442 V there, because its
+    collector can rise by the whole 1.0 V drop when the pair is driven hard.
+
+Vbe spread against the tin window
+    With Qr biased from a pbias copy, which falls with temperature, its Vbe spread from
+    0.708 to 0.873 V over the corners, 23 %, wider than the 0.45 to 0.55 V window of tin
+    (22 %). From an nbias unit it spreads from 0.736 to 0.853 V, and vcc - tin reads 0.47
+    to 0.55 V.
+
 Whole circuit
 -------------
 
@@ -93,7 +199,11 @@ HBT self-heating in the operating point
     ``selft=0`` on every npn13G2 converged by plain gmin stepping. Self-heating is now off
     in every npn13G2 instance (an instance ``format`` in the schematics). The largest
     dissipation is about 6 mW in an output follower, so the Vbe shifts that are left out
-    are some tens of mV at most. Figures with self-heating on are not run.
+    are some tens of mV at most. No figure was run with self-heating on then.
+
+    Since the second cut of the TIA, self-heating is on in every npn13G2 of balix_tia
+    and balix_outbuf. Their operating point converges at the three corners, at
+    ss_3v0_m40 by source stepping after gmin stepping fails. The quad keeps selft=0.
 
 Benches an order of magnitude slower than planned
     The first whole-circuit conversion run took 5.5 min at tt, most of it in some 470

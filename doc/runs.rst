@@ -4,8 +4,115 @@ Recorded runs
 Every figure here is from the schematic: the five leaf cells netlisted by xschem, with
 junction areas and estimated wire loads, simulated in ngspice 45 with the IHP SG13G2
 models. No layout has been drawn, so nothing here is extracted, and no model exists yet.
-The runs were made on 2026-12-23 on the source of commit e1bd755, whose circuit the
-later commits do not change.
+The sign-off run and the make targets from "Sign-off run" on were made on 2026-12-23 on
+the source of commit e1bd755. The second cut of balix_tia and balix_outbuf changed the
+circuit after that, and its runs come first.
+
+TIA and followers, second cut
+-----------------------------
+
+These benches were run with ``signoff sim`` on the second cut (two runs at a time), at the
+three corners and power at tt alone. Self-heating is on in every npn13G2 of balix_tia and
+balix_outbuf and off in the quad, so the conversion and breakdown runs below are the ones
+with self-heating on. function, lo_leakage, replica_loop, startup and the make targets
+tca-dc, oppoint and dr3 were not rerun, and their figures further down are for the first
+circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_3v0_m40
+     - ff_3v6_85
+     - Limit
+   * - conversion_gain (dB)
+     - 0.60
+     - 3.45
+     - -1.92
+     - >= -3 dB
+   * - compression (dB)
+     - 0.032
+     - 0.018
+     - 0.045
+     - <= 1 dB
+   * - output_return_loss (dB)
+     - 12.8
+     - 11.4
+     - 13.4
+     - >= 10 dB
+   * - breakdown, at 3.6 V (V)
+     - 1.332
+     - 1.442
+     - 1.214
+     - <= 1.5 V
+   * - power (mW)
+     - 86.9
+     -
+     -
+     - <= 90 mW
+   * - tia_stability (deg)
+     - 72.2
+     - 73.1
+     - 72.8
+     - >= 45 deg
+
+The compression search settled at 54.2 mV (tt), 39.0 mV (ss) and 72.6 mV (ff) peak per
+side. Highest Vce per device at 3.6 V:
+
+==================  =====  ==========  =========
+Device              tt     ss_3v0_m40  ff_3v6_85
+==================  =====  ==========  =========
+quad Q1, Q2         0.909  1.009       0.777
+quad Q3, Q4         0.912  1.014       0.778
+TIA Q1, Q2          1.332  1.442       1.214
+TIA reference Qr    0.923  1.061       0.788
+follower Q1, Q2     1.188  1.346       1.028
+==================  =====  ==========  =========
+
+The TIA reaches 1.442 V at ss_3v0_m40, under the limit but above the 1.35 V aimed at. Its
+collector can now rise by up to the 1.0 V drop when the pair is driven hard, and the
+bench's 0.2 V IF, with 3.4 dB of gain at ss, puts the output near OP1dB.
+
+The start-up bench was rerun at tt alone on the second cut: 6.16 us after the 10 ns
+ramp and 0 after the 1 ms ramp, against 6.14 us and 0 before.
+
+Two scratch checks on the same circuit are in the design notes: the OTA loop that holds
+the quad collectors (73 to 78 deg) and the TIA loop with Rf = 500 ohm (68 to 69 deg).
+
+Two-tone linearity (make im3)
+-----------------------------
+
+``make im3`` runs the im3 bench at the three corners, two at a time. Each corner runs the
+OP1dB sweep and two-tone runs at 20, 28 and 40 mV per tone per side, on the second cut,
+schematic, with self-heating as above. OIP3 comes from the upper product at the load, on
+the lowest pair of levels that rises at 3:1, and IM3 is the worse of the two products at
+each stage. ``python -m balix_meas.im3 record`` wrote the table below from the runs. The
+whole target took about 27 minutes of wall time, the three corners on two cores.
+
+OIP3 - OP1dB is missed at every corner, by 0.6 dB at tt, 0.7 dB at ss_3v0_m40 and 3.3 dB
+at ff_3v6_85. The design notes give the attempts and the reason.
+
+=============================  =======  ==========  =========
+Figure                         tt       ss_3v0_m40  ff_3v6_85
+=============================  =======  ==========  =========
+OIP3 (dBm)                     10.5     11.7        7.5
+OP1dB (dBm)                    -2.8     -1.6        -3.2
+OIP3 - OP1dB (dB)              13.4     13.3        10.7
+IM3 slope (dB/dB)              3.1      3.1         3.1
+tone at the load, 20 mV (dBm)  -20.5    -17.7       -23.0
+IM3 quad current, 20 mV (dBc)  -79.3    -68.0       -72.6
+IM3 TIA output, 20 mV (dBc)    -66.6    -61.6       -63.2
+IM3 load, 20 mV (dBc)          -62.3    -59.0       -61.2
+tone at the load, 28 mV (dBm)  -17.6    -14.8       -20.1
+IM3 quad current, 28 mV (dBc)  -78.4    -62.3       -66.5
+IM3 TIA output, 28 mV (dBc)    -60.5    -55.7       -57.2
+IM3 load, 28 mV (dBc)          -56.1    -52.9       -55.2
+tone at the load, 40 mV (dBm)  -14.5    -11.7       -17.0
+IM3 quad current, 40 mV (dBc)  -72.2    -56.3       -60.1
+IM3 TIA output, 40 mV (dBc)    -53.8    -49.3       -50.9
+IM3 load, 40 mV (dBc)          -49.2    -46.0       -48.8
+=============================  =======  ==========  =========
 
 Sign-off run
 ------------

@@ -17,29 +17,31 @@ OP1dB. A beta-multiplier bias generator with a TCA replica feeds every block.
             │M1..M6 │qe│           │          │ (rsil)    │   │ + series │ rfn  0.2 pF/side
             └───┬───┘  └─────┬─────┘          └─────┬─────┘   └────┬─────┘
  lop/lon ─┤├── 50 ohm ──────►┘ bases at vlob        │              │
-            nbias, ntail, pbias, vifcm from balix_bias, vlob from balix_tia
+            nbias, ntail, vifcm from balix_bias, vlob and nref from balix_tia
 ```
 
 ## Results
 
 All figures are schematic simulations (the leaf cells netlisted by xschem, with junction
-areas and estimated wire loads) from the sign-off run recorded in `doc/runs.rst`, made on
-the source of commit e1bd755. Nothing is drawn or extracted yet, and the model is not
-written, so no figure is from a layout or a model.
+areas and estimated wire loads) recorded in `doc/runs.rst`. The rows marked "second cut"
+come from bench runs on the present TIA and followers. The others come from the sign-off
+run on the source of commit e1bd755, before that change, and have not been rerun. Nothing
+is drawn or extracted yet, and the model is not written, so no figure is from a layout or
+a model.
 
 | Row | Limit | tt | ss_3v0_m40 | ff_3v6_85 | Status |
 |---|---|---|---|---|---|
 | function, whole circuit from power-up | >= -3 dB | 1.04 dB | 2.28 dB | -0.86 dB | met (schematic) |
-| conversion gain, 20 MHz IF | >= -3 dB | 1.03 dB | 2.35 dB | -0.89 dB | met (schematic) |
-| compression at -12 dBm wanted | <= 1 dB | 0.07 dB | 0.33 dB | 0.02 dB | met (schematic) |
+| conversion gain, 20 MHz IF | >= -3 dB | 0.60 dB | 3.45 dB | -1.92 dB | met (schematic, second cut) |
+| compression at -12 dBm wanted | <= 1 dB | 0.03 dB | 0.02 dB | 0.04 dB | met (schematic, second cut) |
 | LO leakage, worst of 16 samples | >= 30 dB | -0.56 dB | | | missed (schematic), open |
-| output return loss at 2.44 GHz | >= 10 dB | 19.3 dB | 18.9 dB | 18.4 dB | met (schematic) |
-| highest npn13G2 Vce at 3.6 V | <= 1.5 V | 1.40 V | 1.36 V | 1.33 V | met (schematic) |
-| supply power | <= 90 mW | 78.9 mW | | | met (schematic) |
-| TIA loop phase margin | >= 45 deg | 79.3 deg | 88.5 deg | 75.0 deg | met (schematic) |
+| output return loss at 2.44 GHz | >= 10 dB | 12.8 dB | 11.4 dB | 13.4 dB | met (schematic, second cut) |
+| highest npn13G2 Vce at 3.6 V | <= 1.5 V | 1.33 V | 1.44 V | 1.21 V | met (schematic, second cut) |
+| supply power | <= 90 mW | 86.9 mW | | | met (schematic, second cut) |
+| TIA loop phase margin | >= 45 deg | 72.2 deg | 73.1 deg | 72.8 deg | met (schematic, second cut) |
 | replica loop phase margin | >= 45 deg | 83.5 deg | 83.0 deg | 84.4 deg | met (schematic) |
-| bias start-up, 10 ns and 1 ms ramps | <= 10 us | 6.1 us | 5.5 us | 6.9 us | met (schematic) |
-| OIP3 - OP1dB | >= 14 dB | | | | open, no model |
+| bias start-up, 10 ns and 1 ms ramps | <= 10 us | 6.2 us | 5.5 us | 6.9 us | met (schematic; tt rerun on the second cut) |
+| OIP3 - OP1dB | >= 14 dB | 13.4 dB | 13.3 dB | 10.7 dB | missed on transistors (schematic, second cut, make im3); open, no model |
 | model against transistors | <= 0.5 dB | | | | open, no model |
 
 At tt the wanted sideband for 50 mV peak differential IF is -18.3 dBm, the image is at
@@ -48,6 +50,9 @@ of that LO is the IF coupling's start-up offset, which the LO leakage bench aver
 `doc/spectrum_tt.png`, which `make run` writes as `build/spectrum_tt.png` with
 `balix_meas/plot.py`. Everything that is not met or not built yet is listed in
 `signoff/pending`.
+
+`make im3` runs the two-tone IM3 and OP1dB bench on transistors at the three corners (two
+at a time, about 30 minutes) and writes its table into `doc/runs.rst`.
 
 ## Setting up and running
 
@@ -77,12 +82,12 @@ packages (numpy, scipy, scikit-rf, matplotlib, pytest) are installed from PyPI i
 |---|---|---|
 | balix | vcc gnd ifp ifn lop lon rfp rfn | the whole IP |
 | balix_open | as balix, plus outp outn fbp fbn ntail ntaildrv | balix with its two feedback loops brought out for the loop benches; balix ties each pair |
-| balix_core | vcc gnd ifp ifn lop lon ntail nbias vifcm vlob tinp tinn | TCA and quad; ntail replaces pbias, which only the TIA uses |
+| balix_core | vcc gnd ifp ifn lop lon ntail nbias vifcm vlob tinp tinn | TCA and quad; ntail replaces pbias, which no other block uses now |
 | balix_bias | vcc gnd nbias ntail pbias vifcm ntaildrv | ntail is the replica's own tail bias, apart from nbias; ntaildrv is the replica loop's driving end, tied to ntail above |
 | balix_tca | vcc gnd ifp ifn ntail nbias vifcm qep qen | |
 | balix_quad | gnd lop lon vlob qep qen tinp tinn | |
-| balix_tia | vcc gnd tinp tinn nbias pbias outp outn fbp fbn vlob | Rf runs from fbp to tinp, so the loop can be opened; vlob is made here because it follows the quad collector level |
-| balix_outbuf | vcc gnd inp inn nbias rfp rfn | |
+| balix_tia | vcc gnd tinp tinn nbias outp outn fbp fbn vlob nref | tinp and tinn reach the CE bases through coupling caps, and Rf runs from fbp to the base, so the loop can be opened; vlob is made here because it follows the quad collector level; nref is the Vbe-scaled sink line of the TIA and the followers |
+| balix_outbuf | vcc gnd inp inn nbias rfp rfn | nbias takes nref from balix_tia |
 
 Leaf cells are xschem schematics in `cells/`, netlisted into `build/netlist/` by the
 build. `netlist/balix_core.spice` and `netlist/balix.spice` are written by hand. Benches
@@ -91,8 +96,9 @@ are plain ngspice decks in `benches/`, and the measurements are the Python packa
 
 ## Simulation notes
 
-- Every npn13G2 is simulated with self-heating off (`selft=0`), because the operating
-  point failed with it in a mismatch sample. The design notes give the case.
+- Self-heating (`selft=1`) is on in every npn13G2 of balix_tia and balix_outbuf. The quad
+  keeps it off (`selft=0`), because the operating point failed with it in a mismatch
+  sample. The design notes give the case.
 - The simulator options carry `rshunt=1e10`, without which the whole circuit's operating
   point falls back to ngspice's transient operating point.
 - Sinks and mirrors are kit devices with `m`. M1 to M4 of the TCA are 16 separate unit
