@@ -13,7 +13,7 @@ CORNERS := tt ss_3v0_m40 ff_3v6_85
 JOBS ?= 2
 comma := ,
 
-.PHONY: all netlists venv run test signoff tca-dc oppoint replica-loop lo-leakage offset-split crossings dr3 clean
+.PHONY: all netlists venv run test signoff tca-dc oppoint replica-loop lo-leakage offset-split crossings im3 dr3 clean
 
 all: venv netlists
 
@@ -79,6 +79,12 @@ SPLIT := build/offset_split
 offset-split: all
 	signoff sim $(CONFIG) tca_offset --corner tt --out $(SPLIT)
 	$(PY) -m balix_meas.offset split $(SPLIT) --seed 2 | tee build/offset_split.log
+
+# Two-tone IM3 and OP1dB on transistors, two corners at a time, recorded in doc/runs.rst
+IM3_OUT := build/signoff/im3
+im3: all
+	-signoff sim $(CONFIG) im3 --corner $(subst $(eval) ,$(comma),$(CORNERS)) -j 2 --out $(IM3_OUT) 2>&1 | tee build/im3.log
+	$(PY) -m balix_meas.im3 record $(IM3_OUT)/spec/im3 doc/runs.rst
 
 clean:
 	rm -rf build

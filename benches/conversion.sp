@@ -24,9 +24,9 @@ cloadp rfp 0 0.2p
 cloadn rfn 0 0.2p
 
 .control
-save v(rfp) v(rfn) v(ifp) v(ifn) xdut.xopen.vlob
+save v(rfp) v(rfn) v(ifp) v(ifn) xdut.xopen.xcore.xquad.vlob
 tran 5p 60n
-if (v(xdut.xopen.vlob)[0] < 1)
+if (v(xdut.xopen.xcore.xquad.vlob)[0] < 1)
   echo "error: operating point did not converge to a biased circuit"
 end
 set wr_singlescale

@@ -22,13 +22,13 @@ cloadp rfp 0 0.2p
 cloadn rfn 0 0.2p
 
 .control
-save xdut.xopen.vlob xdut.xopen.tinp xdut.xopen.tinn xdut.xopen.xcore.qep xdut.xopen.xcore.qen
+save xdut.xopen.xcore.xquad.vlob xdut.xopen.tinp xdut.xopen.tinn xdut.xopen.xcore.qep xdut.xopen.xcore.qen
 + xdut.xopen.xcore.xquad.ep xdut.xopen.xcore.xquad.en xdut.xopen.xcore.gp xdut.xopen.xcore.xtca.g3p
 + xdut.xopen.vifcm xdut.ntail xdut.outp xdut.xopen.xtia.tail vcc xdut.xopen.xbuf.emitp xdut.xopen.xbuf.coll
 + xdut.xopen.xcore.xquad.fl xdut.xopen.xcore.xquad.fc
 + @n.xdut.xopen.xbias.xm1r.nsg13_hv_nmos[vth] @n.xdut.xopen.xbias.xm3r.nsg13_hv_nmos[vth]
 tran 5p 5n
-if (v(xdut.xopen.vlob)[0] < 1)
+if (v(xdut.xopen.xcore.xquad.vlob)[0] < 1)
   echo "error: operating point did not converge to a biased circuit"
 end
 

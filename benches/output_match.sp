@@ -20,7 +20,7 @@ iinjn 0 rfn dc 0 ac 1 180
 
 .control
 op
-if (v(xdut.xopen.vlob) < 1)
+if (v(xdut.xopen.xcore.xquad.vlob) < 1)
   echo "error: operating point did not converge to a biased circuit"
 end
 ac lin 41 2.24g 2.64g

@@ -5,7 +5,7 @@ balix_tca differential transfer with balix_bias
 
 * SUPPLY AND BIAS
 vcc vcc 0 {vsup}
-xbias vcc 0 nbias ntail pbias vifcm ntail balix_bias
+xbias vcc 0 nbias ntail vifcm ntail balix_bias
 xifin 0 ifp ifn vifcm gp gn balix_ifin
 xtca vcc 0 gp gn nbias qep qen balix_tca
 

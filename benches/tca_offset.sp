@@ -2,7 +2,7 @@
 .param vd=0
 
 vcc vcc 0 {vdd}
-xbias vcc 0 nbias ntail pbias vifcm ntail balix_bias
+xbias vcc 0 nbias ntail vifcm ntail balix_bias
 
 * GATES AND DRAINS
 * The gates sit at vifcm plus a differential step; the drains are held where the

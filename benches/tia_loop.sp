@@ -31,7 +31,7 @@ cloadn rfn 0 0.2p
 set wr_singlescale
 set wr_vecnames
 op
-if (v(xdut.vlob) < 1)
+if (v(xdut.xcore.xquad.vlob) < 1)
   echo "error: operating point did not converge to a biased circuit"
 end
 ac dec 20 1meg 200g

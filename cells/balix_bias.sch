@@ -8,7 +8,6 @@ C {ipin.sym} -400 0 0 0 {name=p0 lab=vcc}
 C {ipin.sym} -400 40 0 0 {name=p1 lab=gnd}
 C {opin.sym} -400 80 0 0 {name=p2 lab=nbias}
 C {opin.sym} -400 120 0 0 {name=p3 lab=ntail}
-C {opin.sym} -400 160 0 0 {name=p4 lab=pbias}
 C {opin.sym} -400 200 0 0 {name=p5 lab=vifcm}
 C {opin.sym} -400 240 0 0 {name=p6 lab=ntaildrv}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MB1 model=sg13_hv_nmos spiceprefix=X w=10u l=2u ng=2 m=1}
@@ -133,21 +132,3 @@ C {lab_pin.sym} 780 800 0 0 {name=l140 lab=det}
 C {lab_pin.sym} 820 770 0 1 {name=l141 lab=vcc}
 C {lab_pin.sym} 820 800 0 1 {name=l142 lab=vcc}
 T {lifts vifcm out of the zero state, off once det is high} 860 790 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1000 0 0 {name=M1P model=sg13_hv_nmos spiceprefix=X w=68u l=15.6u ng=2 m=1}
-C {lab_pin.sym} 820 970 0 1 {name=l143 lab=pbias}
-C {lab_pin.sym} 780 1000 0 0 {name=l144 lab=vifcm}
-C {lab_pin.sym} 820 1030 0 1 {name=l145 lab=gnd}
-C {lab_pin.sym} 820 1000 0 1 {name=l146 lab=gnd}
-T {M1 unit copy} 860 990 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1200 0 0 {name=M3P model=sg13_hv_nmos spiceprefix=X w=48u l=11u ng=2 m=1}
-C {lab_pin.sym} 820 1170 0 1 {name=l147 lab=pbias}
-C {lab_pin.sym} 780 1200 0 0 {name=l148 lab=g3r}
-C {lab_pin.sym} 820 1230 0 1 {name=l149 lab=gnd}
-C {lab_pin.sym} 820 1200 0 1 {name=l150 lab=gnd}
-T {M3 unit copy: with M1P, 1/16 of one TCA side} 860 1190 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 1400 0 0 {name=MP model=sg13_hv_pmos spiceprefix=X w=20u l=1u ng=4 m=2}
-C {lab_pin.sym} 820 1430 0 1 {name=l151 lab=pbias}
-C {lab_pin.sym} 780 1400 0 0 {name=l152 lab=pbias}
-C {lab_pin.sym} 820 1370 0 1 {name=l153 lab=vcc}
-C {lab_pin.sym} 820 1400 0 1 {name=l154 lab=vcc}
-T {2 pbias units: I_T/64 each} 860 1390 0 0 0.25 0.25 {}

@@ -51,6 +51,9 @@ of that LO is the IF coupling's start-up offset, which the LO leakage bench aver
 `balix_meas/plot.py`. Everything that is not met or not built yet is listed in
 `signoff/pending`.
 
+`make im3` runs the two-tone IM3 and OP1dB bench on transistors at the three corners (two
+at a time, about 30 minutes) and writes its table into `doc/runs.rst`.
+
 ## Setting up and running
 
 Two commands do all the set-up on a fresh machine, from the repository root:
