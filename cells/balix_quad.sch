@@ -98,7 +98,7 @@ C {lab_pin.sym} 600 570 0 1 {name=l47 lab=tap2}
 C {lab_pin.sym} 600 630 0 1 {name=l48 lab=gnd}
 T {52k: tap2 at 0.645 of tin sets the TCA drains} 660 590 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 600 800 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 620 770 0 1 {name=l49 lab=vcc}
+C {lab_pin.sym} 620 770 0 1 {name=l49 lab=c5}
 C {lab_pin.sym} 580 800 0 0 {name=l50 lab=tap1}
 C {lab_pin.sym} 620 830 0 1 {name=l51 lab=fl}
 C {lab_pin.sym} 620 800 0 1 {name=l52 lab=gnd}
@@ -126,7 +126,7 @@ C {lab_pin.sym} 620 1630 0 1 {name=l65 lab=gnd}
 C {lab_pin.sym} 620 1600 0 1 {name=l66 lab=gnd}
 T {4 nbias units: follower sink, above the 2k feed current} 660 1590 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 1200 0 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1220 -30 0 1 {name=l67 lab=vcc}
+C {lab_pin.sym} 1220 -30 0 1 {name=l67 lab=c8}
 C {lab_pin.sym} 1180 0 0 0 {name=l68 lab=tap2}
 C {lab_pin.sym} 1220 30 0 1 {name=l69 lab=fc}
 C {lab_pin.sym} 1220 0 0 1 {name=l70 lab=gnd}
@@ -197,3 +197,21 @@ C {sg13g2_pr/cap_cpara.sym} 1800 1000 0 0 {name=C13 model=cparasitic spiceprefix
 C {lab_pin.sym} 1800 970 0 1 {name=l105 lab=basen}
 C {lab_pin.sym} 1800 1030 0 1 {name=l106 lab=gnd}
 T {wire load: as C12} 1860 990 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} 2400 0 0 0 {name=Q11 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2420 -30 0 1 {name=l107 lab=vcc}
+C {lab_pin.sym} 2380 0 0 0 {name=l108 lab=vcc}
+C {lab_pin.sym} 2420 30 0 1 {name=l109 lab=c5}
+C {lab_pin.sym} 2420 0 0 1 {name=l110 lab=gnd}
+T {collector diode of Q5: its Vce is 0.22 vcc + 0.39 V, 1.2 V at 3.6 V} 2460 -10 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} 2400 200 0 0 {name=Q12 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2420 170 0 1 {name=l111 lab=vcc}
+C {lab_pin.sym} 2380 200 0 0 {name=l112 lab=vcc}
+C {lab_pin.sym} 2420 230 0 1 {name=l113 lab=c8a}
+C {lab_pin.sym} 2420 200 0 1 {name=l114 lab=gnd}
+T {first collector diode of Q8} 2460 190 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} 2400 400 0 0 {name=Q13 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2420 370 0 1 {name=l115 lab=c8a}
+C {lab_pin.sym} 2380 400 0 0 {name=l116 lab=c8a}
+C {lab_pin.sym} 2420 430 0 1 {name=l117 lab=c8}
+C {lab_pin.sym} 2420 400 0 1 {name=l118 lab=gnd}
+T {second diode: Q8 Vce is 0.36 vcc + 0.32 V less a Vbe, 0.7 to 0.9 V at 3.6 V} 2460 390 0 0 0.25 0.25 {}
