@@ -146,7 +146,8 @@ def startup(path, ramp_s):
         raise MeasurementError(f"{path} holds no signal column")
 
     # Each signal settles to the end of its own record. A column NAME_floor gives the
-    # least final value of a running circuit, and a signal that ends under it never started.
+    # least final value of a running circuit. A signal that ends under it, or still moves over
+    # the last quarter of the record, takes the whole record after the ramp.
     times = {}
     for name in signals:
         signal = _real(record, name)
@@ -155,7 +156,11 @@ def startup(path, ramp_s):
         if floor in record.names and abs(settle.final_value(record.scale[after], signal[after])) < float(np.max(np.abs(_real(record, floor)))):
             times[name] = (record.scale[-1] - ramp_s) * 1e6
             continue
-        final = settle.settled_value(record.scale, signal, ramp_s)
+        try:
+            final = settle.settled_value(record.scale, signal, ramp_s)
+        except MeasurementError:
+            times[name] = (record.scale[-1] - ramp_s) * 1e6
+            continue
         times[name] = settle.settling_time(record.scale, signal, ramp_s, final) * 1e6
     signal, slowest = worst.highest(times)
 

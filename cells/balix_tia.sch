@@ -26,12 +26,12 @@ C {lab_pin.sym} 380 0 0 0 {name=l5 lab=bn}
 C {lab_pin.sym} 420 30 0 1 {name=l6 lab=tail}
 C {lab_pin.sym} 420 0 0 1 {name=l7 lab=gnd}
 T {Nx=4: as Q1} 460 -10 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=Mt model=sg13_hv_nmos spiceprefix=X w=10u l=2u ng=2 m=60}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=Mt model=sg13_hv_nmos spiceprefix=X w=10u l=2u ng=2 m=54}
 C {lab_pin.sym} 820 -30 0 1 {name=l8 lab=tail}
 C {lab_pin.sym} 780 0 0 0 {name=l9 lab=nref}
 C {lab_pin.sym} 820 30 0 1 {name=l10 lab=gnd}
 C {lab_pin.sym} 820 0 0 1 {name=l11 lab=gnd}
-T {60 nref units: 2 x 3 mA, scaled from Vbe(Qr)/Rr} 860 -10 0 0 0.25 0.25 {}
+T {54 nref units: 2 x 2.7 mA, scaled from Vbe(Qr)/Rr} 860 -10 0 0 0.25 0.25 {}
 C {sg13g2_pr/rsil.sym} 0 200 0 0 {name=R1 model=rsil spiceprefix=X w=2u l=96u m=1 b=0 body=gnd}
 C {lab_pin.sym} 0 170 0 1 {name=l12 lab=vcc}
 C {lab_pin.sym} 0 230 0 1 {name=l13 lab=outp}

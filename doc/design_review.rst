@@ -4,7 +4,11 @@ Design review
 The plan was reviewed before any circuit was drawn, by hand calculation on the kit's
 model cards. The findings and their fixes are kept below, with the test or run that
 shows each one fixed and whether that run has been made. DR1 to DR8 come from the first
-review. DR9 to DR11 come from a second reading of the plan, and each of them held.
+review. DR9 to DR11 come from a second reading of the plan, and each of them held. DR12
+to DR18 come from a reading of the first circuit's netlists and runs. DR19 to DR23 come
+from a review of the changed plan (grounded-source TCA, cascoded Nx=1 quad, AC-coupled
+TIA with a common-mode loop) by a reviewer given only the specification and that plan,
+who checked numbers by hand and with short runs on the kit's models.
 
 .. list-table::
    :header-rows: 1
@@ -33,7 +37,8 @@ review. DR9 to DR11 come from a second reading of the plan, and each of them hel
      - M1 and M2 at about 6300 um2, L = 11 um, each of M1 to M4 built of 16 separate
        unit instances.
      - lo_leakage with 16 samples in CI; the offset split of one sample.
-     - 16 samples run, missed (worst -0.56 dB, quad area mismatch); the split has not run
+     - 16 samples run, missed (see DR12); ``make offset-split`` run, M1, M2, M5 and M6
+       dominate
    * - DR3
      - The IF coupling started from the operating point leaves a decaying offset that
        the quad puts in the LO bin, so a matched circuit reads 20 to 23 dB.
@@ -42,7 +47,9 @@ review. DR9 to DR11 come from a second reading of the plan, and each of them hel
        averaged.
      - lo_leakage with mismatch off reads at least 50 dB; a planted offset on M1 reads
        20 log10(Vif/2Vos) within 0.5 dB.
-     - run: 223.8 dB matched, planted offset within +0.32 dB
+     - run on the first circuit: 223.8 dB matched, +0.32 dB; on the reworked core
+       211.3 dB matched and +0.60 dB, outside the 0.5 dB, because the followers lift
+       the TCA's Gm at 20 MHz 0.62 dB over its DC value
    * - DR4
      - With bypassed follower collectors and a TIA at up to 1.2 V, Vce reaches 1.5 to
        1.7 V at 3.6 V.
@@ -54,10 +61,11 @@ review. DR9 to DR11 come from a second reading of the plan, and each of them hel
      - Drops made of beta-multiplier currents through resistors move 2.3 to 3.1 times
        over the corners and starve the quad at ff and at the 3.0 V crossing.
      - blocks conversion_gain, compression and function at ff
-     - The quad's DC current comes from PMOS sources, and vlob follows the TIA collector
-       level.
+     - The quad's DC current comes from PMOS sources held by a common-mode loop, every
+       TIA and follower drop is a ratio of one Vbe, and vlob follows the quad collector
+       level less a Vbe replica (DR15).
      - ``make oppoint`` at the three corners.
-     - run at tt, ss and ff; the ff, 3.0 V crossing has not run
+     - run at tt, ss and ff on the present circuit; the crossings have not run
    * - DR6
      - The gain table multiplied to -0.6 dB, and Gm falls about 3.2 dB at ff, 85 C.
      - blocks conversion_gain at ff
@@ -106,4 +114,122 @@ review. DR9 to DR11 come from a second reading of the plan, and each of them hel
        real gate load. settle_us takes the slowest of the bias current and the tail
        current.
      - replica_stability row at every corner; bias_startup with the tail current.
-     - run at every corner, met (83.0 deg lowest, 6.9 us slowest)
+     - run at every corner on the first circuit, met (83.0 deg lowest, 6.9 us
+       slowest); the start-up bench now reads the beta multiplier and the whole supply
+       current (DR17)
+   * - DR12
+     - With about 1.5 pF of TCA drains on each quad emitter node, the 2LO ripple of the
+       emitters draws a 2LO current of about 1.9 mA per pair. The kit's 10 % area draw of
+       each npn13G2 instance makes the two pairs' 2LO currents differ by a few percent,
+       and the switching turns the difference into LO. The worst of 16 samples read
+       -0.6 dB.
+     - blocks lo_leakage
+     - The TCA drains reach the quad through an npn13G2 common-base cascode (two Nx=1
+       units a side). Each quad device is 16 separate Nx=1 units. A resistive
+       attenuator puts 0.35 of the LO on the quad bases.
+     - lo_leakage, 16 samples at tt; the analysis of sample 2 in the design notes;
+       ``make offset-split``.
+     - run at tt on the schematic: 32.4 dB worst of 16 with the first-cut TIA, 27.8 dB
+       on the present circuit (one sample 7 dB under the rest), open; the split of one
+       TCA sample run
+   * - DR13
+     - Two-tone runs at tt gave OIP3 +5.3 to +6.5 dBm and OP1dB -4.8 dBm, 10 to 11.3 dB
+       apart. The TIA's loop gain is 1.65 at 2.5 GHz, so it adds 13 to 17 dB of IM3 to the
+       TCA's and also sets OP1dB.
+     - blocks im3_margin, the point of the IP
+     - The TIA bases are fed through 3 pF coupling caps, so the TIA collectors sit
+       1.0 V below vcc and the CE pair runs at 3 mA a side. The quad collectors are held
+       at vcc - 0.5 V by an OTA on the PMOS sources, and every collector drop is a ratio
+       of one Vbe. The followers are Nx=8 at 6 mA.
+     - ``make im3`` at the three corners on transistors, recorded.
+     - ``make im3`` run at the three corners on the schematic; 14 dB missed at every
+       corner (design notes, runs)
+   * - DR14
+     - The lo_leakage bench read a wanted sideband of -21.3 dBm, not -22 dBm, which
+       flattered the row by 0.7 dB.
+     - row read 0.7 dB high
+     - The bench sets its IF for a wanted sideband of -22.0 dBm at tt and prints the
+       wanted level of every sample.
+     - the wanted level that lo_leakage prints.
+     - run: -22.27 to -21.93 dBm over the 16 samples
+   * - DR15
+     - The quad's Vce at the LO peak was 0.11 V at ff_3v6_85 and M1 had 0.11 V of Vds
+       margin at ss_3v0_m40, because vlob fixed the quad's Vbc and not its Vce.
+     - gain and LO leakage at the extremes
+     - vlob and the cascode base are made in balix_quad as fixed fractions of the
+       quad collector level with Vbe replicas, so the quad and cascode Vce follow the
+       supply and not the corner. The TCA sources are grounded, which gives M1 the
+       0.3 V that the tail sink took.
+     - ``make oppoint`` at the three corners and ``make crossings``.
+     - ``make oppoint`` run at the three corners, every margin at least 0.30 V;
+       the crossings not run
+   * - DR16
+     - ``make run`` printed the LO at -24 dBc. That was the IF coupling's start-up
+       transient (about 124 ns), because the record ended 100 ns after the IF started.
+     - misleads the user
+     - The IF runs from the start of the function bench, so its coupling has settled
+       with the bias before the LO starts.
+     - ``make run``'s printed levels.
+     - run: the LO reads -65.8 dBc at tt
+   * - DR17
+     - The start-up bench took its reference currents from an operating point that fell
+       back to ngspice's transient operating point, and wired the blocks by hand.
+     - a reference that can be wrong unseen
+     - The bench instantiates balix from the netlist and settles each current to the end
+       of its own record, which must be flat over its last quarter. A current that ends
+       under a floor (20 uA for the beta multiplier, 5 mA for the supply) has not
+       started.
+     - bias_startup at every corner, and its planted fault.
+     - run at every corner in the sign-off; the planted fault reads 20 us at tt
+   * - DR18
+     - Every leaf schematic was a grid of devices joined only by net labels.
+     - review and layout against the schematic
+     - The core's cells are redrawn as wired circuits with the layout. balix_bias,
+       balix_tia and balix_outbuf follow with the datasheet.
+     - reading the schematics.
+     - not yet done for any cell
+   * - DR19
+     - The vlob and cascode-base followers Q5 and Q8 of balix_quad had their collectors
+       on vcc with emitters near 0.78 and 0.645 of the quad collector level less a Vbe,
+       so their Vce reached about 2.1 and 2.5 V at 3.6 V. The breakdown bench did not
+       probe them, nor the cascode, and read the quad's Vce across quad and cascode.
+     - blocks breakdown, which read as met
+     - Q5's collector hangs from vcc through one diode-connected npn13G2 and Q8's
+       through two, which gives 0.22 vcc + 0.39 V and 0.36 vcc + 0.32 V - Vbe. The
+       bench reads every npn13G2 of the quad, the cascode and the level followers.
+     - breakdown at every corner.
+     - run: level followers 1.23 V and 0.84 V highest, the row 1.38 V (TIA, ss)
+   * - DR20
+     - At ss, -40 C, 3.0 V each cascode unit carries 2.86 mA, above the model's ikf of
+       2.25 mA for Nx=1, where its fT at Vce 0.45 V falls to 22 GHz. ff, -40 C, 3.6 V
+       gives 2.34 mA.
+     - cascode isolation lost at the cold corners; gain, compression, LO leakage
+     - Four units a side would carry 1.43 mA at ss, at a cost in LO leakage, since the
+       cascode term grows with the number of units. Not yet done.
+     - operating point at ss_3v0_m40 and ff, -40 C, 3.6 V; lo_leakage again.
+     - not yet done; conversion and compression at ss are met in the sign-off
+   * - DR21
+     - The plan's own OIP3 - OP1dB at tt is 13.2 dB, and the followers that set IM3 run
+       on Vbe(Qr)/Rr, which falls about 10 % at 85 C, so ff is worse. More follower
+       current does not fit under 90 mW.
+     - blocks im3_margin
+     - The followers' OIP3 must rise about 1.5 dB at the same power, for instance by
+       moving current from M5, M6 and the bias sinks into them. Not yet done.
+     - ``make im3`` at every corner.
+     - run, missed (see DR13)
+   * - DR22
+     - The quad's Vce is a fixed 0.22 of the collector level, so at the ff, 85 C, 3.0 V
+       crossing it falls to about 0.19 V at the LO peak, under the 0.2 V rule.
+     - gain and distortion at the lowest-gain crossing
+     - tap1 at 0.76 would give the quad 0.05 V more, taken from the cascode, which fits
+       only with DR20's fix. Not yet done.
+     - ``make crossings`` (oppoint at ff_3v0_85).
+     - not run
+   * - DR23
+     - The IF pole near 64 MHz (50 ohm against the 50 pF gate) takes about 10 dB between
+       10 and 200 MHz.
+     - the stretch flatness row only, which gates nothing
+     - None. The gate area follows from the matching and the square-law L, and the
+       100 ohm source is fixed. The row will be printed as unmet.
+     - the model's flatness sweep.
+     - not built
