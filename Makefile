@@ -13,7 +13,7 @@ CORNERS := tt ss_3v0_m40 ff_3v6_85
 JOBS ?= 2
 comma := ,
 
-.PHONY: all netlists venv run test signoff tca-dc oppoint replica-loop lo-leakage offset-split crossings im3 dr3 clean
+.PHONY: all netlists venv run test signoff tca-dc oppoint replica-loop lo-leakage offset-split crossings im3 dr3 gds clean
 
 all: venv netlists
 
@@ -99,3 +99,16 @@ dr3: all
 	cd $(DR3)/copy && patch -p1 < tests/cases/planted_offset.patch && $(MAKE) netlists
 	cd $(DR3)/copy && signoff sim $(CONFIG) lo_leakage --corner tt --samples 0 | tee ../planted.log
 	$(PY) -m balix_meas.offset $(DR3)/copy/build/signoff/balix.sim.lo_leakage/spec/lo_leakage/tt --offset 0.53e-3 | tee build/dr3_planted.log
+
+# LAYOUT
+# The script draws the core as it stood before the quad went to 16 units a device and
+# the TCA units grew, so its LVS against the present schematic does not match yet.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+gds: build/gds/balix_core.gds
+
+build/gds/balix_core.gds: layout/balix_core.tcl layout/resistor_layers.py
+	@mkdir -p build/gds
+	BALIX_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/balix_core.log 2>&1
+	@test -s $@ || { echo "magic wrote no GDS, see build/gds/balix_core.log"; exit 1; }
+	klayout -b -r layout/resistor_layers.py -rd gds=$@
