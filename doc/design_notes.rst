@@ -142,12 +142,29 @@ LO leakage attempts
 6   as 5 with M3 and M4 at 48/11 um, IF 15.1 mV                          32.37 dB
 ==  ===================================================================  ===========
 
-Attempt 6 is the circuit as committed. It meets the row on the schematic with 2.4 dB
-to spare, short of the 4 dB that was wanted for extraction. The three terms are now of
-similar size, so no single change gives much more. The next steps in order of cost are
-a lower TIA transimpedance, 32 quad units a device, and a larger TCA. Conversion gain at
-ff_3v6_85 reads -0.27 dB, so about 1.7 dB of transimpedance can be given up before the
--2 dB aim, and each dB of it is a dB of rejection.
+Attempt 6 met the row with the first-cut TIA. With the second-cut TIA and followers the
+draws of the 16 samples moved, because every instance takes its draws in netlist order
+and the bias block lost three devices. The IF was reset to 15.7 mV for -22.0 dBm.
+
+==  ===================================================================  ===========
+#   Circuit (schematic, tt, second-cut TIA)                              Worst of 16
+==  ===================================================================  ===========
+7   attempt 6 core with the second-cut TIA, Rf 775 ohm                   27.80 dB
+8   as 7 with Rf 690 ohm, IF 17.6 mV (scratch copy)                      28.81 dB
+9   as 7 with 0.25 of the LO on the bases (scratch copy)                 26.72 dB
+==  ===================================================================  ===========
+
+In attempt 7 sample 8 reads 27.8 dB and the next worst 34.7 dB. To find its cause we
+turned mismatch off (``mm_ok=0``) in the last blocks of the netlist, which leaves the
+draws of every earlier instance as they were. Sample 8 read 28.0 dB with the TIA and
+followers matched, 28.0 dB with the quad's passives and level generator matched as well,
+31.7 dB with the cascode units matched too, and 38.1 dB with the whole quad matched. The
+cascode's collector capacitance and the quad units' area draws set it, as in the
+mechanism above. A lower LO made it worse, so the quad term is the one that follows the
+switching speed here. Rf 690 ohm gains the expected 1 dB but takes ff_3v6_85 to about
+-2.6 dB of conversion gain, which leaves too little for extraction, so the circuit keeps
+775 ohm. The row stays open. The next steps are 32 quad units a device and four cascode
+units a side (design review DR20), which pull against each other in the cascode term.
 
 Bias and transconductor
 -----------------------
@@ -421,3 +438,33 @@ LO leakage from the quad's area mismatch
     the quad's area mismatch over many instances, and it needs the headroom at ss,
     -40 C, 3.0 V that the stack does not have now. The row stays open with its best
     figure.
+
+Merging the core and the TIA
+----------------------------
+
+Level followers over the Vce limit
+    Q5 and Q8 of balix_quad, the followers that make vlob and the cascode base, had
+    their collectors on vcc and reached about 2.1 and 2.5 V of Vce at 3.6 V. The
+    breakdown bench did not read them, nor the cascode, and it read the quad across quad
+    and cascode together. Q5's collector now hangs from vcc through one diode-connected
+    npn13G2 and Q8's through two. The bench reads every npn13G2 of the core. The level
+    followers now read 1.23 V and 0.84 V at most (breakdown, three corners, schematic).
+
+Power over the limit
+    The first sign-off run of the merged circuit read 90.2 mW at tt. The TIA tail went
+    from 60 to 54 nref units (2.7 mA a side), which gives 88.4 mW (power, tt) and costs
+    0.1 dB of gain.
+
+Start-up fault read as an error
+    In the planted start-up fault the supply current at ff_3v6_85 still moved by 10 % over
+    the last 5 us of the record, and the post refused the run instead of failing the row.
+    A current that still moves over the last quarter of its record now takes the whole
+    record, as one that never started does.
+
+Operating point by the transient fallback
+    The sign-off notes that conversion, output_match, breakdown, tia_loop and
+    replica_loop reached their operating point only through ngspice's transient
+    fallback at some corner, after self-heating went on in every npn13G2. Each bench
+    still checks that vlob is biased, and its figures are in range, but the cause has not
+    been found.
+

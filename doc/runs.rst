@@ -7,6 +7,37 @@ models. No layout has been drawn, so nothing here is extracted, and no model exi
 The runs were made on 2026-12-23. The core rework runs name their commit, and the
 sections after them were made on the source of commit e1bd755, the first circuit.
 
+Sign-off run of the merged circuit
+----------------------------------
+
+``.ci/run`` on a clean clone of commit cd38169 with an empty HOME took about 10 minutes
+of wall time on 8 cores and ended SIGNOFF OPEN, with lo_leakage, im3_margin and
+model_agreement on ``signoff/pending``. The planted start-up fault was caught. All
+figures are schematic.
+
+===========================  ======  ==========  =========  ==========
+Row                          tt      ss_3v0_m40  ff_3v6_85  Limit
+===========================  ======  ==========  =========  ==========
+function (dB)                1.31    4.42        -1.79      >= -3
+conversion_gain (dB)         1.50    4.56        -1.76      >= -3
+compression (dB)             0.033   0.017       0.052      <= 1
+lo_leakage, worst of 16      27.74                          >= 30
+output_return_loss (dB)      12.81   11.42       13.35      >= 10
+breakdown at 3.6 V (V)       1.199   1.366       1.167      <= 1.5
+power (mW)                   88.38                          <= 90
+tia_stability (deg)          73.9    75.0        74.5       >= 45
+replica_stability (deg)      69.7    73.6        65.7       >= 45
+bias_startup, 10 ns (us)     3.47    5.28        2.28       <= 10
+bias_startup, 1 ms (us)      0       0           0          <= 10
+===========================  ======  ==========  =========  ==========
+
+Every npn13G2 has self-heating on in this run, so conversion and breakdown above are
+the runs with self-heating on at every corner. The crossings, ``make im3`` and
+``make oppoint`` have not run on this circuit. ``make oppoint`` on the merged circuit
+before the TIA tail change (commit after the merge, schematic) gave the lowest margins
+M1 0.30 V at ss_3v0_m40, quad Vce at the LO peak 0.45 V at ss_3v0_m40 and cascode Vce
+0.46 V.
+
 Core rework runs
 ----------------
 

@@ -17,42 +17,43 @@ OP1dB. A beta-multiplier bias generator with a TCA replica feeds every block.
             │M1..M6 │qe│           │          │ (rsil)    │   │ + series │ rfn  0.2 pF/side
             └───┬───┘  └─────┬─────┘          └─────┬─────┘   └────┬─────┘
  lop/lon ─┤├── 50 ohm ──────►┘ bases at vlob        │              │
-            nbias, pbias, vifcm from balix_bias; vlob and the cascode base made in the quad
+            nbias, vifcm from balix_bias; vlob and the cascode base made in the quad; nref in the TIA
 ```
 
 ## Results
 
-All figures are schematic simulations (the leaf cells netlisted by xschem, with junction
-areas and estimated wire loads), recorded in `doc/runs.rst`. Rows marked (core) come from
-the runs of the reworked core (grounded TCA, npn cascode, 16 quad units a device). The
-other rows come from the sign-off run of the first circuit on commit e1bd755 and were not
-rerun with the new core. Nothing is drawn or extracted yet, and the model is not
-written, so no figure is from a layout or a model.
+Every figure below is a schematic simulation (the leaf cells netlisted by xschem, with
+junction areas and estimated wire loads) from the sign-off run of `.ci/run` on a clean
+clone of commit cd38169, recorded in `doc/runs.rst`. The core is not yet drawn to match
+the present circuit, so no row has run on an extracted layout, and the model is not
+written. The margin is the distance of the worst corner from the limit.
 
-| Row | Limit | tt | ss_3v0_m40 | ff_3v6_85 | Status |
-|---|---|---|---|---|---|
-| function, whole circuit from power-up | >= -3 dB | 1.04 dB | 2.28 dB | -0.86 dB | met (schematic) |
-| conversion gain, 20 MHz IF (core) | >= -3 dB | 1.94 dB | 3.35 dB | -0.27 dB | met (schematic) |
-| compression at -12 dBm wanted (core) | <= 1 dB | 0.09 dB | 0.32 dB | 0.03 dB | met (schematic) |
-| LO leakage, worst of 16 samples at -22 dBm wanted (core) | >= 30 dB | 32.4 dB | | | met (schematic) |
-| output return loss at 2.44 GHz | >= 10 dB | 19.3 dB | 18.9 dB | 18.4 dB | met (schematic) |
-| highest npn13G2 Vce at 3.6 V | <= 1.5 V | 1.40 V | 1.36 V | 1.33 V | met (schematic) |
-| supply power (core) | <= 90 mW | 82.8 mW | | | met (schematic) |
-| TIA loop phase margin | >= 45 deg | 79.3 deg | 88.5 deg | 75.0 deg | met (schematic) |
-| replica loop phase margin (core) | >= 45 deg | 62.7 deg | 65.4 deg | 59.6 deg | met (schematic) |
-| bias start-up, 10 ns and 1 ms ramps (core, tt only) | <= 10 us | 3.7 us | | | met (schematic) |
-| OIP3 - OP1dB | >= 14 dB | | | | open, no model |
-| model against transistors | <= 0.5 dB | | | | open, no model |
+| Row | Limit | tt | ss_3v0_m40 | ff_3v6_85 | Margin | Status |
+|---|---|---|---|---|---|---|
+| function, whole circuit from power-up | >= -3 dB | 1.31 dB | 4.42 dB | -1.79 dB | 1.21 dB | met (schematic) |
+| conversion gain, 20 MHz IF | >= -3 dB | 1.50 dB | 4.56 dB | -1.76 dB | 1.24 dB | met (schematic) |
+| compression at -12 dBm wanted | <= 1 dB | 0.03 dB | 0.02 dB | 0.05 dB | 0.95 dB | met (schematic) |
+| LO leakage, worst of 16 samples at -22 dBm wanted | >= 30 dB | 27.7 dB | | | -2.3 dB | missed (schematic), open |
+| output return loss at 2.44 GHz | >= 10 dB | 12.8 dB | 11.4 dB | 13.3 dB | 1.4 dB | met (schematic) |
+| highest npn13G2 Vce at 3.6 V | <= 1.5 V | 1.20 V | 1.37 V | 1.17 V | 0.13 V | met (schematic) |
+| supply power | <= 90 mW | 88.4 mW | | | 1.6 mW | met (schematic) |
+| TIA loop phase margin | >= 45 deg | 73.9 deg | 75.0 deg | 74.5 deg | 28.9 deg | met (schematic) |
+| replica loop phase margin | >= 45 deg | 69.7 deg | 73.6 deg | 65.7 deg | 20.7 deg | met (schematic) |
+| bias start-up, 10 ns and 1 ms ramps | <= 10 us | 3.5 us | 5.3 us | 2.3 us | 4.7 us | met (schematic) |
+| OIP3 - OP1dB, transistors (make im3) | >= 14 dB | 13.4 dB | 13.3 dB | 10.7 dB | -3.3 dB | missed, on the second-cut TIA with the first core; the row itself is judged on the model, not written |
+| model against transistors | <= 0.5 dB | | | | | open, no model |
 
-At tt the wanted sideband for 50 mV peak differential IF is -18.3 dBm, the image is at
-the same level and the LO is 24 dBc below the wanted (function bench, no mismatch; most
-of that LO is the IF coupling's start-up offset, which the LO leakage bench averages out). The spectrum is
+LO leakage reads 32.4 dB in the worst of 16 samples with the reworked core and the
+first-cut TIA, and 27.7 dB on the present circuit, where one sample sits 7 dB under the
+rest. The design notes give the attempts and the cause. With mismatch off, the function
+bench reads the LO 66 dBc under the wanted sideband at tt. The spectrum is
 `doc/spectrum_tt.png`, which `make run` writes as `build/spectrum_tt.png` with
 `balix_meas/plot.py`. Everything that is not met or not built yet is listed in
 `signoff/pending`.
 
 `make im3` runs the two-tone IM3 and OP1dB bench on transistors at the three corners (two
-at a time, about 30 minutes) and writes its table into `doc/runs.rst`.
+at a time, about 30 minutes) and writes its table into `doc/runs.rst`. It has not run on
+the present circuit.
 
 ## Setting up and running
 
@@ -86,12 +87,12 @@ packages (numpy, scipy, scikit-rf, matplotlib, pytest) are installed from PyPI i
 | balix | vcc gnd ifp ifn lop lon rfp rfn | the whole IP |
 | balix_open | as balix, plus outp outn fbp fbn ntail ntaildrv | balix with its two feedback loops brought out for the loop benches; balix ties each pair |
 | balix_core | vcc gnd ifp ifn lop lon nbias vifcm tinp tinn | IF input network, TCA and quad; vlob and the cascode base are made in the quad |
-| balix_bias | vcc gnd nbias ntail pbias vifcm ntaildrv | ntail is the gate of the vifcm follower; ntaildrv is the replica loop's driving end, tied to ntail above |
+| balix_bias | vcc gnd nbias ntail vifcm ntaildrv | ntail is the gate of the vifcm follower; ntaildrv is the replica loop's driving end, tied to ntail above |
 | balix_ifin | gnd ifp ifn vifcm gp gn | IF coupling caps and bias resistors, not drawn |
 | balix_tca | vcc gnd gp gn nbias qep qen | sources grounded, no tail sink |
 | balix_quad | vcc gnd nbias lop lon qep qen tinp tinn | quad, cascode, LO attenuator, vlob and cascode base |
-| balix_tia | vcc gnd tinp tinn nbias pbias outp outn fbp fbn vlob | Rf runs from fbp to tinp, so the loop can be opened; its vlob output is no longer used by the core |
-| balix_outbuf | vcc gnd inp inn nbias rfp rfn | |
+| balix_tia | vcc gnd tinp tinn nbias outp outn fbp fbn nref | tinp and tinn reach the CE bases through coupling caps, and Rf runs from fbp to the base, so the loop can be opened; an OTA on the PMOS sources holds tinp and tinn at vcc - 0.5 V; nref is the Vbe-scaled sink line of the TIA and the followers |
+| balix_outbuf | vcc gnd inp inn nbias rfp rfn | nbias takes nref from balix_tia |
 
 Leaf cells are xschem schematics in `cells/`, netlisted into `build/netlist/` by the
 build. `netlist/balix_core.spice` and `netlist/balix.spice` are written by hand. Benches
@@ -100,10 +101,9 @@ are plain ngspice decks in `benches/`, and the measurements are the Python packa
 
 ## Simulation notes
 
-- The npn13G2 devices of balix_quad are simulated with self-heating on, and the operating
-  point converged at the three corners and in every LO leakage sample. Those of balix_tia
-  and balix_outbuf still have it off (`selft=0`), because the operating point failed
-  with it in a mismatch sample of the first circuit. The design notes give the case.
+- Every npn13G2 is simulated with self-heating on. Some benches reach their operating
+  point only through ngspice's transient fallback at some corner, which signoff notes.
+  Each bench checks that the quad's vlob is biased.
 - The simulator options carry `rshunt=1e10`, without which the whole circuit's operating
   point falls back to ngspice's transient operating point.
 - Sinks and mirrors are kit devices with `m`. M1 to M4 of the TCA are 16 separate unit
