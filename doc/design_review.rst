@@ -170,7 +170,7 @@ who checked numbers by hand and with short runs on the kit's models.
      - The IF runs from the start of the function bench, so its coupling has settled
        with the bias before the LO starts.
      - ``make run``'s printed levels.
-     - run: the LO reads -65.8 dBc at tt
+     - run: the LO reads -74.4 dBc at tt (make run, schematic)
    * - DR17
      - The start-up bench took its reference currents from an operating point that fell
        back to ngspice's transient operating point, and wired the blocks by hand.

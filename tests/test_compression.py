@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from conftest import command_environment
 from scipy.optimize import brentq
 
 from balix_meas import MeasurementError, compression, spectrum
@@ -108,13 +109,7 @@ def test_deck_needs_the_amplitude():
 # COMMAND WITH NGSPICE
 
 def run_command(folder, body):
-    (folder / "header.spice").write_text("* corner\n")
-    (folder / "cells.spice").write_text("* cells\n")
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    environment = os.environ | {
-        "PYTHONPATH": str(ROOT), "SIGNOFF_DIR": str(folder), "OMP_NUM_THREADS": "1",
-        "SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(folder / "cells.spice"),
-    }
+    environment = command_environment(folder, ROOT)
     return subprocess.run([sys.executable, "-m", "balix_meas.compression", "--body", str(body)], cwd=folder, env=environment,
                           capture_output=True, text=True)
 

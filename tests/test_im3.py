@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from conftest import command_environment
 from scipy.optimize import brentq
 
 from balix_meas import MeasurementError, im3, records, spectrum
@@ -256,13 +257,7 @@ def test_record_refuses_a_garbled_summary(tmp_path):
 # COMMAND WITH NGSPICE
 
 def run_command(folder, two_tone_body, single_tone_body=CASES / "compression_body_ideal.sp", *options):
-    (folder / "header.spice").write_text("* corner\n")
-    (folder / "cells.spice").write_text("* cells\n")
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    environment = os.environ | {
-        "PYTHONPATH": str(ROOT), "SIGNOFF_DIR": str(folder), "OMP_NUM_THREADS": "1",
-        "SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(folder / "cells.spice"),
-    }
+    environment = command_environment(folder, ROOT)
     command = [sys.executable, "-m", "balix_meas.im3", "--two-tone-body", str(two_tone_body),
                "--single-tone-body", str(single_tone_body), *options]
     return subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True)

@@ -46,7 +46,7 @@ written. The margin is the distance of the worst corner from the limit.
 LO leakage reads 32.4 dB in the worst of 16 samples with the reworked core and the
 first-cut TIA, and 27.7 dB on the present circuit, where one sample sits 7 dB under the
 rest. The design notes give the attempts and the cause. With mismatch off, the function
-bench reads the LO 66 dBc under the wanted sideband at tt. The spectrum is
+bench reads the LO 74 dBc under the wanted sideband at tt (`make run` on commit 57f5482, schematic). The spectrum is
 `doc/spectrum_tt.png`, which `make run` writes as `build/spectrum_tt.png` with
 `balix_meas/plot.py`. Everything that is not met or not built yet is listed in
 `signoff/pending`.
