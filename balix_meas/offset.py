@@ -9,7 +9,7 @@ import numpy as np
 
 from balix_meas import MeasurementError, post, records, spectrum
 
-GATES = ("v(xdut.xopen.xcore.gp)", "v(xdut.xopen.xcore.gn)")
+GATES = ("v(xdut.xopen.gp)", "v(xdut.xopen.gn)")
 TOLERANCE_DB = 0.5
 
 

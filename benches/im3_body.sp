@@ -24,7 +24,8 @@ rifn ifn_emf ifn 50
 * The blocks are wired as in balix_open, with 0 V probes between the quad collectors and the
 * TIA inputs that read the quad output current.
 xbias vcc 0 nbias ntail vifcm ntail balix_bias
-xcore vcc 0 ifp ifn lop lon nbias vifcm quadp quadn balix_core
+xifin 0 ifp ifn vifcm gp gn balix_ifin
+xcore vcc 0 gp gn lop lon nbias quadp quadn balix_core
 vquadp quadp tinp 0
 vquadn quadn tinn 0
 xtia vcc 0 tinp tinn nbias outp outn outp outn nref balix_tia

@@ -30,20 +30,20 @@ cloadp rfp 0 0.2p
 cloadn rfn 0 0.2p
 
 .control
-save v(rfp) v(rfn) xdut.xopen.xcore.xquad.vlob xdut.xopen.xcore.gp xdut.xopen.xcore.gn
+save v(rfp) v(rfn) xdut.xopen.xcore.xquad.vlob xdut.xopen.gp xdut.xopen.gn
 set wr_singlescale
 set wr_vecnames
 tran 5p 60n
 if (v(xdut.xopen.xcore.xquad.vlob)[0] < 1)
   echo "error: operating point did not converge to a biased circuit"
 end
-wrdata lo_a.txt v(rfp) v(rfn) v(xdut.xopen.xcore.gp) v(xdut.xopen.xcore.gn)
+wrdata lo_a.txt v(rfp) v(rfn) v(xdut.xopen.gp) v(xdut.xopen.gn)
 alterparam ifsign=-1
 reset
 tran 5p 60n
 if (v(xdut.xopen.xcore.xquad.vlob)[0] < 1)
   echo "error: operating point did not converge to a biased circuit"
 end
-wrdata lo_b.txt v(rfp) v(rfn) v(xdut.xopen.xcore.gp) v(xdut.xopen.xcore.gn)
+wrdata lo_b.txt v(rfp) v(rfn) v(xdut.xopen.gp) v(xdut.xopen.gn)
 .endc
 .end

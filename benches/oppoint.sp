@@ -23,7 +23,7 @@ cloadn rfn 0 0.2p
 
 .control
 save xdut.xopen.xcore.xquad.vlob xdut.xopen.tinp xdut.xopen.tinn xdut.xopen.xcore.qep xdut.xopen.xcore.qen
-+ xdut.xopen.xcore.xquad.ep xdut.xopen.xcore.xquad.en xdut.xopen.xcore.gp xdut.xopen.xcore.xtca.g3p
++ xdut.xopen.xcore.xquad.ep xdut.xopen.xcore.xquad.en xdut.xopen.gp xdut.xopen.xcore.xtca.g3p
 + xdut.xopen.vifcm xdut.ntail xdut.outp xdut.xopen.xtia.tail vcc xdut.xopen.xbuf.emitp xdut.xopen.xbuf.coll
 + xdut.xopen.xcore.xquad.fl xdut.xopen.xcore.xquad.fc
 + @n.xdut.xopen.xbias.xm1r.nsg13_hv_nmos[vth] @n.xdut.xopen.xbias.xm3r.nsg13_hv_nmos[vth]
@@ -37,10 +37,10 @@ end
 let vth1 = @n.xdut.xopen.xbias.xm1r.nsg13_hv_nmos[vth][0]
 let vth3 = @n.xdut.xopen.xbias.xm3r.nsg13_hv_nmos[vth][0]
 let m1_vds = v(xdut.xopen.xcore.qep)[0]
-let m1_vov = v(xdut.xopen.xcore.gp)[0] - vth1
+let m1_vov = v(xdut.xopen.gp)[0] - vth1
 let m1_margin = m1_vds - m1_vov
 let m3_vov = v(xdut.xopen.xcore.xtca.g3p)[0] - vth3
-let vb = v(xdut.xopen.xcore.gp)[0] - v(xdut.xopen.xcore.xtca.g3p)[0]
+let vb = v(xdut.xopen.gp)[0] - v(xdut.xopen.xcore.xtca.g3p)[0]
 let m3r_margin = v(xdut.ntail)[0] - m3_vov
 echo m1_vds_v = $&m1_vds
 echo m1_overdrive_v = $&m1_vov

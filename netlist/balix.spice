@@ -10,7 +10,8 @@ xopen vcc gnd ifp ifn lop lon rfp rfn outp outn outp outn ntail ntail balix_open
 * loop-gain bench can put its probe in them. balix ties each pair.
 .subckt balix_open vcc gnd ifp ifn lop lon rfp rfn outp outn fbp fbn ntail ntaildrv
 xbias vcc gnd nbias ntail vifcm ntaildrv balix_bias
-xcore vcc gnd ifp ifn lop lon nbias vifcm tinp tinn balix_core
+xifin gnd ifp ifn vifcm gp gn balix_ifin
+xcore vcc gnd gp gn lop lon nbias tinp tinn balix_core
 xtia vcc gnd tinp tinn nbias outp outn fbp fbn nref balix_tia
 xbuf vcc gnd outp outn nref rfp rfn balix_outbuf
 
