@@ -86,9 +86,9 @@ packages (numpy, scipy, scikit-rf, matplotlib, pytest) are installed from PyPI i
 |---|---|---|
 | balix | vcc gnd ifp ifn lop lon rfp rfn | the whole IP |
 | balix_open | as balix, plus outp outn fbp fbn ntail ntaildrv | balix with its two feedback loops brought out for the loop benches; balix ties each pair |
-| balix_core | vcc gnd ifp ifn lop lon nbias vifcm tinp tinn | IF input network, TCA and quad; vlob and the cascode base are made in the quad |
+| balix_core | vcc gnd gp gn lop lon nbias tinp tinn | TCA and quad, the drawn part; vlob and the cascode base are made in the quad |
 | balix_bias | vcc gnd nbias ntail vifcm ntaildrv | ntail is the gate of the vifcm follower; ntaildrv is the replica loop's driving end, tied to ntail above |
-| balix_ifin | gnd ifp ifn vifcm gp gn | IF coupling caps and bias resistors, not drawn |
+| balix_ifin | gnd ifp ifn vifcm gp gn | IF coupling caps and bias resistors, in balix_open and not drawn, because they set no matching |
 | balix_tca | vcc gnd gp gn nbias qep qen | sources grounded, no tail sink |
 | balix_quad | vcc gnd nbias lop lon qep qen tinp tinn | quad, cascode, LO attenuator, vlob and cascode base |
 | balix_tia | vcc gnd tinp tinn nbias outp outn fbp fbn nref | tinp and tinn reach the CE bases through coupling caps, and Rf runs from fbp to the base, so the loop can be opened; an OTA on the PMOS sources holds tinp and tinn at vcc - 0.5 V; nref is the Vbe-scaled sink line of the TIA and the followers |
