@@ -5,7 +5,7 @@
 * The IF coupling starts from the operating point with a decaying offset that the quad
 * puts in the LO bin. A second run with the IF inverted lets the post average it away.
 .param ifsign=1
-.param ifpeak=15.7m
+.param ifpeak=16.2m
 
 vvcc vcc 0 {vdd}
 

@@ -13,30 +13,30 @@ C {ipin.sym} -400 200 0 0 {name=p5 lab=qep}
 C {ipin.sym} -400 240 0 0 {name=p6 lab=qen}
 C {opin.sym} -400 280 0 0 {name=p7 lab=tinp}
 C {opin.sym} -400 320 0 0 {name=p8 lab=tinn}
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1[15:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1[23:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=tinp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=basep}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=ep}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=gnd}
-T {16 separate units: the area draw averages as 1/sqrt(N)} 60 -10 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 0 200 0 0 {name=Q2[15:0] model=npn13G2 spiceprefix=X Nx=1}
+T {24 separate units: the area draw averages as 1/sqrt(N)} 60 -10 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} 0 200 0 0 {name=Q2[23:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 170 0 1 {name=l5 lab=tinn}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=basen}
 C {lab_pin.sym} 20 230 0 1 {name=l7 lab=ep}
 C {lab_pin.sym} 20 200 0 1 {name=l8 lab=gnd}
-T {16 units, pair on ep} 60 190 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 0 400 0 0 {name=Q3[15:0] model=npn13G2 spiceprefix=X Nx=1}
+T {24 units, pair on ep} 60 190 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} 0 400 0 0 {name=Q3[23:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 370 0 1 {name=l9 lab=tinp}
 C {lab_pin.sym} -20 400 0 0 {name=l10 lab=basen}
 C {lab_pin.sym} 20 430 0 1 {name=l11 lab=en}
 C {lab_pin.sym} 20 400 0 1 {name=l12 lab=gnd}
-T {16 units, pair on en} 60 390 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 0 600 0 0 {name=Q4[15:0] model=npn13G2 spiceprefix=X Nx=1}
+T {24 units, pair on en} 60 390 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} 0 600 0 0 {name=Q4[23:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 570 0 1 {name=l13 lab=tinn}
 C {lab_pin.sym} -20 600 0 0 {name=l14 lab=basep}
 C {lab_pin.sym} 20 630 0 1 {name=l15 lab=en}
 C {lab_pin.sym} 20 600 0 1 {name=l16 lab=gnd}
-T {16 units} 60 590 0 0 0.25 0.25 {}
+T {24 units} 60 590 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 0 800 0 0 {name=QC1[1:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 770 0 1 {name=l17 lab=ep}
 C {lab_pin.sym} -20 800 0 0 {name=l18 lab=vcasb}
