@@ -13,7 +13,7 @@ CORNERS := tt ss_3v0_m40 ff_3v6_85
 JOBS ?= 2
 comma := ,
 
-.PHONY: all netlists venv run test signoff tca-dc oppoint replica-loop lo-leakage offset-split crossings im3 dr3 gds clean
+.PHONY: all netlists venv run test signoff tca-dc oppoint replica-loop lo-leakage offset-split crossings im3 dr3 cascode-units gds clean
 
 all: venv netlists
 
@@ -99,6 +99,21 @@ dr3: all
 	cd $(DR3)/copy && patch -p1 < tests/cases/planted_offset.patch && $(MAKE) netlists
 	cd $(DR3)/copy && signoff sim $(CONFIG) lo_leakage --corner tt --samples 0 | tee ../planted.log
 	$(PY) -m balix_meas.offset $(DR3)/copy/build/signoff/balix.sim.lo_leakage/spec/lo_leakage/tt --offset 0.53e-3 | tee build/dr3_planted.log
+
+# Two and four cascode units a side at ss_3v0_m40, conversion and two-tone IM3 (design review DR20)
+CASCODE := build/cascode_units
+cascode-units: all
+	rm -rf $(CASCODE) && mkdir -p $(CASCODE)/copy/build
+	rsync -a --exclude build --exclude .git ./ $(CASCODE)/copy/
+	ln -s $(CURDIR)/$(VENV) $(CASCODE)/copy/$(VENV)
+	sed -i -e 's/QC1\[1:0\]/QC1[3:0]/' -e 's/QC2\[1:0\]/QC2[3:0]/' $(CASCODE)/copy/cells/balix_quad.sch
+	cd $(CASCODE)/copy && $(MAKE) netlists
+	for bench in conversion im3; do \
+	    signoff sim $(CONFIG) $$bench --corner ss_3v0_m40 -D im3_options=--skip-op1db -D im3_levels=0.02,0.04 --out $(CASCODE)/two_$$bench & \
+	    (cd $(CASCODE)/copy && signoff sim $(CONFIG) $$bench --corner ss_3v0_m40 -D im3_options=--skip-op1db -D im3_levels=0.02,0.04 \
+	        --out $(CURDIR)/$(CASCODE)/four_$$bench); \
+	    wait; \
+	done 2>&1 | tee build/cascode_units.log
 
 # LAYOUT
 # The script draws the core as it stood before the quad went to 16 units a device and

@@ -468,3 +468,158 @@ Operating point by the transient fallback
     still checks that vlob is biased, and its figures are in range, but the cause has not
     been found.
 
+
+Core, third cut: LO leakage, cascode current and quad headroom
+----------------------------------------------------------------
+
+The quad is now 24 separate Nx=1 units a device (96 units). The cascode stays at two
+Nx=1 npn13G2 units a side, the LO stays at 0.35 on the bases, and the transconductor is
+unchanged. balix_core keeps its ports. Attempt 10 below reads 33.25 dB in its worst of
+16 samples, so the row is met on the schematic, 0.75 dB short of the 34 dB wanted as
+margin for extraction.
+
+The figures in this section are schematic runs at tt unless a corner is named. The
+single-unit runs use the method of "LO leakage mechanism", on scratch copies of the
+lo_leakage deck: every mismatch off and one npn13G2 unit given an area factor of 1.1.
+The decomposition of a sample uses copies of the kit's npn13G2 and hv MOS mismatch
+cards whose draws are scaled by an instance parameter, so every draw is still taken and
+a group can be turned off without moving the draws of the others (as in ``make
+offset-split``).
+
+Single-unit runs on the present core
+    Run on the source of commit 272d83f (16 quad units a device), and on scratch copies
+    of its netlist where the count changes. LO over wanted, one unit at +10 % area.
+
+    =====================================================  ===========  =====  ============
+    Change                                                 LO/wanted    dB     wanted (dBm)
+    =====================================================  ===========  =====  ============
+    none, mismatch off                                     2.1e-11      213.6  -22.11
+    quad unit (Q1)                                         8.0e-4       62.0   -22.11
+    cascode unit (QC1)                                     3.8e-3       48.4   -22.11
+    quad unit, 200 fF more on ep and on en                 1.16e-3      58.7   -22.13
+    cascode unit, 200 fF more on ep and on en              3.95e-3      48.1   -22.13
+    cascode unit, one unit a side                          4.6e-2       26.7   -22.07
+    cascode unit (QC1 or QC2), four units a side           3.5e-3       49.1   -22.10
+    quad unit (Q1), 32 units a device                      3.6e-4       68.9   -22.45
+    quad unit (Q2), 32 units a device                      4.2e-4       67.5   -22.45
+    quad unit (Q1), 24 units a device                      4.5e-4       66.9   -22.27
+    cascode unit, 24 quad units a device                   3.9e-3       48.2   -22.27
+    =====================================================  ===========  =====  ============
+
+    A sum over n units of one kind is sqrt(n) times one unit's figure. A QC2 unit reads
+    the QC1 figure with the opposite sign, and a Q2 unit reads close to a Q1 unit with
+    the same phase, so the quad term follows the total area of the ep pair against the
+    en pair. This gives these sigmas of LO over wanted:
+
+    ============================  =======  =======  =======
+    Term                          16 quad  24 quad  32 quad
+    ============================  =======  =======  =======
+    quad, 4N units                6.4e-3   4.4e-3   4.4e-3
+    cascode, 2 units a side       7.6e-3   7.8e-3
+    cascode, 4 units a side       9.9e-3
+    transconductor offset         6.6e-3
+    conversion gain change (dB)   0        -0.17    -0.34
+    ============================  =======  =======  =======
+
+    The transconductor's sigma comes from 40 seeds of the ``tca_offset`` deck (input
+    offset 82 uV rms over all groups, of which M1 and M2 give 54 and 66 uV, the
+    followers M5 and M6 23 and 22 uV, the sinks M7 and M8 18 uV each and M3 and M4 7 uV
+    each) and 23.3 mV of peak differential IF at the gates for -22 dBm. Above 24 units
+    the quad term stops falling, while the quad's collector capacitance keeps taking
+    gain, so 24 units a device were taken.
+
+Why the cascode term does not fall
+    The emitter nodes ep and en are the low-impedance output of the switching pair, so
+    200 fF more on them leaves the 2LO ripple that the cascode collector sees as it was
+    (the cascode unit moves by 4 %), while the 2LO current that the extra capacitance
+    draws through the quad raises the quad term 1.45 times. A symmetric capacitor on ep
+    and en therefore cannot cut the cascode term. The collector of a cascode unit
+    carries cjcp (1.5 fF) to the substrate and cbco, cjc and cjep (1.9 fF) to the base,
+    all scaled by the unit's area draw. More units add draws, so the cascode term grows
+    as the square root of the unit count, and one Nx=2 unit in place of two Nx=1 units
+    carries the same capacitance under one draw, which is worse by about sqrt(2).
+
+    With one unit a side each unit carries 3.35 mA at tt, above the 2.25 mA ikf of an
+    Nx=1 unit, and its LO figure rises twelve times. In high injection the area draw
+    changes the unit's current gain and its quasi-saturation charge, not only its
+    capacitance. At two units a side (1.7 mA a unit at tt) part of that effect remains:
+    the per-unit figure is 3.8e-3 at -61 degrees against 3.5e-3 at -43 degrees at four
+    units a side.
+
+hv NMOS common-gate cascode (not built)
+    The kit's hv NMOS mismatch draws Vth, the current factor and 3 nm of W and L, while
+    the junction areas follow the drawn W, so an hv NMOS cascode would carry no
+    area-drawn capacitance. It was not built, because it does not fit at
+    ss_3v0_m40. A DC sweep of one hv NMOS at L = 0.45 um, ss, -40 C, with its source at
+    the 1.43 V that M1 needs there and 5.6 mA through it, puts the gate at 2.98, 2.83,
+    2.71 and 2.64 V for W = 100, 200, 400 and 800 um. The body effect of the 1.43 V
+    source leaves the gate 0.2 to 0.35 V under the 3.0 V supply, and the wide devices
+    add about 100 to 250 fF of drain and overlap capacitance on ep and en, which the
+    runs above turn into a 1.3 to 1.5 times larger quad term. With 24 quad units that
+    would trade 7.8e-3 of cascode term for about 2e-3 more quad term, for a gate
+    generator within 0.3 V of the supply.
+
+Cascode current at ss (design review DR20)
+    Two units a side carry 2.86 mA a unit at ss_3v0_m40. An AC run of one Nx=1
+    npn13G2 at Vce = 0.47 V, ss, -40 C (scratch deck) gives:
+
+    ========  ====  ==========
+    Ic (mA)   beta  fT (GHz)
+    ========  ====  ==========
+    0.84      727   338
+    1.43      625   360
+    2.00      545   354
+    2.50      471   192
+    2.86      331   38
+    3.30      150   12
+    ========  ====  ==========
+
+    At tt, 27 C, 1.67 mA gives beta 547 and 364 GHz. So at ss each unit sits on the
+    edge of quasi-saturation, but the cascode carries only the IF current, for which
+    38 GHz and a beta of 331 cost nothing that the whole circuit shows. The same core
+    with two and with four units a side (scratch copy) reads at ss_3v0_m40:
+
+    ==============================================  ========  =========
+    Figure (ss_3v0_m40, schematic)                  2 a side  4 a side
+    ==============================================  ========  =========
+    conversion gain (dB)                            4.40      4.32
+    IM3 of the quad output current, 20 mV (dBc)     -72.9     -72.0
+    IM3 of the quad output current, 40 mV (dBc)     -59.4     -59.1
+    IM3 at the load, 40 mV (dBc)                    -45.4     -45.6
+    OIP3 (dBm)                                      11.98     11.95
+    ==============================================  ========  =========
+
+    The high injection at ss costs no gain and no linearity that the benches can see,
+    and four units a side would raise the cascode term at tt from 7.8e-3 to 9.9e-3. The
+    cascode stays at two units a side. Its LO figure at ss is not judged, since the row
+    is at tt alone.
+
+Quad Vce at the ff, 85 C, 3.0 V crossing (design review DR22)
+    ``oppoint`` at ff_3v0_85 (tools/crossings.toml, on commit 09e1798) reads the quad
+    Vce at the LO peak as 0.430 V, the cascode's lowest Vce 0.445 V, the M1 margin
+    0.720 V, the M3 replica margin 0.376 V and the level sinks 0.861 V. The quad's DC
+    Vce there is 0.543 V and the LO takes 0.11 V off it at the peak, so the estimate of
+    0.19 V does not hold, and no change was made.
+
+LO leakage attempts, continued
+    ==  ===================================================================  ===========
+    #   Circuit (schematic, tt, second-cut TIA)                              Worst of 16
+    ==  ===================================================================  ===========
+    10  24 quad units a device, cascode 2 a side, LO 0.35, IF 16.2 mV        33.25 dB
+    ==  ===================================================================  ===========
+
+    Attempt 10 ran on commit 09e1798, with the wanted sideband between -22.15 and
+    -21.87 dBm. Its samples read, in order: 47.4, 50.0, 46.9, 36.7, 52.3, 43.1, 37.0,
+    33.3, 42.3, 36.4, 41.9, 35.9, 40.4, 37.3, 46.4 and 33.4 dB, 1.21e-2 rms of LO over
+    wanted against the 1.11e-2 that the terms above add to. The worst sample is sample 8
+    again, because the transconductor is instantiated before the quad, so its draws did
+    not move with the quad's unit count. Sample 8 splits into the transconductor at
+    1.21e-2 and 46 degrees, the cascode at 9.6e-3 and 118 degrees and the quad at 4.7e-3
+    and 44 degrees, which add to 2.17e-2 (33.27 dB). The transconductor term is a 1.8
+    sigma draw there and is now the largest.
+
+    The next step toward 34 dB would act on the transconductor term: four times the
+    area of the follower units M5, M6 and of the sinks M7, M8 would take about 7 % off
+    it. It needs the replica in balix_bias to follow, and it was not tried. A lower TIA
+    transimpedance with a larger Gm at the same gain lowers the cascode and quad terms
+    alone.
