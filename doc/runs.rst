@@ -427,3 +427,58 @@ LO leakage bench checks (make dr3)
   applied to a copy), it read 28.74 dB against 20 log10(Vif/2Vos) = 28.43 dB for the
   27.97 mV peak differential IF at the TCA gates, an error of +0.32 dB (the check allows
   0.5 dB).
+
+Third core cut
+--------------
+
+The core with 24 quad units a device, two cascode units a side and the LO at 0.35 on the
+bases, with the second-cut TIA and followers. Every figure is a schematic run with
+``signoff sim`` (at most three runs at a time) at the named corner. The netlists of
+commits 09e1798, cf6cd63 and d20d086 are the same, since cf6cd63 only redrew the core's
+schematics. The crossings other than ff_3v0_85, function, compression, output_match,
+power, tia_loop and ``make im3`` were not rerun on this core.
+
+==============================================  ======  ==========  =========  ==========  =======
+Row or figure                                   tt      ss_3v0_m40  ff_3v6_85  Limit       Commit
+==============================================  ======  ==========  =========  ==========  =======
+conversion_gain (dB)                            1.34    4.40        -1.93      >= -3 dB    09e1798
+breakdown at 3.6 V (V)                          1.199   1.359       1.167      <= 1.5 V    cf6cd63
+replica_stability (deg)                         69.7    73.6        65.7       >= 45 deg   cf6cd63
+bias_startup, 10 ns ramp (us)                   3.47                           <= 10 us    cf6cd63
+bias_startup, 1 ms ramp (us)                    0                              <= 10 us    cf6cd63
+lo_leakage, worst of 16 (dB), attempt 10        33.25                          >= 30 dB    09e1798
+==============================================  ======  ==========  =========  ==========  =======
+
+The ff_3v6_85 conversion run was made on cf6cd63. The highest Vce in the breakdown runs
+is the TIA pair at ss_3v0_m40. The core's own npn13G2 read at most 0.723 V (quad), 0.664
+V (cascode), 1.230 V (level follower Q5) and 0.842 V (level follower Q8), at any of the
+three corners.
+
+Headroom from ``oppoint`` on cf6cd63, and at the ff_3v0_85 crossing of
+``tools/crossings.toml`` on 09e1798. Every margin must be at least 0.2 V.
+
+==========================  =====  ==========  =========  =========
+Figure (V)                  tt     ss_3v0_m40  ff_3v6_85  ff_3v0_85
+==========================  =====  ==========  =========  =========
+M1 Vds                      1.695  1.399       1.957      1.547
+M1 overdrive                0.976  1.132       0.824      0.827
+M1 margin                   0.719  0.267       1.132      0.720
+M3R margin                  0.521  0.654       0.369      0.376
+VB                          0.850  0.954       0.746      0.749
+quad Vce, DC                0.607  0.566       0.644      0.543
+quad Vce, LO peak           0.491  0.454       0.530      0.430
+cascode Vce, DC             0.491  0.490       0.528      0.448
+cascode Vce, lowest         0.487  0.485       0.525      0.445
+level follower sink Vds     0.982  0.703       1.249      0.861
+==========================  =====  ==========  =========  =========
+
+Cascode units at ss_3v0_m40 (design review DR20), on 09e1798 and on a scratch copy with
+four units a side (``make cascode-units`` repeats them): conversion gain 4.40 dB with two
+units a side and 4.32 dB with four; IM3 of the quad output current -72.9 and -72.0 dBc at
+20 mV per tone, -59.4 and -59.1 dBc at 40 mV; OIP3 11.98 and 11.95 dBm. The design notes
+give the single-unit LO runs and the fT of one unit.
+
+``make lo-leakage`` on d20d086, the last run, read 33.25 dB in sample 8 and every sample
+exactly as attempt 10 did, which confirms that the redrawn schematics netlist to the same
+circuit. ``doc/lo_leakage_hist.png`` is from this run. Two full 16-sample lo_leakage
+runs and 15 single-sample runs were made on this branch.
