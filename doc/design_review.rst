@@ -186,8 +186,9 @@ who checked numbers by hand and with short runs on the kit's models.
      - review and layout against the schematic
      - The core's cells are redrawn as wired circuits with the layout. balix_bias,
        balix_tia and balix_outbuf follow with the datasheet.
-     - reading the schematics.
-     - not yet done for any cell
+     - reading the schematics; their netlists compared before and after.
+     - done for balix_tca and balix_quad (netlists unchanged apart from order and
+       comments); the other three not yet
    * - DR19
      - The vlob and cascode-base followers Q5 and Q8 of balix_quad had their collectors
        on vcc with emitters near 0.78 and 0.645 of the quad collector level less a Vbe,
@@ -204,10 +205,11 @@ who checked numbers by hand and with short runs on the kit's models.
        2.25 mA for Nx=1, where its fT at Vce 0.45 V falls to 22 GHz. ff, -40 C, 3.6 V
        gives 2.34 mA.
      - cascode isolation lost at the cold corners; gain, compression, LO leakage
-     - Four units a side would carry 1.43 mA at ss, at a cost in LO leakage, since the
-       cascode term grows with the number of units. Not yet done.
-     - operating point at ss_3v0_m40 and ff, -40 C, 3.6 V; lo_leakage again.
-     - not yet done; conversion and compression at ss are met in the sign-off
+     - Decided by run. Two and four units a side give the same gain and quad-output IM3
+       at ss, and four would raise the cascode's LO term, so it stays at two a side.
+     - ``make cascode-units``, an AC run of one unit at ss, and lo_leakage.
+     - run: 4.40 against 4.32 dB of gain and -72.9 against -72.0 dBc of IM3 at ss
+       (schematic); the unit keeps a beta of 331 and 38 GHz at 2.86 mA
    * - DR21
      - The plan's own OIP3 - OP1dB at tt is 13.2 dB, and the followers that set IM3 run
        on Vbe(Qr)/Rr, which falls about 10 % at 85 C, so ff is worse. More follower
@@ -221,10 +223,9 @@ who checked numbers by hand and with short runs on the kit's models.
      - The quad's Vce is a fixed 0.22 of the collector level, so at the ff, 85 C, 3.0 V
        crossing it falls to about 0.19 V at the LO peak, under the 0.2 V rule.
      - gain and distortion at the lowest-gain crossing
-     - tap1 at 0.76 would give the quad 0.05 V more, taken from the cascode, which fits
-       only with DR20's fix. Not yet done.
-     - ``make crossings`` (oppoint at ff_3v0_85).
-     - not run
+     - None needed. The estimate did not hold.
+     - oppoint at ff_3v0_85 (tools/crossings.toml).
+     - run: quad Vce at the LO peak 0.430 V, cascode 0.445 V (schematic, commit 09e1798)
    * - DR23
      - The IF pole near 64 MHz (50 ohm against the 50 pF gate) takes about 10 dB between
        10 and 200 MHz.

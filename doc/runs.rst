@@ -47,24 +47,10 @@ cascode, 16 quad units a device, LO at 0.35 on the bases, vlob made in the quad)
 balix_tia and balix_outbuf as in the first circuit. They are schematic runs. Function,
 output_match, breakdown, tia_loop and the sign-off itself were not rerun with this
 core, so the figures for them in the next section belong to the first circuit.
-The sign-off run and the make targets from "Sign-off run" on were made on 2026-12-23 on
-the source of commit e1bd755. The second cut of balix_tia and balix_outbuf changed the
-circuit after that, and its runs come first.
-
-TIA and followers, second cut
------------------------------
-
-These benches were run with ``signoff sim`` on the second cut (two runs at a time), at the
-three corners and power at tt alone. Self-heating is on in every npn13G2 of balix_tia and
-balix_outbuf and off in the quad, so the conversion and breakdown runs below are the ones
-with self-heating on. function, lo_leakage, replica_loop, startup and the make targets
-tca-dc, oppoint and dr3 were not rerun, and their figures further down are for the first
-circuit.
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
    * - Row
      - tt
      - ss_3v0_m40
@@ -116,7 +102,8 @@ Headroom from ``make oppoint``. Every margin must be at least 0.2 V: Vds less th
 overdrive for M1 and the replica M3R, Vce at the LO peak for the quad, and the lowest
 Vce over the LO cycle for the cascode.
 
-==========================  =====  ==========  ==Figure (V)                  tt     ss_3v0_m40  ff_3v6_85
+==========================  =====  ==========  =========
+Figure (V)                  tt     ss_3v0_m40  ff_3v6_85
 ==========================  =====  ==========  =========
 M1 Vds                      1.678  1.428       1.842
 M1 overdrive                0.976  1.132       0.824
@@ -155,7 +142,25 @@ balix_tca with balix_bias gives a Gm of 7.22 mS at 20 MHz against 6.72 mS at DC
 therefore converted 0.6 dB more weakly than the IF, and the bench reads the circuit
 correctly. The check stays failed until the follower pole moves or the check allows for
 the ratio.
-=======
+
+TIA and followers, second cut
+-----------------------------
+
+These benches were run with ``signoff sim`` on the second cut (two runs at a time), at the
+three corners and power at tt alone. Self-heating is on in every npn13G2 of balix_tia and
+balix_outbuf and off in the quad, so the conversion and breakdown runs below are the ones
+with self-heating on. function, lo_leakage, replica_loop, startup and the make targets
+tca-dc, oppoint and dr3 were not rerun, and their figures further down are for the first
+circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_3v0_m40
+     - ff_3v6_85
+     - Limit
    * - conversion_gain (dB)
      - 0.60
      - 3.45
