@@ -54,7 +54,7 @@ The sum over n units of one kind is sqrt(n) times one unit's figure.
 First cascode core (8 quad units, 4 cascode units a side, no attenuator, 36/11 um TCA):
 
 =================================================  ==================  =====
-Change                                             LO/wanted, a unit  dB
+Change                                             LO/wanted, a unit   dB
 =================================================  ==================  =====
 quad unit, as built                                2.4e-3              52.4
 quad unit, 16 units per device                     1.9e-3              54.6
@@ -79,7 +79,7 @@ smaller LO swing are the levers. The cascode alone gave a sigma of 3.5e-2 (29 dB
 Two cascode units a side, 48/11 um TCA, LO attenuator:
 
 =================================================  ==================  =====
-Change                                             LO/wanted, a unit  dB
+Change                                             LO/wanted, a unit   dB
 =================================================  ==================  =====
 8 quad units, LO 0.45 at the bases, quad unit      2.1e-3              53.7
 8 quad units, LO 0.45, cascode unit                5.1e-3              45.9
