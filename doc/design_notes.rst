@@ -137,7 +137,7 @@ LO leakage attempts
 1   first circuit, TCA drains on the quad emitters                       -0.56 dB
 2   grounded TCA (48/11 um), cascode 2 a side, 8 quad units, LO 0.45     28.35 dB
 3   as 2 with 16 quad units, LO 0.35                                     29.53 dB
-4   as 3 with 68/15.6 um TCA units, IF 13.9 mV (wanted -22.25 dBm)      32.02 dB
+4   as 3 with 68/15.6 um TCA units, IF 13.9 mV, wanted -22.25 dBm        32.02 dB
 5   as 4 with the IF at 14.3 mV for -22.0 dBm                            32.26 dB
 6   as 5 with M3 and M4 at 48/11 um, IF 15.1 mV                          32.37 dB
 ==  ===================================================================  ===========
