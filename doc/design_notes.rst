@@ -8,8 +8,9 @@ Core after the first circuit
 ----------------------------
 
 The TCA sources are now grounded and the tail sink is gone. With the crossed pairs on a
-grounded source the square-law terms still cancel, so i_p - i_n = 2kVB vin holds up to
-the magnitude of vin reaches 2A0 as before. Past 2A0 the Gm falls slowly instead of clipping, because no tail
+grounded source the square-law terms still cancel, so i_p - i_n = 2kVB vin holds while
+the magnitude of vin stays under 2A0, as before. Past 2A0 the Gm falls slowly instead of
+clipping, because no tail
 limits the current. The replica in balix_bias (M1R, four units of M3R, MQ, MQ0) now
 moves vifcm instead of a tail gate: MQ0 sources 4 I(M1R)/54 into ntaildrv against M3R,
 and the PMOS follower MF drives vifcm and the IF bias network from ntail. C1 (10 pF) on
