@@ -98,7 +98,9 @@ dr3: all
 	ln -s $(CURDIR)/$(VENV) $(DR3)/copy/$(VENV)
 	cd $(DR3)/copy && patch -p1 < tests/cases/planted_offset.patch && $(MAKE) netlists
 	cd $(DR3)/copy && signoff sim $(CONFIG) lo_leakage --corner tt --samples 0 | tee ../planted.log
-	$(PY) -m balix_meas.offset $(DR3)/copy/build/signoff/balix.sim.lo_leakage/spec/lo_leakage/tt --offset 0.53e-3 | tee build/dr3_planted.log
+	signoff sim $(CONFIG) tca_dc --corner tt | tee build/dr3_gm.log
+	$(PY) -m balix_meas.offset $(DR3)/copy/build/signoff/balix.sim.lo_leakage/spec/lo_leakage/tt --offset 0.53e-3 \
+	    --gm-ratio-db "$$(sed -n 's/.*gm_if_over_dc_db=\([-+0-9.eE]*\).*/\1/p' build/dr3_gm.log)" | tee build/dr3_planted.log
 
 # Two and four cascode units a side at ss_3v0_m40, conversion and two-tone IM3 (design review DR20)
 CASCODE := build/cascode_units

@@ -21,15 +21,19 @@ def gate_amplitude(path):
     return abs(spectrum.phasor(record.scale, gates, post.IF_HZ, start, stop))
 
 
-def expected_rejection_db(amplitude, offset):
-    """Wanted over LO for an offset alone: each sideband carries half the IF, the LO the whole offset."""
-    return spectrum.db(amplitude / (2 * offset))
+def expected_rejection_db(amplitude, offset, gm_ratio_db=0.0):
+    """Wanted over LO for an offset alone: each sideband carries half the IF, the LO the whole offset.
+
+    gm_ratio_db is the TCA's Gm at the IF over its Gm at DC, which the IF sees and the
+    offset does not.
+    """
+    return spectrum.db(amplitude / (2 * offset)) + gm_ratio_db
 
 
-def check(directory, offset):
+def check(directory, offset, gm_ratio_db=0.0):
     measured = post.lo_leakage(directory)[0]["rejection_db"]
     amplitude = np.mean([gate_amplitude(directory / name) for name in ("lo_a.txt", "lo_b.txt")])
-    expected = expected_rejection_db(amplitude, offset)
+    expected = expected_rejection_db(amplitude, offset, gm_ratio_db)
     return {"rejection_db": measured, "expected_db": expected, "error_db": measured - expected, "if_gate_v": amplitude}
 
 
@@ -132,15 +136,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m balix_meas.offset")
     parser.add_argument("folder", help="run folder of the lo_leakage bench")
     parser.add_argument("--offset", type=float, required=True, help="planted input-referred offset in volts")
+    parser.add_argument("--gm-ratio-db", type=float, required=True,
+                        help="TCA Gm at the IF over Gm at DC, from the tca_dc bench")
     options = parser.parse_args(arguments)
     try:
-        figures = check(Path(options.folder), options.offset)
+        figures = check(Path(options.folder), options.offset, options.gm_ratio_db)
     except MeasurementError as error:
         print(f"offset check failed: {error}", file=sys.stderr)
         return 1
     post.print_figures(figures)
     if abs(figures["error_db"]) > TOLERANCE_DB:
-        print(f"the rejection is {figures['error_db']:+.2f} dB off 20 log10(Vif/2Vos)", file=sys.stderr)
+        print(f"the rejection is {figures['error_db']:+.2f} dB off 20 log10(Vif/2Vos) and the Gm ratio",
+              file=sys.stderr)
         return 1
     return 0
 

@@ -15,8 +15,10 @@ xtca vcc 0 gp gn nbias qep qen balix_tca
 * nodes. One side is enough because the transfer is odd.
 bsp sp 0 v={span*ramp(time)}
 bsn sn 0 v={-span*ramp(time)}
-rsp sp ifp 50
-rsn sn ifn 50
+vacp sp spa dc 0 ac 0.5
+vacn sn sna dc 0 ac 0.5 180
+rsp spa ifp 50
+rsn sna ifn 50
 
 * QUAD EMITTERS
 vqb qb 0 {vsup-0.45}
@@ -51,6 +53,17 @@ echo tail_ma = $&tail_ma_v
 echo a0_v = $&a0
 echo a0_square_law_v = $&a0sq
 echo vb_v = $&vb_v
+
+* GM AT THE IF AGAINST DC
+* A planted DC offset meets the Gm at DC, the IF the Gm at 20 MHz, where the followers
+* lag on the M3 and M4 gates. The ratio is taken from gate to drain, so the IF coupling
+* drops out.
+ac lin 1 1k 1k
+let gm_dc = mag((i(vm1)+i(vm2)-i(vm3)-i(vm4))/(v(gp)-v(gn)))
+ac lin 1 20meg 20meg
+let gm_if = mag((i(vm1)+i(vm2)-i(vm3)-i(vm4))/(v(gp)-v(gn)))
+let gm_ratio = 20*log10(gm_if/ac1.gm_dc)
+echo gm_if_over_dc_db = $&gm_ratio
 
 * RAMP
 tran 200p 400n 0 500p

@@ -48,8 +48,11 @@ who checked numbers by hand and with short runs on the kit's models.
      - lo_leakage with mismatch off reads at least 50 dB; a planted offset on M1 reads
        20 log10(Vif/2Vos) within 0.5 dB.
      - run on the first circuit: 223.8 dB matched, +0.32 dB; on the reworked core
-       211.3 dB matched and +0.60 dB, outside the 0.5 dB, because the followers lift
-       the TCA's Gm at 20 MHz 0.62 dB over its DC value
+       211.3 dB matched and +0.60 dB, because the followers lift the TCA's Gm at 20 MHz
+       0.62 dB over its DC value. The check now adds that ratio, which tca_dc measures
+       by an AC run, to its expectation. ``make dr3`` on the third core cut (24 quad
+       units, schematic, tt): 212.2 dB matched, 27.70 dB planted against 27.71 dB
+       expected (Gm ratio +0.61 dB), -0.01 dB
    * - DR4
      - With bypassed follower collectors and a TIA at up to 1.2 V, Vce reaches 1.5 to
        1.7 V at 3.6 V.

@@ -140,8 +140,11 @@ gates, an error of +0.60 dB, so the check failed its 0.5 dB tolerance. An AC run
 balix_tca with balix_bias gives a Gm of 7.22 mS at 20 MHz against 6.72 mS at DC
 (+0.62 dB), because the followers lag on the M3 and M4 gates. The planted DC offset is
 therefore converted 0.6 dB more weakly than the IF, and the bench reads the circuit
-correctly. The check stays failed until the follower pole moves or the check allows for
-the ratio.
+correctly. The check now allows for the ratio: tca_dc prints it from an AC run of the
+TCA gates to its drains at 1 kHz and 20 MHz, and ``make dr3`` passes it to the check.
+On the third core cut (commit after 09e1798, schematic, tt) ``make dr3`` read 212.2 dB
+with mismatch off and 27.70 dB with the planted offset, against 27.71 dB expected from
+24.0 mV of IF at the gates and a Gm ratio of +0.61 dB, an error of -0.01 dB.
 
 TIA and followers, second cut
 -----------------------------

@@ -37,12 +37,40 @@ def test_offset_twice_as_large_reads_6_db_less(tmp_path):
     assert figures["error_db"] == pytest.approx(-6.02, abs=0.02)
 
 
+def test_gm_ratio_moves_the_expectation(tmp_path):
+    # The IF sees 0.6 dB more Gm than the offset, so the wanted rises against the LO.
+    gain_if = 10 ** (0.6 / 20)
+    for name, sign in (("lo_a.txt", 1), ("lo_b.txt", -1)):
+        gates = sign * 0.03 * np.cos(2 * np.pi * IF * TIME)
+        output = sign * gain_if * 0.03 / 2 * np.cos(2 * np.pi * WANTED * TIME)
+        output += 0.53e-3 * np.cos(2 * np.pi * LO * TIME + 0.4)
+        records.write(tmp_path / name, "time", TIME, {"v(rfp)": 1.8 + output / 2, "v(rfn)": 1.8 - output / 2,
+                                                       GP: 2.0 + gates / 2, GN: 2.0 - gates / 2})
+    assert offset.check(tmp_path, 0.53e-3)["error_db"] == pytest.approx(0.6, abs=0.02)
+    assert offset.check(tmp_path, 0.53e-3, gm_ratio_db=0.6)["error_db"] == pytest.approx(0, abs=0.02)
+    assert offset.check(tmp_path, 0.53e-3, gm_ratio_db=-0.6)["error_db"] == pytest.approx(1.2, abs=0.02)
+
+
+def run_cli(folder, *extra):
+    return subprocess.run([sys.executable, "-m", "balix_meas.offset", str(folder), "--offset", "0.53e-3", *extra],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
 def test_cli_fails_outside_half_a_db(tmp_path):
     write_pair(tmp_path, gate_peak=0.03, offset_volts=1.06e-3)
-    done = subprocess.run([sys.executable, "-m", "balix_meas.offset", str(tmp_path), "--offset", "0.53e-3"],
-                          cwd=ROOT, capture_output=True, text=True)
+    done = run_cli(tmp_path, "--gm-ratio-db", "0")
     assert done.returncode == 1
     assert "off 20 log10" in done.stderr
+
+
+def test_cli_passes_inside_half_a_db(tmp_path):
+    write_pair(tmp_path, gate_peak=0.03, offset_volts=0.53e-3)
+    assert run_cli(tmp_path, "--gm-ratio-db", "0").returncode == 0
+
+
+def test_cli_needs_the_gm_ratio(tmp_path):
+    write_pair(tmp_path, gate_peak=0.03, offset_volts=0.53e-3)
+    assert run_cli(tmp_path).returncode == 2
 
 
 def test_missing_gate_columns(tmp_path):
