@@ -173,30 +173,6 @@ C {sg13g2_pr/cap_cmim.sym} 1200 1800 0 0 {name=C7 model=cap_cmim spiceprefix=X w
 C {lab_pin.sym} 1200 1770 0 1 {name=l93 lab=tap2}
 C {lab_pin.sym} 1200 1830 0 1 {name=l94 lab=gnd}
 T {0.6 pF: as C6} 1260 1790 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 0 0 0 {name=C8 model=cparasitic spiceprefix=X C=15f}
-C {lab_pin.sym} 1800 -30 0 1 {name=l95 lab=ep}
-C {lab_pin.sym} 1800 30 0 1 {name=l96 lab=gnd}
-T {wire load: cascode to quad emitters} 1860 -10 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 200 0 0 {name=C9 model=cparasitic spiceprefix=X C=15f}
-C {lab_pin.sym} 1800 170 0 1 {name=l97 lab=en}
-C {lab_pin.sym} 1800 230 0 1 {name=l98 lab=gnd}
-T {wire load: as C8} 1860 190 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 400 0 0 {name=C10 model=cparasitic spiceprefix=X C=30f}
-C {lab_pin.sym} 1800 370 0 1 {name=l99 lab=tinp}
-C {lab_pin.sym} 1800 430 0 1 {name=l100 lab=gnd}
-T {wire load: quad collectors to TIA} 1860 390 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 600 0 0 {name=C11 model=cparasitic spiceprefix=X C=30f}
-C {lab_pin.sym} 1800 570 0 1 {name=l101 lab=tinn}
-C {lab_pin.sym} 1800 630 0 1 {name=l102 lab=gnd}
-T {wire load: as C10} 1860 590 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 800 0 0 {name=C12 model=cparasitic spiceprefix=X C=20f}
-C {lab_pin.sym} 1800 770 0 1 {name=l103 lab=basep}
-C {lab_pin.sym} 1800 830 0 1 {name=l104 lab=gnd}
-T {wire load: LO base route} 1860 790 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 1000 0 0 {name=C13 model=cparasitic spiceprefix=X C=20f}
-C {lab_pin.sym} 1800 970 0 1 {name=l105 lab=basen}
-C {lab_pin.sym} 1800 1030 0 1 {name=l106 lab=gnd}
-T {wire load: as C12} 1860 990 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 2400 0 0 0 {name=Q11 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 2420 -30 0 1 {name=l107 lab=vcc}
 C {lab_pin.sym} 2380 0 0 0 {name=l108 lab=vcc}

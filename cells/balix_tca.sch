@@ -59,20 +59,4 @@ C {lab_pin.sym} 380 600 0 0 {name=l38 lab=nbias}
 C {lab_pin.sym} 420 630 0 1 {name=l39 lab=gnd}
 C {lab_pin.sym} 420 600 0 1 {name=l40 lab=gnd}
 T {4 nbias units: 0.4 mA follower sink} 460 590 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 400 1200 0 0 {name=C1 model=cparasitic spiceprefix=X C=50f}
-C {lab_pin.sym} 400 1170 0 1 {name=l47 lab=qep}
-C {lab_pin.sym} 400 1230 0 1 {name=l48 lab=gnd}
-T {wire load, drain bus to the quad} 460 1190 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 400 1400 0 0 {name=C2 model=cparasitic spiceprefix=X C=50f}
-C {lab_pin.sym} 400 1370 0 1 {name=l49 lab=qen}
-C {lab_pin.sym} 400 1430 0 1 {name=l50 lab=gnd}
-T {wire load, drain bus to the quad} 460 1390 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 800 400 0 0 {name=C3 model=cparasitic spiceprefix=X C=30f}
-C {lab_pin.sym} 800 370 0 1 {name=l55 lab=g3p}
-C {lab_pin.sym} 800 430 0 1 {name=l56 lab=gnd}
-T {wire load, M3 gate bus} 860 390 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 800 600 0 0 {name=C4 model=cparasitic spiceprefix=X C=30f}
-C {lab_pin.sym} 800 570 0 1 {name=l57 lab=g3n}
-C {lab_pin.sym} 800 630 0 1 {name=l58 lab=gnd}
-T {wire load, M4 gate bus} 860 590 0 0 0.25 0.25 {}
 
