@@ -13,7 +13,7 @@ CORNERS := tt ss_3v0_m40 ff_3v6_85
 JOBS ?= 2
 comma := ,
 
-.PHONY: all netlists venv run test signoff tca-dc oppoint replica-loop lo-leakage offset-split crossings im3 dr3 gds clean
+.PHONY: all netlists venv run test signoff tca-dc oppoint replica-loop lo-leakage offset-split crossings im3 dr3 gds layout-png clean
 
 all: venv netlists
 
@@ -101,14 +101,17 @@ dr3: all
 	$(PY) -m balix_meas.offset $(DR3)/copy/build/signoff/balix.sim.lo_leakage/spec/lo_leakage/tt --offset 0.53e-3 | tee build/dr3_planted.log
 
 # LAYOUT
-# The script draws the core as it stood before the quad went to 16 units a device and
-# the TCA units grew, so its LVS against the present schematic does not match yet.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 gds: build/gds/balix_core.gds
 
 build/gds/balix_core.gds: layout/balix_core.tcl layout/resistor_layers.py
 	@mkdir -p build/gds
+	rm -f $@
 	BALIX_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/balix_core.log 2>&1
 	@test -s $@ || { echo "magic wrote no GDS, see build/gds/balix_core.log"; exit 1; }
 	klayout -b -r layout/resistor_layers.py -rd gds=$@
+
+# Committed picture of the drawn core
+layout-png: build/gds/balix_core.gds
+	klayout -b -r tools/layout_png.py -rd gds=$< -rd png=doc/balix_core_layout.png

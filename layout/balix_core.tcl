@@ -1,20 +1,28 @@
 # Run by magic -dnull -noconsole with the kit's magicrc; writes $env(BALIX_GDS).
 
 # SIZES
+# Unit counts follow balix_tca and balix_quad; every unit is its own instance there.
 set tca_cols 8                  ;# active columns, a multiple of 8
 set tca_units 16                ;# units of each of M1 to M4
 set tca_rows [expr {4 * $tca_units / $tca_cols}]
-set follower_rows 4             ;# one M5 and one M6 unit per row
-set sink_per_row 8              ;# M9 units per row, half each side of the followers
-set quad_units 8                ;# Nx=1 cells of each of Q1 to Q4
-set cascode_units 4             ;# Nx=1 cells of each of QC1 and QC2
+set follower_units 4            ;# units of each of M5 and M6, one pair per row
+set quad_units 16               ;# Nx=1 cells of each of Q1 to Q4
+set quad_rows 2
+set cascode_units 2             ;# Nx=1 cells of each of QC1 and QC2
+set sink_units 4                ;# units of M7, M8 and the quad's M1 and M2
 
-set ports {vcc gnd gp gn lop lon ntail nbias tinp tinn}
+# Finger width, length and fingers of each unit
+set size_m12 {34 15.6 2}
+set size_m34 {24 11 2}
+set size_follower {25 1 8}
+set size_sink {5 2 2}
 
-# Labels of inner nets carry the flat name of the extracted netlist (xtca/cs is
-# xtca_cs), which is what a bench probe turns into under a layout fault.
-array set label_text {cs xtca_cs g3p xtca_g3p g3n xtca_g3n}
-foreach net {ep en vcasb vlob tap1 tap2 dl dc fl fc basep basen} {
+set ports {vcc gnd gp gn lop lon nbias tinp tinn}
+
+# Labels of inner nets carry the flat name of the extracted netlist (xtca/g3p is
+# xtca_g3p), which is what a bench probe turns into under a layout fault.
+array set label_text {g3p xtca_g3p g3n xtca_g3n}
+foreach net {ep en vcasb vlob tap1 tap2 dl dc fl fc c5 c8 c8a ltp ltn basep basen} {
     set label_text($net) xquad_$net
 }
 proc label_for {net} {
@@ -22,10 +30,10 @@ proc label_for {net} {
     return [expr {[info exists label_text($net)] ? $label_text($net) : $net}]
 }
 
-set tca_pitch_x 23.6
-set tca_pitch_y 26.0
+set tca_pitch_y 42.0
 set follower_pitch_y 33.0
 set quad_pitch_x 7.5
+set quad_pitch_y 24.0
 
 # HELPERS
 proc um {value} {
@@ -43,20 +51,25 @@ proc place {cell x y {orient 0}} {
     getcell $cell $orient child 0 0
 }
 
-# Via on a 0.2 um source/drain strip of metal2, under a metal3 track.
-proc strip_via {x y1 y2} {
-    rect via2 [expr {$x - 0.1}] [expr {$y1 + 0.15}] [expr {$x + 0.1}] [expr {$y2 - 0.15}]
-}
-
-# Generated MOS unit: name, finger width, length, fingers.
-proc mos_unit {name w l nf} {
+# Generated cell, returned by its name in the layout.
+proc generate {device name args} {
     box 0 0 0 0
-    magic::gencell sg13g2::sg13_hv_nmos $name w $w l $l nf $nf m 1 guard 0 \
-        doports 0 conn_gates 1 viasrc 90 viadrn 90
+    magic::gencell sg13g2::$device $name {*}$args
     select cell $name
     set cell [lindex [what -list] 2 0 1]
     delete
     return $cell
+}
+
+proc mos_unit {name size args} {
+    lassign $size w l nf
+    return [generate sg13_hv_nmos $name w $w l $l nf $nf m 1 guard 0 doports 0 \
+        conn_gates 1 viasrc 90 viadrn 90 {*}$args]
+}
+
+# Via on a 0.2 um source/drain strip of metal2, under a metal3 track.
+proc strip_via {x y1 y2} {
+    rect via2 [expr {$x - 0.1}] [expr {$y1 + 0.15}] [expr {$x + 0.1}] [expr {$y2 - 0.15}]
 }
 
 # Strip x positions of a unit, left to right, drains on even indices.
@@ -69,12 +82,18 @@ proc strips {l nf} {
     return $result
 }
 
+# Active width of a unit with its 0.54 um gap, and its half height.
+proc unit_pitch {size} {
+    lassign $size w l nf
+    return [expr {$nf * ($l + 0.38) + 0.3 + 0.54}]
+}
+
 # SPINES
-# Vertical metal4 buses left of the arrays, inner first: name and width. Each spans
-# only the tracks that end on it, to keep the emitter nodes light.
-set spine_list {qep 3 qen 3 cs 5 g3p 2 g3n 2 gp 2 gn 2 ntail 2 nbias 2 vcc 3 gnd 6
-    vcasb 2 vlob 2 tap1 2 tap2 2 dl 2 dc 2 basep 2 basen 2 tinp 2 tinn 2}
-set x -13.0
+# Vertical metal4 buses left of the blocks, inner first: name and width. Each spans
+# only the tracks that end on it, to keep the drain and emitter nodes light.
+set spine_list {qep 3 qen 3 g3p 2 g3n 2 gp 2 gn 2 nbias 2 vcc 3 gnd 6
+    vcasb 2 vlob 2 tap1 2 tap2 2 dl 2 dc 2 c5 2 c8 2 c8a 2 basep 2 basen 2 tinp 2 tinn 2}
+set x -2.0
 foreach {net width} $spine_list {
     set spine_right($net) $x
     set spine_left($net) [expr {$x - $width}]
@@ -101,17 +120,22 @@ proc spine_m1 {net y1 y2} {
     rect via3 [expr {$x + 1.5}] [expr {$y1 + 0.1}] [expr {$x + 1.8}] [expr {$y2 - 0.1}]
 }
 
-# A net with no spine runs from x1 and gets its label there.
-proc m3_track {net x2 y1 y2 {x1 {}}} {
-    global spine_left ports
+proc pin_label {net x1 y1 x2 y2 layer} {
+    global ports
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label [label_for $net] c $layer
+    if {$net in $ports} {port make}
+}
+
+# A net with no spine runs from x1 to x2 and gets its label at x1.
+proc m3_track {net x1 x2 y1 y2} {
+    global spine_left
     if {[info exists spine_left($net)]} {
         rect metal3 $spine_left($net) $y1 $x2 $y2
         spine_m3 $net $y1 $y2
     } else {
         rect metal3 $x1 $y1 $x2 $y2
-        box [um $x1] [um $y1] [um [expr {$x1 + 1.0}]] [um $y2]
-        label [label_for $net] c metal3
-        if {$net in $ports} {port make}
+        pin_label $net $x1 $y1 [expr {$x1 + 1.0}] $y2 metal3
     }
 }
 
@@ -122,10 +146,9 @@ proc m1_track {net x2 y1 y2} {
 }
 
 # Substrate tie row on gnd, centred on y.
-proc tie_row {x2 y} {
-    global spine_left
-    rect psd -11.53 [expr {$y - 0.4}] $x2 [expr {$y + 0.4}]
-    rect psc -11.4 [expr {$y - 0.2}] [expr {$x2 - 0.13}] [expr {$y + 0.2}]
+proc tie_row {x1 x2 y} {
+    rect psd $x1 [expr {$y - 0.4}] $x2 [expr {$y + 0.4}]
+    rect psc [expr {$x1 + 0.13}] [expr {$y - 0.2}] [expr {$x2 - 0.13}] [expr {$y + 0.2}]
     m1_track gnd $x2 [expr {$y - 0.25}] [expr {$y + 0.25}]
 }
 
@@ -135,102 +158,117 @@ proc gate_stub {x top y1 y2} {
     rect via1 [expr {$x - 0.15}] [expr {$y1 + 0.1}] [expr {$x + 0.15}] [expr {$y2 - 0.1}]
 }
 
+# Dummy unit: strips and gate tied to the substrate row at tie_y.
+proc tie_dummy {x y size tie_y} {
+    lassign $size w l nf
+    set half [expr {$w / 2.0}]
+    foreach strip [strips $l $nf] {
+        rect metal1 [expr {$x + $strip - 0.13}] [expr {$y - $half - 0.325}] \
+            [expr {$x + $strip + 0.13}] [expr {$y - $half + 0.2}]
+    }
+    rect metal1 [expr {$x - 1.0}] [expr {$tie_y + 0.2}] [expr {$x + 1.0}] [expr {$y - $half - 0.2}]
+}
+
 load balix_core
 gds readonly true
 gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 load balix_core
 
-set unit_tca [mos_unit unit_tca 18 11 2]
-set unit_follower [mos_unit unit_follower 25 1 8]
-set unit_sink [mos_unit unit_sink 10 1 8]
-set unit_fsink [mos_unit unit_fsink 5 2 2]
+set unit_m12 [mos_unit unit_m12 $size_m12]
+set unit_m34 [mos_unit unit_m34 $size_m34]
+set unit_follower [mos_unit unit_follower $size_follower]
+set unit_sink [mos_unit unit_sink $size_sink]
+set unit_qsink [mos_unit unit_qsink $size_sink botc 0]
 
 # TCA ARRAY
-# Devices A to D are M1 to M4. Each row runs A B C D D C B A, odd rows shifted by
-# two, so every device keeps its centroid in the middle of the array.
+# Devices A to D are M1 to M4. Each row runs A B C D D C B A and odd rows swap the
+# devices of each size (B A D C C D A B), so every device keeps its centroid in the
+# middle of the array and every column holds one unit size.
 set gate_of {gp gn g3p g3n}
 set drain_of {qep qen qen qep}
-set gate_tracks {gp 10.0 gn 11.0 g3p 12.0 g3n 13.0}
-array set body_track {qep {5.0 6.2} qen {1.0 2.2} cs {-7.5 -1.5}}
-set tca_right [expr {($tca_cols + 1) * $tca_pitch_x + 11.53}]
+set gate_tracks {gp 1.0 gn 2.0 g3p 3.0 g3n 4.0}
+array set body_track {qep {5.0 6.2} qen {1.0 2.2} gnd {-10.0 -1.5}}
+
+set column_size [list $size_m12]
+for {set j 0} {$j < $tca_cols} {incr j} {
+    lappend column_size [expr {$j % 8 in {0 1 6 7} ? $size_m12 : $size_m34}]
+}
+lappend column_size $size_m12
+set x [expr {[unit_pitch $size_m12] / 2.0}]
+set column_x {}
+foreach size $column_size {
+    if {[llength $column_x]} {set x [expr {$x + [unit_pitch $size] / 2.0}]}
+    lappend column_x $x
+    set x [expr {$x + [unit_pitch $size] / 2.0}]
+}
+set tca_right [expr {$x - 0.27}]
+set centre_x [expr {$x / 2.0}]
+set big_half [expr {[lindex $size_m12 0] / 2.0}]
 
 for {set r 0} {$r < $tca_rows + 2} {incr r} {
     set y [expr {$r * $tca_pitch_y}]
-    tie_row $tca_right [expr {$y - 11.1}]
+    set tie_y [expr {$y - $big_half - 2.1}]
+    tie_row 0.27 $tca_right $tie_y
     set active_row [expr {$r > 0 && $r <= $tca_rows}]
     if {$active_row} {
-        foreach net {qep qen cs} {
+        foreach net {qep qen gnd} {
             lassign $body_track($net) y1 y2
-            m3_track $net $tca_right [expr {$y + $y1}] [expr {$y + $y2}]
+            m3_track $net 0 $tca_right [expr {$y + $y1}] [expr {$y + $y2}]
         }
         foreach {net offset} $gate_tracks {
-            m1_track $net $tca_right [expr {$y + $offset}] [expr {$y + $offset + 0.5}]
+            set y1 [expr {$y + $big_half + $offset}]
+            m1_track $net $tca_right $y1 [expr {$y1 + 0.5}]
         }
     }
     for {set c 0} {$c < $tca_cols + 2} {incr c} {
-        set x [expr {$c * $tca_pitch_x}]
-        place $unit_tca $x $y
+        set x [lindex $column_x $c]
+        set size [lindex $column_size $c]
+        set cell [expr {$size eq $size_m12 ? $unit_m12 : $unit_m34}]
+        place $cell $x $y
         if {!$active_row || $c == 0 || $c > $tca_cols} {
-            # dummy: source, drain and gate tied to the substrate row below
-            foreach strip [strips 11 2] {
-                rect metal1 [expr {$x + $strip - 0.13}] [expr {$y - 9.325}] \
-                    [expr {$x + $strip + 0.13}] [expr {$y - 8.8}]
-            }
-            rect metal1 [expr {$x - 1.0}] [expr {$y - 10.9}] [expr {$x + 1.0}] [expr {$y - 9.2}]
+            tie_dummy $x $y $size $tie_y
             continue
         }
         set j [expr {$c - 1}]
-        set i [expr {$r - 1}]
         set device [expr {$j % 8 < 4 ? $j % 4 : 3 - $j % 4}]
-        if {$i % 2} {set device [expr {($device + 2) % 4}]}
-        set drain [lindex $drain_of $device]
-        set gate [lindex $gate_of $device]
-        lassign [strips 11 2] source_left drain_x source_right
-        lassign $body_track($drain) y1 y2
+        if {($r - 1) % 2} {set device [expr {$device ^ 1}]}
+        lassign $size w l nf
+        lassign [strips $l $nf] source_left drain_x source_right
+        lassign $body_track([lindex $drain_of $device]) y1 y2
         strip_via [expr {$x + $drain_x}] [expr {$y + $y1}] [expr {$y + $y2}]
-        lassign $body_track(cs) y1 y2
+        lassign $body_track(gnd) y1 y2
         strip_via [expr {$x + $source_left}] [expr {$y + $y1}] [expr {$y + $y2}]
         strip_via [expr {$x + $source_right}] [expr {$y + $y1}] [expr {$y + $y2}]
-        set offset [dict get $gate_tracks $gate]
-        gate_stub $x [expr {$y + 9.0}] [expr {$y + $offset}] [expr {$y + $offset + 0.5}]
+        set y1 [expr {$y + $big_half + [dict get $gate_tracks [lindex $gate_of $device]]}]
+        gate_stub $x [expr {$y + $w / 2.0}] $y1 [expr {$y1 + 0.5}]
     }
 }
 set tca_top [expr {($tca_rows + 1) * $tca_pitch_y}]
-tie_row $tca_right [expr {$tca_top + 14.9}]
+tie_row 0.27 $tca_right [expr {$tca_top + $tca_pitch_y - $big_half - 2.1}]
 
 # FOLLOWERS AND SINKS
-# Row: fsink, M9 x 4, follower pair, M9 x 4, fsink. Pairs run ABBA down the rows.
-array set unit_size [list $unit_follower {25 1 8} $unit_sink {10 1 8} $unit_fsink {5 2 2}]
+# Row: sink, follower pair, sink. Pairs run A B B A down the rows and the sinks swap
+# sides with them, so M7 and M8 share their centroid with M5 and M6.
 array set follower_track {
-    gnd {{-4.2 -2.4} {-2.0 -0.6}} g3p {{-0.2 0.7}} g3n {{1.1 2.0}}
-    cs {{2.4 4.2}} vcc {{4.6 10.5}}
+    gnd {-2.0 -0.6} g3p {-0.2 0.7} g3n {1.1 2.0} vcc {4.6 10.5}
 }
-set follower_gate_tracks {nbias 13.5 ntail 14.5 gp 15.5 gn 16.5}
-set follower_top [expr {-32.0}]
+set follower_gate_tracks {nbias 13.5 gp 15.5 gn 16.5}
+set follower_top [expr {-$big_half - 2.1 - 18.4}]
 set follower_right 0
 
-for {set k 0} {$k < $follower_rows} {incr k} {
+for {set k 0} {$k < $follower_units} {incr k} {
     set y [expr {$follower_top - $k * $follower_pitch_y}]
-    set swap [expr {$k % 4 == 1 || $k % 4 == 2}]
-    set pair [expr {$swap ? {M6 M5} : {M5 M6}}]
-    set ends [expr {$swap ? {M8 M7} : {M7 M8}}]
-    set row [list [lindex $ends 0]]
-    for {set n 0} {$n < $sink_per_row / 2} {incr n} {lappend row M9}
-    lappend row {*}$pair
-    for {set n 0} {$n < $sink_per_row / 2} {incr n} {lappend row M9}
-    lappend row [lindex $ends 1]
-
-    set x -11.53
+    set row [expr {$k % 4 == 1 || $k % 4 == 2 ? {M8 M6 M5 M7} : {M7 M5 M6 M8}}]
+    set x 0.27
     set first 1
     foreach device $row {
         switch $device {
-            M5 {set cell $unit_follower; set nets {vcc gp g3p}}
-            M6 {set cell $unit_follower; set nets {vcc gn g3n}}
-            M7 {set cell $unit_fsink; set nets {g3p nbias gnd}}
-            M8 {set cell $unit_fsink; set nets {g3n nbias gnd}}
-            M9 {set cell $unit_sink; set nets {cs ntail gnd}}
+            M5 {set cell $unit_follower; set size $size_follower; set nets {vcc gp g3p}}
+            M6 {set cell $unit_follower; set size $size_follower; set nets {vcc gn g3n}}
+            M7 {set cell $unit_sink; set size $size_sink; set nets {g3p nbias gnd}}
+            M8 {set cell $unit_sink; set size $size_sink; set nets {g3n nbias gnd}}
         }
-        lassign $unit_size($cell) w l nf
+        lassign $size w l nf
         set half [expr {$nf * ($l + 0.38) / 2.0 + 0.15}]
         set x [expr {$x + $half + ($first ? 0 : 0.54)}]
         set first 0
@@ -238,10 +276,7 @@ for {set k 0} {$k < $follower_rows} {incr k} {
         lassign $nets drain gate source
         set index 0
         foreach strip [strips $l $nf] {
-            set net [expr {$index % 2 ? $source : $drain}]
-            set track [lindex $follower_track($net) end]
-            if {$net eq "gnd" && $device eq "M9"} {set track [lindex $follower_track(gnd) 0]}
-            lassign $track y1 y2
+            lassign $follower_track([expr {$index % 2 ? $source : $drain}]) y1 y2
             strip_via [expr {$x + $strip}] [expr {$y + $y1}] [expr {$y + $y2}]
             incr index
         }
@@ -251,26 +286,24 @@ for {set k 0} {$k < $follower_rows} {incr k} {
     }
     set follower_right [expr {max($follower_right, $x)}]
 }
-for {set k 0} {$k < $follower_rows} {incr k} {
+for {set k 0} {$k < $follower_units} {incr k} {
     set y [expr {$follower_top - $k * $follower_pitch_y}]
-    foreach net {gnd g3p g3n cs vcc} {
-        foreach track $follower_track($net) {
-            lassign $track y1 y2
-            m3_track $net $follower_right [expr {$y + $y1}] [expr {$y + $y2}]
-        }
+    foreach net {gnd g3p g3n vcc} {
+        lassign $follower_track($net) y1 y2
+        m3_track $net 0 $follower_right [expr {$y + $y1}] [expr {$y + $y2}]
     }
     foreach {net offset} $follower_gate_tracks {
         m1_track $net $follower_right [expr {$y + $offset}] [expr {$y + $offset + 0.5}]
     }
-    tie_row $follower_right [expr {$y + 18.4}]
+    tie_row 0.27 $follower_right [expr {$y + 18.4}]
 }
-set follower_bottom [expr {$follower_top - ($follower_rows - 1) * $follower_pitch_y - 14.6}]
-tie_row $follower_right $follower_bottom
+set follower_bottom [expr {$follower_top - ($follower_units - 1) * $follower_pitch_y - 14.6}]
+tie_row 0.27 $follower_right $follower_bottom
 
 # CASCODE AND QUAD
-# QC1 and QC2 run A B B A under the quad, and Q1 to Q4 run A B C D D C B A.
-# Emitters take metal3 across the cell centre, collectors rise to the tracks above
-# and bases drop to those below.
+# QC1 and QC2 run A B B A under the quad. Q1 to Q4 run A B C D D C B A along each
+# quad row, and the next row starts at C. Emitters take metal3 across the cell
+# centre, collectors rise to the tracks above and bases drop to those below.
 proc npn_unit {x y nets tracks} {
     lassign $nets collector base emitter
     lassign [dict get $tracks $emitter] y1 y2
@@ -302,14 +335,14 @@ proc centroid {index group} {
     return [expr {$position < $group ? $position : 2 * $group - 1 - $position}]
 }
 
-set quad_count [expr {4 * $quad_units}]
-set quad_right [expr {($quad_count - 1) * $quad_pitch_x + 3.35}]
-set quad_centre [expr {($quad_count - 1) * $quad_pitch_x / 2.0}]
+set quad_count [expr {4 * $quad_units / $quad_rows}]
+set quad_left [expr {$centre_x - ($quad_count - 1) * $quad_pitch_x / 2.0}]
+set quad_right [expr {$quad_left + ($quad_count - 1) * $quad_pitch_x + 3.35}]
 set cascode_count [expr {2 * $cascode_units}]
-set cascode_left [expr {$quad_centre - ($cascode_count - 1) * $quad_pitch_x / 2.0}]
+set cascode_left [expr {$centre_x - ($cascode_count - 1) * $quad_pitch_x / 2.0}]
 set cascode_right [expr {$cascode_left + ($cascode_count - 1) * $quad_pitch_x}]
 
-set cascode_y [expr {$tca_top + $tca_pitch_y}]
+set cascode_y [expr {$tca_top + $tca_pitch_y - $big_half - 2.1 + 11.1}]
 set cascode_tracks {qep {0.15 1.35} qen {-1.35 -0.15} ep {3.0 5.0} en {6.0 8.0} vcasb {-7.0 -4.5}}
 set cascode_nets {{ep vcasb qep} {en vcasb qen}}
 for {set q 0} {$q < $cascode_count} {incr q} {
@@ -319,33 +352,38 @@ for {set q 0} {$q < $cascode_count} {incr q} {
 }
 foreach net {qep qen vcasb} {
     lassign [dict get $cascode_tracks $net] y1 y2
-    m3_track $net [expr {$cascode_right + 3.35}] [expr {$cascode_y + $y1}] [expr {$cascode_y + $y2}]
+    m3_track $net 0 [expr {$cascode_right + 3.35}] [expr {$cascode_y + $y1}] [expr {$cascode_y + $y2}]
 }
 foreach net {ep en} {
     lassign [dict get $cascode_tracks $net] y1 y2
-    m3_track $net [expr {$cascode_right + 11.0}] [expr {$cascode_y + $y1}] [expr {$cascode_y + $y2}] \
-        [expr {$cascode_left - 11.0}]
+    m3_track $net [expr {$cascode_left - 11.0}] [expr {$cascode_right + 11.0}] \
+        [expr {$cascode_y + $y1}] [expr {$cascode_y + $y2}]
 }
 
 set quad_y [expr {$cascode_y + 21.0}]
 set quad_tracks {ep {0.15 1.35} en {-1.35 -0.15} tinp {5.0 7.0} tinn {8.0 10.0}
     basen {-7.0 -5.0} basep {-10.0 -8.0}}
 set quad_nets {{tinp basep ep} {tinn basen ep} {tinp basen en} {tinn basep en}}
-for {set q 0} {$q < $quad_count} {incr q} {
-    set x [expr {$q * $quad_pitch_x}]
-    place npn13G2 $x $quad_y
-    npn_unit $x $quad_y [lindex $quad_nets [centroid $q 4]] $quad_tracks
+for {set row 0} {$row < $quad_rows} {incr row} {
+    set y [expr {$quad_y + $row * $quad_pitch_y}]
+    for {set q 0} {$q < $quad_count} {incr q} {
+        set x [expr {$quad_left + $q * $quad_pitch_x}]
+        set device [expr {([centroid $q 4] + 2 * $row) % 4}]
+        place npn13G2 $x $y
+        npn_unit $x $y [lindex $quad_nets $device] $quad_tracks
+    }
+    foreach net {ep en} {
+        lassign [dict get $quad_tracks $net] y1 y2
+        rect metal3 [expr {$quad_left - 3.35}] [expr {$y + $y1}] $quad_right [expr {$y + $y2}]
+    }
+    foreach net {tinp tinn basep basen} {
+        lassign [dict get $quad_tracks $net] y1 y2
+        m3_track $net 0 $quad_right [expr {$y + $y1}] [expr {$y + $y2}]
+    }
+    tie_row [expr {$quad_left - 3.35}] $quad_right [expr {$y - 11.1}]
+    tie_row [expr {$quad_left - 3.35}] $quad_right [expr {$y + 11.4}]
 }
-foreach net {ep en} {
-    lassign [dict get $quad_tracks $net] y1 y2
-    rect metal3 -3.35 [expr {$quad_y + $y1}] $quad_right [expr {$quad_y + $y2}]
-}
-foreach net {tinp tinn basep basen} {
-    lassign [dict get $quad_tracks $net] y1 y2
-    m3_track $net $quad_right [expr {$quad_y + $y1}] [expr {$quad_y + $y2}]
-}
-tie_row $quad_right [expr {$quad_y - 11.1}]
-tie_row $quad_right [expr {$quad_y + 11.4}]
+set quad_top [expr {$quad_y + ($quad_rows - 1) * $quad_pitch_y}]
 
 # Metal4 jumpers join the cascode collectors to the quad emitters at both ends.
 foreach {x net} [list [expr {$cascode_left - 6.0}] ep [expr {$cascode_left - 9.5}] en \
@@ -353,21 +391,28 @@ foreach {x net} [list [expr {$cascode_left - 6.0}] ep [expr {$cascode_left - 9.5
     lassign [dict get $cascode_tracks $net] y1 y2
     set low [expr {$cascode_y + $y1}]
     lassign [dict get $quad_tracks $net] y1 y2
-    set high [expr {$quad_y + $y2}]
+    set high [expr {$quad_top + $y2}]
     rect metal4 [expr {$x - 0.75}] [expr {$low + 0.1}] [expr {$x + 0.75}] [expr {$high - 0.1}]
     rect via3 [expr {$x - 0.5}] [expr {$low + 0.3}] [expr {$x + 0.5}] [expr {$low + 1.7}]
-    rect via3 [expr {$x - 0.5}] [expr {$high - 1.0}] [expr {$x + 0.5}] [expr {$high - 0.3}]
+    for {set row 0} {$row < $quad_rows} {incr row} {
+        set top [expr {$quad_y + $row * $quad_pitch_y + $y2}]
+        rect via3 [expr {$x - 0.5}] [expr {$top - 1.0}] [expr {$x + 0.5}] [expr {$top - 0.3}]
+    }
 }
 
 # QUAD BIAS
-# One row of small devices between two channels of metal3 tracks. Pins reach their
-# track through a metal2 stub, so the substrate ties under the row can be crossed.
-proc channel {name y nets {pitch 1.8}} {
+# One row of small devices between two channels of metal3 tracks, the LO attenuator
+# of each side mirrored about the centre line and the two level followers between.
+# Pins reach their track through a metal2 stub, so the substrate ties under the row
+# can be crossed. A band named a|b holds a on the left half and b on the right.
+proc channel {name y bands {pitch 1.8}} {
     global channel_track
     set k 0
-    foreach net $nets {
+    foreach band $bands {
         set y1 [expr {$y + $k * $pitch}]
-        set channel_track($name,$net) [list $y1 [expr {$y1 + 1.0}]]
+        foreach net [split $band |] {
+            set channel_track($name,$net) [list $y1 [expr {$y1 + 1.0}]]
+        }
         incr k
     }
     return [expr {$y + $k * $pitch}]
@@ -375,45 +420,56 @@ proc channel {name y nets {pitch 1.8}} {
 
 # Metal2 stub from y to the track of net in a channel, with its via.
 proc stub {x half y name net} {
-    global channel_track
+    global channel_track channel_reach
     lassign $channel_track($name,$net) y1 y2
     set end [expr {$y1 > $y ? $y2 - 0.1 : $y1 + 0.1}]
     rect metal2 [expr {$x - $half}] $y [expr {$x + $half}] $end
     rect via2 [expr {$x - max($half - 0.2, 0.1)}] [expr {$y1 + 0.15}] \
         [expr {$x + max($half - 0.2, 0.1)}] [expr {$y2 - 0.15}]
+    lappend channel_reach($name,$net) $x
 }
 
 set bias_devices {
-    {res R1 rsil 2 13.8 {basep vlob}} {res R2 rsil 2 13.8 {basen vlob}}
-    {npn Q6 {vlob vlob dl}} {npn Q7 {dl dl fl}} {npn Q5 {vcc tap1 fl}}
-    {res R7 rppd 2 15 {vcc vlob}} {mos M1 4 {fl nbias gnd}}
-    {res R3 rhigh 1 27 {tinp tap1}} {res R4 rhigh 1 27 {tinn tap1}}
-    {res R5 rhigh 1 8 {tap1 tap2}} {res R6 rhigh 1 32 {tap2 gnd}}
-    {mos M2 4 {fc nbias gnd}} {res R8 rppd 2 22.7 {vcc vcasb}}
-    {npn Q8 {vcc tap2 fc}} {npn Q10 {dc dc fc}} {npn Q9 {vcasb vcasb dc}}
+    {res R1 rsil 2 18.4 {ltp vlob}} {res R9 rsil 2 35.9 {ltp basep}}
+    {res R11 rsil 2 19.3 {basep vlob}} {res R3 rhigh 1 23.6 {tinp tap1}}
+    {res R7 rppd 2 15 {vcc vlob}} {npn Q11 {vcc vcc c5}} {npn Q5 {c5 tap1 fl}}
+    {npn Q6 {vlob vlob dl}} {npn Q7 {dl dl fl}} {mos M1 {fl nbias gnd}}
+    {res R5 rhigh 1 7.3 {tap1 tap2}} {res R6 rhigh 1 34.6 {tap2 gnd}}
+    {mos M2 {fc nbias gnd}} {npn Q10 {dc dc fc}} {npn Q9 {vcasb vcasb dc}}
+    {npn Q8 {c8 tap2 fc}} {npn Q13 {c8a c8a c8}} {npn Q12 {vcc vcc c8a}}
+    {res R8 rppd 2 22.7 {vcc vcasb}}
+    {res R4 rhigh 1 23.6 {tinn tap1}} {res R12 rsil 2 19.3 {basen vlob}}
+    {res R10 rsil 2 35.9 {ltn basen}} {res R2 rsil 2 18.4 {ltn vlob}}
 }
-set low_nets {tap1 fl vlob dl tap2 fc vcasb dc gnd}
-set high_nets {vcc vlob dl dc vcasb basep basen tinp tinn tap1 tap2 nbias}
+set low_nets {tap1 fl vlob dl tap2 fc vcasb dc gnd vcc c5 c8 c8a basep basen}
+set high_nets {vcc vlob dl dc vcasb c5 c8 c8a basep basen tinp tinn tap1 tap2 ltp|ltn nbias}
 
-set bias_bottom [expr {[channel low [expr {$quad_y + 13.0}] $low_nets] + 2.0}]
+proc device_width {device} {
+    global sink_units
+    switch [lindex $device 0] {
+        npn {return 8.2}
+        res {return [expr {[lindex $device 3] + 3.1}]}
+        mos {return [expr {$sink_units * 5.6 + 1.5}]}
+    }
+}
+
+set bias_low [expr {$quad_top + 13.0}]
+set bias_bottom [expr {[channel low $bias_low $low_nets] + 2.0}]
 set bias_height 0
+set bias_width 0
 foreach device $bias_devices {
     if {[lindex $device 0] eq "res"} {
         set bias_height [expr {max($bias_height, [lindex $device 4] + 1.4)}]
     }
+    set bias_width [expr {$bias_width + [device_width $device]}]
 }
 set high_bottom [expr {$bias_bottom + $bias_height + 2.0}]
 set caps_bottom [expr {[channel high $high_bottom $high_nets] + 1.0}]
 
-box 0 0 0 0
-magic::gencell sg13g2::sg13_hv_nmos unit_qsink w 5 l 2 nf 2 m 1 guard 0 botc 0 \
-    doports 0 conn_gates 1 viasrc 90 viadrn 90
-select cell unit_qsink
-set unit_qsink [lindex [what -list] 2 0 1]
-delete
-
-set x 0.0
+set bias_left [expr {$centre_x - $bias_width / 2.0}]
+set x $bias_left
 foreach device $bias_devices {
+    set next [expr {$x + [device_width $device]}]
     switch [lindex $device 0] {
         npn {
             lassign $device kind name nets
@@ -426,99 +482,126 @@ foreach device $bias_devices {
             rect via1 [expr {$x - 0.8}] [expr {$y - 1.23}] [expr {$x - 0.2}] [expr {$y - 1.03}]
             stub [expr {$x - 0.5}] 0.4 [expr {$y - 1.01}] low $base
             stub [expr {$x + 0.675}] 0.225 [expr {$y - 0.5}] low $emitter
-            set x [expr {$x + 3.35 + 1.5}]
         }
         res {
             lassign $device kind name model w l nets
-            box 0 0 0 0
-            magic::gencell sg13g2::$model $name w $w l $l m 1 bar 0 guard 0 doports 0
-            select cell $name
-            set cell [lindex [what -list] 2 0 1]
-            delete
+            set cell [generate $model $name w $w l $l m 1 bar 0 guard 0 doports 0]
             set x [expr {$x + $w / 2.0 + 0.8}]
             set y [expr {$bias_bottom + $l / 2.0 + 0.7}]
             place $cell $x $y
             stub $x 0.3 [expr {$y + $l / 2.0 + 0.1}] high [lindex $nets 0]
             stub $x 0.3 [expr {$y - $l / 2.0 - 0.1}] low [lindex $nets 1]
-            set x [expr {$x + $w / 2.0 + 0.8 + 1.5}]
         }
         mos {
-            lassign $device kind name units nets
+            lassign $device kind name nets
             lassign $nets drain gate source
             set x [expr {$x + 2.8}]
             set y [expr {$bias_bottom + 3.0}]
-            for {set n 0} {$n < $units} {incr n} {
+            lassign [strips 2 2] left middle right
+            for {set n 0} {$n < $sink_units} {incr n} {
                 place $unit_qsink $x $y
                 stub $x 0.3 [expr {$y + 2.65}] high $gate
-                lassign [strips 2 2] left middle right
                 stub [expr {$x + $left}] 0.1 [expr {$y - 2.0}] low $source
                 stub [expr {$x + $middle}] 0.1 [expr {$y - 2.0}] low $drain
                 stub [expr {$x + $right}] 0.1 [expr {$y - 2.0}] low $source
                 set x [expr {$x + 5.6}]
             }
-            set x [expr {$x - 2.8 + 1.5}]
         }
     }
+    set x $next
 }
 set bias_right $x
-tie_row $bias_right [expr {$bias_bottom - 1.5}]
-foreach {name nets} [list low $low_nets high $high_nets] {
-    foreach net $nets {
-        lassign $channel_track($name,$net) y1 y2
-        m3_track $net $bias_right $y1 $y2 -3.35
+tie_row [expr {$bias_left - 0.5}] $bias_right [expr {$bias_bottom - 1.5}]
+
+# Tracks of spine nets run the whole row, the others span their own stubs. The LO
+# ports sit at the outer ends, lop on the left and lon on the right.
+proc channel_tracks {name nets left right} {
+    global channel_track channel_reach spine_left
+    foreach band $nets {
+        foreach net [split $band |] {
+            lassign $channel_track($name,$net) y1 y2
+            if {[info exists spine_left($net)]} {
+                m3_track $net 0 $right $y1 $y2
+                continue
+            }
+            set reach $channel_reach($name,$net)
+            set x1 [expr {[tcl::mathfunc::min {*}$reach] - 1.0}]
+            set x2 [expr {[tcl::mathfunc::max {*}$reach] + 1.0}]
+            if {$net eq "lop"} {set x1 $left}
+            if {$net eq "lon"} {set x2 $right}
+            rect metal3 $x1 $y1 $x2 $y2
+            if {$net eq "lon"} {
+                pin_label $net [expr {$x2 - 1.0}] $y1 $x2 $y2 metal3
+            } else {
+                pin_label $net $x1 $y1 [expr {$x1 + 1.0}] $y2 metal3
+            }
+        }
     }
 }
 
 # CAPACITORS
-# Both plates leave upwards: the bottom plate on metal5, the top plate on
-# TopMetal1 with its TopVia1 above the track.
-set cap_devices {{C1 52 {lop basep}} {C3 52 {vlob gnd}} {C6 20 {tap1 gnd}}
-    {C5 37 {vcasb gnd}} {C7 20 {tap2 gnd}} {C4 52 {vlob gnd}} {C2 52 {lon basen}}}
-set cap_nets {lop lon basep basen vlob vcasb tap1 tap2 gnd}
+# Both plates leave upwards to the channel above: the bottom plate on metal5, the
+# top plate on TopMetal1 with its TopVia1 above the track. The LO caps' bottom plates
+# drop instead to the attenuator's ltp and ltn band just below.
+set cap_devices {{C1 52 {lop ltp}} {C3 52 {vlob gnd}} {C6 20 {tap1 gnd}}
+    {C5 37 {vcasb gnd}} {C7 20 {tap2 gnd}} {C4 52 {vlob gnd}} {C2 52 {lon ltn}}}
+set cap_nets {lop|lon vlob vcasb tap1 tap2 gnd}
 set cap_size 0
-foreach device $cap_devices {set cap_size [expr {max($cap_size, [lindex $device 1])}]}
+set cap_width 0
+foreach device $cap_devices {
+    set size [lindex $device 1]
+    set cap_size [expr {max($cap_size, $size)}]
+    set cap_width [expr {$cap_width + $size + 4.2}]
+}
 set cap_channel [expr {$caps_bottom + $cap_size + 1.2 + 2.0}]
 set cap_top [channel caps $cap_channel $cap_nets 3.0]
 
-proc cap_landing {x name net} {
-    global channel_track
-    lassign $channel_track($name,$net) y1 y2
+proc cap_landing {x y1 y2} {
     rect via4 [expr {$x - 0.6}] [expr {$y1 + 0.15}] [expr {$x + 0.6}] [expr {$y1 + 0.45}]
     rect metal4 [expr {$x - 1.0}] [expr {$y1 + 0.1}] [expr {$x + 1.0}] [expr {$y2 - 0.1}]
     rect via3 [expr {$x - 0.6}] [expr {$y1 + 0.55}] [expr {$x + 0.6}] [expr {$y1 + 0.85}]
-    return [list $y1 $y2]
 }
 
-set x 0.0
+set caps_left [expr {$centre_x - $cap_width / 2.0}]
+set x $caps_left
 foreach device $cap_devices {
     lassign $device name size nets
     lassign $nets top_net bottom_net
-    box 0 0 0 0
-    magic::gencell sg13g2::cap_cmim $name w $size l $size wmax 100 lmax 100 doports 0
-    select cell $name
-    set cell [lindex [what -list] 2 0 1]
-    delete
+    set cell [generate cap_cmim $name w $size l $size wmax 100 lmax 100 doports 0]
     set half [expr {$size / 2.0}]
     set x [expr {$x + $half + 0.6}]
     set y [expr {$caps_bottom + $half + 0.6}]
     place $cell $x $y
 
     set tab [expr {$x - $size / 4.0}]
-    lassign [cap_landing $tab caps $bottom_net] y1 y2
-    rect metal5 [expr {$tab - 1.0}] [expr {$y + $half}] [expr {$tab + 1.0}] [expr {$y2 - 0.1}]
+    if {$bottom_net in {ltp ltn}} {
+        set tab [expr {$bottom_net eq "ltp" ? $x + $size / 4.0 : $x - $size / 4.0}]
+        lassign $channel_track(high,$bottom_net) y1 y2
+        cap_landing $tab $y1 $y2
+        rect metal5 [expr {$tab - 1.0}] [expr {$y1 + 0.1}] [expr {$tab + 1.0}] [expr {$y - $half + 0.5}]
+        lappend channel_reach(high,$bottom_net) $tab
+        set tab [expr {2 * $x - $tab}]
+    } else {
+        lassign $channel_track(caps,$bottom_net) y1 y2
+        cap_landing $tab $y1 $y2
+        rect metal5 [expr {$tab - 1.0}] [expr {$y + $half}] [expr {$tab + 1.0}] [expr {$y2 - 0.1}]
+        lappend channel_reach(caps,$bottom_net) $tab
+        set tab [expr {$x + $size / 4.0}]
+    }
 
-    set tab [expr {$x + $size / 4.0}]
-    lassign [cap_landing $tab caps $top_net] y1 y2
+    lassign $channel_track(caps,$top_net) y1 y2
+    cap_landing $tab $y1 $y2
+    lappend channel_reach(caps,$top_net) $tab
     rect metal5 [expr {$tab - 1.0}] [expr {$y1 + 0.1}] [expr {$tab + 1.0}] [expr {$y2 + 1.0}]
     rect via5 [expr {$tab - 0.4}] [expr {$y2 + 0.1}] [expr {$tab + 0.4}] [expr {$y2 + 0.9}]
     rect metal6 [expr {$tab - 1.0}] [expr {$y + $half - 0.5}] [expr {$tab + 1.0}] [expr {$y2 + 1.3}]
     set x [expr {$x + $half + 0.6 + 3.0}]
 }
-set cap_right $x
-foreach net $cap_nets {
-    lassign $channel_track(caps,$net) y1 y2
-    m3_track $net $cap_right $y1 $y2 -3.35
-}
+set caps_right $x
+
+channel_tracks low $low_nets $bias_left $bias_right
+channel_tracks high $high_nets $caps_left $caps_right
+channel_tracks caps $cap_nets $caps_left $caps_right
 
 # SPINES AND PINS
 foreach {net width} $spine_list {
@@ -526,9 +609,7 @@ foreach {net width} $spine_list {
     set bottom [expr {[tcl::mathfunc::min {*}$spine_reach($net)] - 0.1}]
     set top [expr {[tcl::mathfunc::max {*}$spine_reach($net)] + 0.1}]
     rect metal4 $spine_left($net) $bottom $spine_right($net) $top
-    box [um $spine_left($net)] [um $bottom] [um $spine_right($net)] [um [expr {$bottom + 2.0}]]
-    label [label_for $net] c metal4
-    if {$net in $ports} {port make}
+    pin_label $net $spine_left($net) $bottom $spine_right($net) [expr {$bottom + 2.0}] metal4
 }
 
 select top cell
