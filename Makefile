@@ -13,9 +13,9 @@ CORNERS := tt ss_3v0_m40 ff_3v6_85
 JOBS ?= 2
 comma := ,
 
-.PHONY: all netlists venv run test signoff tca-dc oppoint replica-loop lo-leakage offset-split crossings im3 dr3 gds layout-png clean
+.PHONY: all netlists venv run test signoff tca-dc oppoint replica-loop lo-leakage offset-split crossings im3 dr3 gds pex layout-png clean
 
-all: venv netlists
+all: venv netlists pex
 
 # ENVIRONMENT
 venv: $(VENV)/.done
@@ -111,6 +111,18 @@ build/gds/balix_core.gds: layout/balix_core.tcl layout/resistor_layers.py
 	BALIX_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/balix_core.log 2>&1
 	@test -s $@ || { echo "magic wrote no GDS, see build/gds/balix_core.log"; exit 1; }
 	klayout -b -r layout/resistor_layers.py -rd gds=$@
+
+# The extraction with the core's inner nets renamed from xquad_vlob to xquad.vlob, so
+# that a probe such as xdut.xopen.xcore.xquad.vlob still reaches them through the
+# hand-written levels above. Both configurations simulate this netlist.
+PEX := build/pex/balix_core.spice
+pex: $(PEX)
+
+$(PEX): build/gds/balix_core.gds layout/extract.toml netlist/balix_core.spice \
+        build/netlist/balix_tca.spice build/netlist/balix_quad.spice
+	@mkdir -p build/pex
+	signoff extract layout/extract.toml balix_core
+	sed -E 's/\b(xquad|xtca)_/\1./g' build/extracted/balix_core.spice > $@
 
 # Committed picture of the drawn core
 layout-png: build/gds/balix_core.gds

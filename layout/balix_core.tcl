@@ -361,8 +361,18 @@ foreach net {ep en} {
 }
 
 set quad_y [expr {$cascode_y + 21.0}]
+# Odd rows swap the tracks of each pair, so both sides see the same neighbours.
 set quad_tracks {ep {0.15 1.35} en {-1.35 -0.15} tinp {5.0 7.0} tinn {8.0 10.0}
     basen {-7.0 -5.0} basep {-10.0 -8.0}}
+proc row_tracks {row} {
+    global quad_tracks
+    if {$row % 2 == 0} {return $quad_tracks}
+    set tracks {}
+    foreach {net other} {ep en en ep tinp tinn tinn tinp basep basen basen basep} {
+        dict set tracks $net [dict get $quad_tracks $other]
+    }
+    return $tracks
+}
 set quad_nets {{tinp basep ep} {tinn basen ep} {tinp basen en} {tinn basep en}}
 for {set row 0} {$row < $quad_rows} {incr row} {
     set y [expr {$quad_y + $row * $quad_pitch_y}]
@@ -370,14 +380,14 @@ for {set row 0} {$row < $quad_rows} {incr row} {
         set x [expr {$quad_left + $q * $quad_pitch_x}]
         set device [expr {([centroid $q 4] + 2 * $row) % 4}]
         place npn13G2 $x $y
-        npn_unit $x $y [lindex $quad_nets $device] $quad_tracks
+        npn_unit $x $y [lindex $quad_nets $device] [row_tracks $row]
     }
     foreach net {ep en} {
-        lassign [dict get $quad_tracks $net] y1 y2
+        lassign [dict get [row_tracks $row] $net] y1 y2
         rect metal3 [expr {$quad_left - 3.35}] [expr {$y + $y1}] $quad_right [expr {$y + $y2}]
     }
     foreach net {tinp tinn basep basen} {
-        lassign [dict get $quad_tracks $net] y1 y2
+        lassign [dict get [row_tracks $row] $net] y1 y2
         m3_track $net 0 $quad_right [expr {$y + $y1}] [expr {$y + $y2}]
     }
     tie_row [expr {$quad_left - 3.35}] $quad_right [expr {$y - 11.1}]
@@ -390,11 +400,11 @@ foreach {x net} [list [expr {$cascode_left - 6.0}] ep [expr {$cascode_left - 9.5
         [expr {$cascode_right + 6.0}] ep [expr {$cascode_right + 9.5}] en] {
     lassign [dict get $cascode_tracks $net] y1 y2
     set low [expr {$cascode_y + $y1}]
-    lassign [dict get $quad_tracks $net] y1 y2
-    set high [expr {$quad_top + $y2}]
+    set high [expr {$quad_top + 1.35}]
     rect metal4 [expr {$x - 0.75}] [expr {$low + 0.1}] [expr {$x + 0.75}] [expr {$high - 0.1}]
     rect via3 [expr {$x - 0.5}] [expr {$low + 0.3}] [expr {$x + 0.5}] [expr {$low + 1.7}]
     for {set row 0} {$row < $quad_rows} {incr row} {
+        lassign [dict get [row_tracks $row] $net] y1 y2
         set top [expr {$quad_y + $row * $quad_pitch_y + $y2}]
         rect via3 [expr {$x - 0.5}] [expr {$top - 1.0}] [expr {$x + 0.5}] [expr {$top - 0.3}]
     }
