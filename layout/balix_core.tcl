@@ -90,9 +90,10 @@ proc unit_pitch {size} {
 
 # SPINES
 # Vertical metal4 buses left of the blocks, inner first: name and width. Each spans
-# only the tracks that end on it, to keep the drain and emitter nodes light.
-set spine_list {qep 3 qen 3 g3p 2 g3n 2 gp 2 gn 2 nbias 2 vcc 3 gnd 6
-    vcasb 2 vlob 2 tap1 2 tap2 2 dl 2 dc 2 c5 2 c8 2 c8a 2 basep 2 basen 2 tinp 2 tinn 2}
+# only the tracks that end on it, to keep the drain and emitter nodes light. The LO
+# bases sit outermost, away from tinp and tinn, whose neighbours are vcc and gnd.
+set spine_list {qep 3 qen 3 g3p 2 g3n 2 gp 2 gn 2 nbias 2 vcc 3 tinp 2 tinn 2 gnd 6
+    vcasb 2 vlob 2 tap1 2 tap2 2 dl 2 dc 2 c5 2 c8 2 c8a 2 basep 2 basen 2}
 set x -2.0
 foreach {net width} $spine_list {
     set spine_right($net) $x
@@ -187,7 +188,19 @@ set unit_qsink [mos_unit unit_qsink $size_sink botc 0]
 set gate_of {gp gn g3p g3n}
 set drain_of {qep qen qen qep}
 set gate_tracks {gp 1.0 gn 2.0 g3p 3.0 g3n 4.0}
-array set body_track {qep {5.0 6.2} qen {1.0 2.2} gnd {-10.0 -1.5}}
+set body_tracks {qep {5.0 6.2} qen {1.0 2.2} gnd {-10.0 -1.5}}
+
+# Odd rows swap the tracks of each pair, so qep and qen see the same neighbours.
+proc swap_pairs {tracks row} {
+    if {$row % 2 == 0} {return $tracks}
+    set result $tracks
+    foreach {net other} {qep qen gp gn g3p g3n} {
+        if {![dict exists $tracks $net]} continue
+        dict set result $net [dict get $tracks $other]
+        dict set result $other [dict get $tracks $net]
+    }
+    return $result
+}
 
 set column_size [list $size_m12]
 for {set j 0} {$j < $tca_cols} {incr j} {
@@ -210,12 +223,14 @@ for {set r 0} {$r < $tca_rows + 2} {incr r} {
     set tie_y [expr {$y - $big_half - 2.1}]
     tie_row 0.27 $tca_right $tie_y
     set active_row [expr {$r > 0 && $r <= $tca_rows}]
+    set body_track [swap_pairs $body_tracks $r]
+    set gate_track [swap_pairs $gate_tracks $r]
     if {$active_row} {
         foreach net {qep qen gnd} {
-            lassign $body_track($net) y1 y2
+            lassign [dict get $body_track $net] y1 y2
             m3_track $net 0 $tca_right [expr {$y + $y1}] [expr {$y + $y2}]
         }
-        foreach {net offset} $gate_tracks {
+        foreach {net offset} $gate_track {
             set y1 [expr {$y + $big_half + $offset}]
             m1_track $net $tca_right $y1 [expr {$y1 + 0.5}]
         }
@@ -234,12 +249,12 @@ for {set r 0} {$r < $tca_rows + 2} {incr r} {
         if {($r - 1) % 2} {set device [expr {$device ^ 1}]}
         lassign $size w l nf
         lassign [strips $l $nf] source_left drain_x source_right
-        lassign $body_track([lindex $drain_of $device]) y1 y2
+        lassign [dict get $body_track [lindex $drain_of $device]] y1 y2
         strip_via [expr {$x + $drain_x}] [expr {$y + $y1}] [expr {$y + $y2}]
-        lassign $body_track(gnd) y1 y2
+        lassign [dict get $body_track gnd] y1 y2
         strip_via [expr {$x + $source_left}] [expr {$y + $y1}] [expr {$y + $y2}]
         strip_via [expr {$x + $source_right}] [expr {$y + $y1}] [expr {$y + $y2}]
-        set y1 [expr {$y + $big_half + [dict get $gate_tracks [lindex $gate_of $device]]}]
+        set y1 [expr {$y + $big_half + [dict get $gate_track [lindex $gate_of $device]]}]
         gate_stub $x [expr {$y + $w / 2.0}] $y1 [expr {$y1 + 0.5}]
     }
 }
@@ -361,14 +376,16 @@ foreach net {ep en} {
 }
 
 set quad_y [expr {$cascode_y + 21.0}]
-# Odd rows swap the tracks of each pair, so both sides see the same neighbours.
+# Odd rows swap the base and collector tracks of each pair but keep the emitters, so
+# basen lies next to en in one row and basep in the other, and each base and each
+# collector takes the outer track once.
 set quad_tracks {ep {0.15 1.35} en {-1.35 -0.15} tinp {5.0 7.0} tinn {8.0 10.0}
     basen {-7.0 -5.0} basep {-10.0 -8.0}}
 proc row_tracks {row} {
     global quad_tracks
     if {$row % 2 == 0} {return $quad_tracks}
     set tracks {}
-    foreach {net other} {ep en en ep tinp tinn tinn tinp basep basen basen basep} {
+    foreach {net other} {ep ep en en tinp tinn tinn tinp basep basen basen basep} {
         dict set tracks $net [dict get $quad_tracks $other]
     }
     return $tracks
@@ -390,8 +407,12 @@ for {set row 0} {$row < $quad_rows} {incr row} {
         lassign [dict get [row_tracks $row] $net] y1 y2
         m3_track $net 0 $quad_right [expr {$y + $y1}] [expr {$y + $y2}]
     }
-    tie_row [expr {$quad_left - 3.35}] $quad_right [expr {$y - 11.1}]
-    tie_row [expr {$quad_left - 3.35}] $quad_right [expr {$y + 11.4}]
+    # Substrate ties with a metal3 gnd shield over them between the rows
+    foreach offset {-11.1 11.4} {
+        set tie_y [expr {$y + $offset}]
+        tie_row [expr {$quad_left - 3.35}] $quad_right $tie_y
+        m3_track gnd 0 $quad_right [expr {$tie_y - 0.5}] [expr {$tie_y + 0.5}]
+    }
 }
 set quad_top [expr {$quad_y + ($quad_rows - 1) * $quad_pitch_y}]
 
@@ -452,7 +473,9 @@ set bias_devices {
     {res R10 rsil 2 35.9 {ltn basen}} {res R2 rsil 2 18.4 {ltn vlob}}
 }
 set low_nets {tap1 fl vlob dl tap2 fc vcasb dc gnd vcc c5 c8 c8a basep basen}
-set high_nets {vcc vlob dl dc vcasb c5 c8 c8a basep basen tinp tinn tap1 tap2 ltp|ltn nbias}
+# Each side of a pair has quiet neighbours: vcc and vlob beside tinp and tinn, tap1
+# and tap2 beside the bases.
+set high_nets {vcc tinp tinn vlob dl dc vcasb c5 c8 c8a tap1 basep basen tap2 ltp|ltn nbias}
 
 proc device_width {device} {
     global sink_units
