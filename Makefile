@@ -114,7 +114,9 @@ build/gds/balix_core.gds: layout/balix_core.tcl layout/resistor_layers.py
 
 # The extraction with the core's inner nets renamed from xquad_vlob to xquad.vlob, so
 # that a probe such as xdut.xopen.xcore.xquad.vlob still reaches them through the
-# hand-written levels above. Both configurations simulate this netlist.
+# hand-written levels above. Both configurations simulate this netlist. Dummies with
+# every terminal on gnd are dropped: they carry nothing, but Magic hands one of them
+# the whole gnd diffusion, and the operating point at ff_3v6_85 then fails.
 PEX := build/pex/balix_core.spice
 pex: $(PEX)
 
@@ -122,7 +124,8 @@ $(PEX): build/gds/balix_core.gds layout/extract.toml netlist/balix_core.spice \
         build/netlist/balix_tca.spice build/netlist/balix_quad.spice
 	@mkdir -p build/pex
 	signoff extract layout/extract.toml balix_core
-	sed -E 's/\b(xquad|xtca)_/\1./g' build/extracted/balix_core.spice > $@
+	sed -E -e '/^X[0-9]+ gnd gnd gnd gnd /d' -e 's/\b(xquad|xtca)_/\1./g' \
+	    build/extracted/balix_core.spice > $@
 
 # Committed picture of the drawn core
 layout-png: build/gds/balix_core.gds

@@ -91,8 +91,8 @@ proc unit_pitch {size} {
 # SPINES
 # Vertical metal4 buses left of the blocks, inner first: name and width. Each spans
 # only the tracks that end on it, to keep the drain and emitter nodes light. The LO
-# bases sit outermost, away from tinp and tinn, whose neighbours are vcc and gnd.
-set spine_list {qep 3 qen 3 g3p 2 g3n 2 gp 2 gn 2 nbias 2 vcc 3 tinp 2 tinn 2 gnd 6
+# bases sit outermost, away from tinp and tinn, which vcc keeps apart.
+set spine_list {qep 3 qen 3 g3p 2 g3n 2 gp 2 gn 2 nbias 2 tinp 2 vcc 3 tinn 2 gnd 6
     vcasb 2 vlob 2 tap1 2 tap2 2 dl 2 dc 2 c5 2 c8 2 c8a 2 basep 2 basen 2}
 set x -2.0
 foreach {net width} $spine_list {
@@ -263,17 +263,19 @@ tie_row 0.27 $tca_right [expr {$tca_top + $tca_pitch_y - $big_half - 2.1}]
 
 # FOLLOWERS AND SINKS
 # Row: sink, follower pair, sink. Pairs run A B B A down the rows and the sinks swap
-# sides with them, so M7 and M8 share their centroid with M5 and M6.
-array set follower_track {
-    gnd {-2.0 -0.6} g3p {-0.2 0.7} g3n {1.1 2.0} vcc {4.6 10.5}
-}
-set follower_gate_tracks {nbias 13.5 gp 15.5 gn 16.5}
+# sides with them, so M7 and M8 share their centroid with M5 and M6. The swapped rows
+# swap the p and n tracks too.
+set follower_tracks {gnd {-2.0 -0.6} g3p {-0.2 0.7} g3n {1.1 2.0} vcc {4.6 10.5}}
+set follower_gates {nbias 13.5 gp 15.5 gn 16.5}
 set follower_top [expr {-$big_half - 2.1 - 18.4}]
 set follower_right 0
 
 for {set k 0} {$k < $follower_units} {incr k} {
     set y [expr {$follower_top - $k * $follower_pitch_y}]
-    set row [expr {$k % 4 == 1 || $k % 4 == 2 ? {M8 M6 M5 M7} : {M7 M5 M6 M8}}]
+    set swap [expr {$k % 4 == 1 || $k % 4 == 2}]
+    set row [expr {$swap ? {M8 M6 M5 M7} : {M7 M5 M6 M8}}]
+    set follower_track [swap_pairs $follower_tracks $swap]
+    set follower_gate_tracks [swap_pairs $follower_gates $swap]
     set x 0.27
     set first 1
     foreach device $row {
@@ -291,7 +293,7 @@ for {set k 0} {$k < $follower_units} {incr k} {
         lassign $nets drain gate source
         set index 0
         foreach strip [strips $l $nf] {
-            lassign $follower_track([expr {$index % 2 ? $source : $drain}]) y1 y2
+            lassign [dict get $follower_track [expr {$index % 2 ? $source : $drain}]] y1 y2
             strip_via [expr {$x + $strip}] [expr {$y + $y1}] [expr {$y + $y2}]
             incr index
         }
@@ -303,8 +305,11 @@ for {set k 0} {$k < $follower_units} {incr k} {
 }
 for {set k 0} {$k < $follower_units} {incr k} {
     set y [expr {$follower_top - $k * $follower_pitch_y}]
+    set swap [expr {$k % 4 == 1 || $k % 4 == 2}]
+    set follower_track [swap_pairs $follower_tracks $swap]
+    set follower_gate_tracks [swap_pairs $follower_gates $swap]
     foreach net {gnd g3p g3n vcc} {
-        lassign $follower_track($net) y1 y2
+        lassign [dict get $follower_track $net] y1 y2
         m3_track $net 0 $follower_right [expr {$y + $y1}] [expr {$y + $y2}]
     }
     foreach {net offset} $follower_gate_tracks {
@@ -379,7 +384,7 @@ set quad_y [expr {$cascode_y + 21.0}]
 # Odd rows swap the base and collector tracks of each pair but keep the emitters, so
 # basen lies next to en in one row and basep in the other, and each base and each
 # collector takes the outer track once.
-set quad_tracks {ep {0.15 1.35} en {-1.35 -0.15} tinp {5.0 7.0} tinn {8.0 10.0}
+set quad_tracks {ep {0.15 1.35} en {-1.35 -0.15} tinp {3.5 5.5} tinn {8.0 10.0}
     basen {-7.0 -5.0} basep {-10.0 -8.0}}
 proc row_tracks {row} {
     global quad_tracks
@@ -435,12 +440,19 @@ foreach {x net} [list [expr {$cascode_left - 6.0}] ep [expr {$cascode_left - 9.5
 # One row of small devices between two channels of metal3 tracks, the LO attenuator
 # of each side mirrored about the centre line and the two level followers between.
 # Pins reach their track through a metal2 stub, so the substrate ties under the row
-# can be crossed. A band named a|b holds a on the left half and b on the right.
+# can be crossed. A band named a|b holds a on the left half and b on the right, and
+# a band named - is a gnd shield.
 proc channel {name y bands {pitch 1.8}} {
-    global channel_track
+    global channel_track channel_shields
+    set channel_shields($name) {}
     set k 0
     foreach band $bands {
         set y1 [expr {$y + $k * $pitch}]
+        if {$band eq "-"} {
+            lappend channel_shields($name) $y1
+            incr k
+            continue
+        }
         foreach net [split $band |] {
             set channel_track($name,$net) [list $y1 [expr {$y1 + 1.0}]]
         }
@@ -460,22 +472,38 @@ proc stub {x half y name net} {
     lappend channel_reach($name,$net) $x
 }
 
+# The collector taps of R3 and R4 drop on metal4 straight to the top quad row, which
+# keeps tinp and tinn out of the channels.
+proc drop {x y net} {
+    global quad_top quad_rows
+    lassign [dict get [row_tracks [expr {$quad_rows - 1}]] $net] y1 y2
+    set y1 [expr {$quad_top + $y1}]
+    set y2 [expr {$quad_top + $y2}]
+    set low [expr {$y - 1.6}]
+    rect metal2 [expr {$x - 0.3}] $low [expr {$x + 0.3}] $y
+    rect via2 [expr {$x - 0.15}] [expr {$low + 0.15}] [expr {$x + 0.15}] [expr {$low + 0.55}]
+    rect metal3 [expr {$x - 0.5}] $low [expr {$x + 0.5}] [expr {$low + 0.7}]
+    rect via3 [expr {$x - 0.3}] [expr {$low + 0.1}] [expr {$x + 0.3}] [expr {$low + 0.6}]
+    rect metal4 [expr {$x - 0.5}] [expr {$y1 + 0.1}] [expr {$x + 0.5}] [expr {$low + 0.7}]
+    rect via3 [expr {$x - 0.3}] [expr {$y1 + 0.2}] [expr {$x + 0.3}] [expr {$y2 - 0.2}]
+}
+
 set bias_devices {
     {res R1 rsil 2 18.4 {ltp vlob}} {res R9 rsil 2 35.9 {ltp basep}}
-    {res R11 rsil 2 19.3 {basep vlob}} {res R3 rhigh 1 23.6 {tinp tap1}}
+    {res R11 rsil 2 19.3 {basep vlob}} {res R3 rhigh 1 23.6 {tap1 tinp}}
     {res R7 rppd 2 15 {vcc vlob}} {npn Q11 {vcc vcc c5}} {npn Q5 {c5 tap1 fl}}
     {npn Q6 {vlob vlob dl}} {npn Q7 {dl dl fl}} {mos M1 {fl nbias gnd}}
     {res R5 rhigh 1 7.3 {tap1 tap2}} {res R6 rhigh 1 34.6 {tap2 gnd}}
     {mos M2 {fc nbias gnd}} {npn Q10 {dc dc fc}} {npn Q9 {vcasb vcasb dc}}
     {npn Q8 {c8 tap2 fc}} {npn Q13 {c8a c8a c8}} {npn Q12 {vcc vcc c8a}}
     {res R8 rppd 2 22.7 {vcc vcasb}}
-    {res R4 rhigh 1 23.6 {tinn tap1}} {res R12 rsil 2 19.3 {basen vlob}}
+    {res R4 rhigh 1 23.6 {tap1 tinn}} {res R12 rsil 2 19.3 {basen vlob}}
     {res R10 rsil 2 35.9 {ltn basen}} {res R2 rsil 2 18.4 {ltn vlob}}
 }
-set low_nets {tap1 fl vlob dl tap2 fc vcasb dc gnd vcc c5 c8 c8a basep basen}
-# Each side of a pair has quiet neighbours: vcc and vlob beside tinp and tinn, tap1
-# and tap2 beside the bases.
-set high_nets {vcc tinp tinn vlob dl dc vcasb c5 c8 c8a tap1 basep basen tap2 ltp|ltn nbias}
+# Shields flank the bases, so each side of a pair sees the same neighbours and no LO
+# reaches the level generator's taps.
+set low_nets {tap1 fl vlob dl tap2 fc vcasb dc gnd vcc c5 c8 c8a - basep basen -}
+set high_nets {vcc vlob dl dc vcasb c5 c8 c8a tap1 tap2 - basep basen - ltp|ltn nbias}
 
 proc device_width {device} {
     global sink_units
@@ -523,7 +551,12 @@ foreach device $bias_devices {
             set y [expr {$bias_bottom + $l / 2.0 + 0.7}]
             place $cell $x $y
             stub $x 0.3 [expr {$y + $l / 2.0 + 0.1}] high [lindex $nets 0]
-            stub $x 0.3 [expr {$y - $l / 2.0 - 0.1}] low [lindex $nets 1]
+            set bottom [lindex $nets 1]
+            if {$bottom in {tinp tinn}} {
+                drop $x [expr {$y - $l / 2.0 - 0.1}] $bottom
+            } else {
+                stub $x 0.3 [expr {$y - $l / 2.0 - 0.1}] low $bottom
+            }
         }
         mos {
             lassign $device kind name nets
@@ -549,8 +582,12 @@ tie_row [expr {$bias_left - 0.5}] $bias_right [expr {$bias_bottom - 1.5}]
 # Tracks of spine nets run the whole row, the others span their own stubs. The LO
 # ports sit at the outer ends, lop on the left and lon on the right.
 proc channel_tracks {name nets left right} {
-    global channel_track channel_reach spine_left
+    global channel_track channel_reach channel_shields spine_left
+    foreach y1 $channel_shields($name) {
+        m3_track gnd 0 $right $y1 [expr {$y1 + 1.0}]
+    }
     foreach band $nets {
+        if {$band eq "-"} continue
         foreach net [split $band |] {
             lassign $channel_track($name,$net) y1 y2
             if {[info exists spine_left($net)]} {
