@@ -363,7 +363,10 @@ set cascode_left [expr {$centre_x - ($cascode_count - 1) * $quad_pitch_x / 2.0}]
 set cascode_right [expr {$cascode_left + ($cascode_count - 1) * $quad_pitch_x}]
 
 set cascode_y [expr {$tca_top + $tca_pitch_y - $big_half - 2.1 + 11.1}]
-set cascode_tracks {qep {0.15 1.35} qen {-1.35 -0.15} ep {3.0 5.0} en {6.0 8.0} vcasb {-7.0 -4.5}}
+# The emitter and cascode collector nodes take their capacitance imbalance straight
+# into the LO leakage, so ep and en each run between gnd shields.
+set cascode_tracks {qep {0.15 1.35} qen {-1.35 -0.15} ep {3.0 4.6} en {7.0 8.6} vcasb {-7.0 -4.5}}
+set cascode_shields {{1.75 2.35} {5.3 6.3}}
 set cascode_nets {{ep vcasb qep} {en vcasb qen}}
 for {set q 0} {$q < $cascode_count} {incr q} {
     set x [expr {$cascode_left + $q * $quad_pitch_x}]
@@ -379,18 +382,22 @@ foreach net {ep en} {
     m3_track $net [expr {$cascode_left - 11.0}] [expr {$cascode_right + 11.0}] \
         [expr {$cascode_y + $y1}] [expr {$cascode_y + $y2}]
 }
+foreach shield $cascode_shields {
+    lassign $shield y1 y2
+    m3_track gnd 0 [expr {$cascode_right + 11.0}] [expr {$cascode_y + $y1}] [expr {$cascode_y + $y2}]
+}
 
 set quad_y [expr {$cascode_y + 21.0}]
-# Odd rows swap the base and collector tracks of each pair but keep the emitters, so
-# basen lies next to en in one row and basep in the other, and each base and each
-# collector takes the outer track once.
+# Odd rows swap the tracks of each pair, so each takes the outer or upper track once,
+# and gnd shields on both sides of the emitter tracks keep the bases off them.
 set quad_tracks {ep {0.15 1.35} en {-1.35 -0.15} tinp {3.5 5.5} tinn {8.0 10.0}
     basen {-7.0 -5.0} basep {-10.0 -8.0}}
+set quad_shields {{2.3 2.9} {-2.9 -2.3}}
 proc row_tracks {row} {
     global quad_tracks
     if {$row % 2 == 0} {return $quad_tracks}
     set tracks {}
-    foreach {net other} {ep ep en en tinp tinn tinn tinp basep basen basen basep} {
+    foreach {net other} {ep en en ep tinp tinn tinn tinp basep basen basen basep} {
         dict set tracks $net [dict get $quad_tracks $other]
     }
     return $tracks
@@ -412,6 +419,10 @@ for {set row 0} {$row < $quad_rows} {incr row} {
         lassign [dict get [row_tracks $row] $net] y1 y2
         m3_track $net 0 $quad_right [expr {$y + $y1}] [expr {$y + $y2}]
     }
+    foreach shield $quad_shields {
+        lassign $shield y1 y2
+        m3_track gnd 0 $quad_right [expr {$y + $y1}] [expr {$y + $y2}]
+    }
     # Substrate ties with a metal3 gnd shield over them between the rows
     foreach offset {-11.1 11.4} {
         set tie_y [expr {$y + $offset}]
@@ -428,7 +439,7 @@ foreach {x net} [list [expr {$cascode_left - 6.0}] ep [expr {$cascode_left - 9.5
     set low [expr {$cascode_y + $y1}]
     set high [expr {$quad_top + 1.35}]
     rect metal4 [expr {$x - 0.75}] [expr {$low + 0.1}] [expr {$x + 0.75}] [expr {$high - 0.1}]
-    rect via3 [expr {$x - 0.5}] [expr {$low + 0.3}] [expr {$x + 0.5}] [expr {$low + 1.7}]
+    rect via3 [expr {$x - 0.5}] [expr {$low + 0.3}] [expr {$x + 0.5}] [expr {$low + 1.3}]
     for {set row 0} {$row < $quad_rows} {incr row} {
         lassign [dict get [row_tracks $row] $net] y1 y2
         set top [expr {$quad_y + $row * $quad_pitch_y + $y2}]
