@@ -468,3 +468,109 @@ Operating point by the transient fallback
     still checks that vlob is biased, and its figures are in range, but the cause has not
     been found.
 
+
+Core layout
+-----------
+
+``layout/balix_core.tcl`` draws balix_core in Magic and ``make gds`` writes
+``build/gds/balix_core.gds``. ``make pex`` extracts it through signoff and writes the
+netlist that both sign-off configurations simulate, and ``make layout-png`` redraws
+``doc/balix_core_layout.png``. The unit counts are variables at the top of the script.
+From the bottom up the core holds:
+
+- the follower block, four rows of M7 unit, M5 and M6 units and M8 unit, the pairs and
+  their sinks running A B B A down the rows;
+- the TCA array, 8 x 8 units with a ring of gnd-tied dummies. Rows run A B C D D C B A
+  (M1 to M4) and odd rows swap the devices of each size, so columns hold one unit size
+  (68/15.6 um for M1 and M2, 48/11 um for M3 and M4) and every device has its centroid
+  at the centre;
+- the cascode row (QC1 and QC2 as A B B A) and two quad rows of 32 kit npn13G2 cells.
+  Quad rows run A B C D D C B A and the second row starts at C;
+- one row of quad bias devices between two channels of metal3 tracks, with the LO
+  attenuator of each side mirrored about the centre line and the two level followers
+  between them;
+- the MIM capacitors, C1 and C2 at the outer ends with lop and lon labelled at the
+  edges.
+
+Metal4 spines on the left join the tracks of each net. Every port and every inner net
+that a bench probes is labelled in the top cell with its flat name (``xquad_vlob``).
+
+The figures below come from ``signoff run signoff/balix_core.toml`` on commit 4fcd280,
+which ended SIGNOFF PASS (DRC, LVS, extraction, the core row and the planted fault).
+Gains are on the extracted core with the other blocks on the schematic. Net
+capacitances are the sum of the extracted capacitors on each net.
+
+==============================  ===========================
+Figure                          Value
+==============================  ===========================
+area                            0.316 mm2 (balix_core.area_um2)
+wiring capacitance              10519 fF (balix_core.wiring_fF)
+qep / qen                       505 / 493 fF
+tinp / tinn                     120 / 123 fF, 15 fF between them
+ep / en                         154 / 154 fF, 87 fF between them
+basep / basen                   251 / 253 fF
+conversion gain, tt             0.96 dB
+conversion gain, ss_3v0_m40     4.16 dB
+conversion gain, ff_3v6_85      -2.40 dB
+==============================  ===========================
+
+On the schematic without wire loads the same bench reads 1.62 dB at tt and -1.64 dB at
+ff_3v6_85, so the layout costs about 0.7 dB there. The schematic's estimated loads were
+80 fF on qep, 15 fF on ep and 45 fF on tinp.
+
+Failures met while drawing:
+
+LVS against the wire loads
+    LVS refused the schematic because its cap_cpara wire loads are ideal elements. The
+    loads in balix_tca, balix_quad and balix_core are removed, since the extraction
+    replaces them.
+
+Probes inside the extracted core
+    The benches probe inner core nets such as ``xdut.xopen.xcore.xquad.vlob``. signoff
+    turns such a probe into the flat name (``xcore.xquad_vlob``) only where the deck
+    instantiates the core itself. Under balix_open it left the probe as written, so
+    every bench stopped with "vector not available". ``make pex`` renames the inner nets
+    of the extraction to ``xquad.vlob``, which ngspice flattens to exactly the probe's
+    name, and both configurations name that netlist as ``extracted``.
+
+Operating point at ff_3v6_85
+    On the extracted core the operating point at ff_3v6_85 failed in every stepping
+    method and in the transient fallback, with the trouble reported at one quad unit.
+    Magic hands one gnd-tied dummy the whole gnd diffusion (5,500 um2 of source area),
+    so ``make pex`` drops the dummies whose four terminals are on gnd. That was enough
+    for one version of the layout but not for the next, and ``cshunt=1e-16`` in the
+    core configuration then let gmin stepping complete. The main configuration has no
+    cshunt yet: its oppoint bench failed the same way at tt with the extracted core and
+    passed with cshunt added in a scratch copy.
+
+LO leakage from the routing
+    The first drawn core read -1.1 dBc of LO in the conversion bench at tt, against
+    -26.9 dBc on the schematic. The bias channel had basen next to tinp (24 fF, against
+    5 fF to tinn). We then put the base spines outermost, flanked the bases in the
+    channels with gnd shields, dropped R3 and R4 straight onto the top quad row, swapped
+    every pair's tracks in alternate TCA, follower and quad rows, and put ep and en
+    between gnd shields. ``signoff sim signoff/balix.toml lo_leakage --samples 0`` at tt
+    (mismatch off) read each step:
+
+    ===================================================  =================  =========
+    Layout                                               ep / en            Rejection
+    ===================================================  =================  =========
+    base spines outermost, pair tracks swapped per row   141.5 / 141.0 fF   35.4 dB
+    gnd shields beside the bases in the channels         141.5 / 141.0 fF   38.5 dB
+    tin taps dropped onto the quad, ep above en          142.8 / 141.1 fF   27.6 dB
+    ep and en between gnd shields, all pairs swapped     154.2 / 154.0 fF   56.3 dB
+    schematic                                                               225.6 dB
+    ===================================================  =================  =========
+
+    The emitter nodes weigh most: 1.7 fF of imbalance on them cost 11 dB. Any change
+    near ep and en must keep them mirrored.
+
+Gain at ff_3v6_85
+    The first extraction had 177 fF on tinp (51 fF of it to tinn) and read -2.80 dB at
+    ff_3v6_85. Spacing the collector tracks and taking tinp and tinn out of the bias
+    channel brought them to 120 fF and the gain to -2.40 dB.
+
+Benches of balix_tca alone
+    tca_dc and tca_offset instantiate balix_tca, which the main configuration no longer
+    lists, so they stop with "unknown subckt". They need balix_tca from their own
+    include or configuration.
