@@ -82,7 +82,7 @@ proc strips {l nf} {
     return $result
 }
 
-# Active width of a unit with its 0.54 um gap, and its half height.
+# Column pitch of a unit: its active width and a 0.54 um gap.
 proc unit_pitch {size} {
     lassign $size w l nf
     return [expr {$nf * ($l + 0.38) + 0.3 + 0.54}]
