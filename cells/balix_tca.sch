@@ -4,59 +4,125 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 0 0 0 {name=p0 lab=vcc}
-C {ipin.sym} -400 40 0 0 {name=p1 lab=gnd}
-C {ipin.sym} -400 80 0 0 {name=p2 lab=gp}
-C {ipin.sym} -400 120 0 0 {name=p3 lab=gn}
-C {ipin.sym} -400 160 0 0 {name=p4 lab=nbias}
-C {opin.sym} -400 200 0 0 {name=p5 lab=qep}
-C {opin.sym} -400 240 0 0 {name=p6 lab=qen}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=M1[15:0] model=sg13_hv_nmos spiceprefix=X w=68u l=15.6u ng=2 m=1}
-C {lab_pin.sym} 20 770 0 1 {name=l9 lab=qep}
-C {lab_pin.sym} -20 800 0 0 {name=l10 lab=gp}
-C {lab_pin.sym} 20 830 0 1 {name=l11 lab=gnd}
-C {lab_pin.sym} 20 800 0 1 {name=l12 lab=gnd}
-T {16 units, W/L 4.4, 17000 um2: offset averaging, long L against mobility loss} 60 790 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=M2[15:0] model=sg13_hv_nmos spiceprefix=X w=68u l=15.6u ng=2 m=1}
-C {lab_pin.sym} 20 970 0 1 {name=l13 lab=qen}
-C {lab_pin.sym} -20 1000 0 0 {name=l14 lab=gn}
-C {lab_pin.sym} 20 1030 0 1 {name=l15 lab=gnd}
-C {lab_pin.sym} 20 1000 0 1 {name=l16 lab=gnd}
-T {16 units, same k as M1} 60 990 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=M3[15:0] model=sg13_hv_nmos spiceprefix=X w=48u l=11u ng=2 m=1}
-C {lab_pin.sym} 20 1170 0 1 {name=l17 lab=qen}
-C {lab_pin.sym} -20 1200 0 0 {name=l18 lab=g3p}
-C {lab_pin.sym} 20 1230 0 1 {name=l19 lab=gnd}
-C {lab_pin.sym} 20 1200 0 1 {name=l20 lab=gnd}
-T {16 units, W/L of M1 at half its gate: keeps the follower pole off the IF} 60 1190 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1400 0 0 {name=M4[15:0] model=sg13_hv_nmos spiceprefix=X w=48u l=11u ng=2 m=1}
-C {lab_pin.sym} 20 1370 0 1 {name=l21 lab=qep}
-C {lab_pin.sym} -20 1400 0 0 {name=l22 lab=g3n}
-C {lab_pin.sym} 20 1430 0 1 {name=l23 lab=gnd}
-C {lab_pin.sym} 20 1400 0 1 {name=l24 lab=gnd}
-T {16 units, as M3, crossed to qep} 60 1390 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=M5[3:0] model=sg13_hv_nmos spiceprefix=X w=200u l=1u ng=8 m=1}
-C {lab_pin.sym} 420 -30 0 1 {name=l25 lab=vcc}
-C {lab_pin.sym} 380 0 0 0 {name=l26 lab=gp}
-C {lab_pin.sym} 420 30 0 1 {name=l27 lab=g3p}
-C {lab_pin.sym} 420 0 0 1 {name=l28 lab=gnd}
-T {4 x 200 um2 follower: VB 0.85 V at 100 uA a unit} 460 -10 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 200 0 0 {name=M6[3:0] model=sg13_hv_nmos spiceprefix=X w=200u l=1u ng=8 m=1}
-C {lab_pin.sym} 420 170 0 1 {name=l29 lab=vcc}
-C {lab_pin.sym} 380 200 0 0 {name=l30 lab=gn}
-C {lab_pin.sym} 420 230 0 1 {name=l31 lab=g3n}
-C {lab_pin.sym} 420 200 0 1 {name=l32 lab=gnd}
-T {4 x 200 um2 follower: VB 0.85 V at 100 uA a unit} 460 190 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 400 0 0 {name=M7 model=sg13_hv_nmos spiceprefix=X w=10u l=2u ng=2 m=4}
-C {lab_pin.sym} 420 370 0 1 {name=l33 lab=g3p}
-C {lab_pin.sym} 380 400 0 0 {name=l34 lab=nbias}
-C {lab_pin.sym} 420 430 0 1 {name=l35 lab=gnd}
-C {lab_pin.sym} 420 400 0 1 {name=l36 lab=gnd}
-T {4 nbias units: 0.4 mA follower sink} 460 390 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 600 0 0 {name=M8 model=sg13_hv_nmos spiceprefix=X w=10u l=2u ng=2 m=4}
-C {lab_pin.sym} 420 570 0 1 {name=l37 lab=g3n}
-C {lab_pin.sym} 380 600 0 0 {name=l38 lab=nbias}
-C {lab_pin.sym} 420 630 0 1 {name=l39 lab=gnd}
-C {lab_pin.sym} 420 600 0 1 {name=l40 lab=gnd}
-T {4 nbias units: 0.4 mA follower sink} 460 590 0 0 0.25 0.25 {}
-
+C {ipin.sym} -1120 -560 0 0 {name=pvcc lab=vcc}
+C {ipin.sym} -1120 400 0 0 {name=pgnd lab=gnd}
+C {ipin.sym} -1120 -400 0 0 {name=pgp lab=gp}
+C {ipin.sym} 1120 -400 0 1 {name=pgn lab=gn}
+C {ipin.sym} -1120 -100 0 0 {name=pnbias lab=nbias}
+C {opin.sym} -440 -680 3 0 {name=pqep lab=qep}
+C {opin.sym} 440 -680 3 0 {name=pqen lab=qen}
+C {sg13g2_pr/sg13_hv_nmos.sym} -640 200 0 0 {name=M1[15:0] model=sg13_hv_nmos spiceprefix=X w=68u l=15.6u ng=2 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 200 0 1 {name=M2[15:0] model=sg13_hv_nmos spiceprefix=X w=68u l=15.6u ng=2 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} -280 200 0 0 {name=M3[15:0] model=sg13_hv_nmos spiceprefix=X w=48u l=11u ng=2 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 280 200 0 1 {name=M4[15:0] model=sg13_hv_nmos spiceprefix=X w=48u l=11u ng=2 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} -920 -400 0 0 {name=M5[3:0] model=sg13_hv_nmos spiceprefix=X w=200u l=1u ng=8 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 -400 0 1 {name=M6[3:0] model=sg13_hv_nmos spiceprefix=X w=200u l=1u ng=8 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} -920 -100 0 0 {name=M7 model=sg13_hv_nmos spiceprefix=X w=10u l=2u ng=2 m=4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 -100 0 1 {name=M8 model=sg13_hv_nmos spiceprefix=X w=10u l=2u ng=2 m=4}
+C {sg13g2_pr/cap_cpara.sym} -520 -40 0 0 {name=C1 model=cparasitic spiceprefix=X C=50f}
+C {sg13g2_pr/cap_cpara.sym} 520 20 0 0 {name=C2 model=cparasitic spiceprefix=X C=50f}
+C {sg13g2_pr/cap_cpara.sym} -800 -190 0 0 {name=C3 model=cparasitic spiceprefix=X C=30f}
+C {sg13g2_pr/cap_cpara.sym} 800 -190 0 0 {name=C4 model=cparasitic spiceprefix=X C=30f}
+N -1120 -560 -900 -560 {lab=vcc}
+N -900 -560 900 -560 {lab=vcc}
+N -900 -430 -900 -560 {}
+N 900 -430 900 -560 {}
+N -1120 400 -900 400 {}
+N -900 400 -620 400 {}
+N -620 400 -260 400 {}
+N -260 400 260 400 {}
+N 260 400 620 400 {}
+N 620 400 900 400 {}
+N -620 200 -620 230 {}
+N -620 230 -620 400 {}
+N 620 200 620 230 {}
+N 620 230 620 400 {}
+N -260 200 -260 230 {}
+N -260 230 -260 400 {}
+N 260 200 260 230 {}
+N 260 230 260 400 {}
+N -900 -100 -900 -70 {}
+N -900 -70 -900 400 {}
+N 900 -100 900 -70 {}
+N 900 -70 900 400 {}
+N -900 -400 -810 -400 {}
+C {gnd.sym} -810 -400 0 0 {name=l48 lab=gnd global=false}
+N 900 -400 810 -400 {}
+C {gnd.sym} 810 -400 0 0 {name=l50 lab=gnd global=false}
+N -1120 -400 -1020 -400 {}
+N -1020 -400 -940 -400 {}
+N -1020 -400 -1020 200 {}
+N -1020 200 -660 200 {}
+N 1120 -400 1020 -400 {}
+N 1020 -400 940 -400 {}
+N 1020 -400 1020 200 {}
+N 1020 200 660 200 {}
+N -1120 -100 -1070 -100 {}
+N -1070 -100 -940 -100 {}
+N -1070 -100 -1070 480 {}
+N -1070 480 1070 480 {}
+N 1070 480 1070 -100 {}
+N 1070 -100 940 -100 {}
+N -900 -370 -900 -250 {}
+N -900 -250 -900 -130 {}
+N -900 -250 -800 -250 {}
+N -800 -250 -720 -250 {}
+N -720 -250 -720 110 {}
+N -720 110 -320 110 {}
+N -320 110 -320 200 {}
+N -320 200 -300 200 {}
+N 900 -370 900 -250 {}
+N 900 -250 900 -130 {}
+N 900 -250 800 -250 {}
+N 800 -250 720 -250 {}
+N 720 -250 720 110 {}
+N 720 110 320 110 {}
+N 320 110 320 200 {}
+N 320 200 300 200 {}
+C {lab_wire.sym} -760 -250 0 0 {name=l90 lab=g3p}
+C {lab_wire.sym} 760 -250 0 1 {name=l91 lab=g3n}
+N -620 170 -620 -100 {}
+N -620 -100 -520 -100 {}
+N -520 -100 -440 -100 {}
+N -440 -100 260 -100 {}
+N 260 170 260 -100 {}
+N -260 170 -260 -40 {}
+N -260 -40 440 -40 {}
+N 440 -40 520 -40 {}
+N 520 -40 620 -40 {}
+N 620 170 620 -40 {}
+N -440 -100 -440 -680 {}
+N 440 -40 440 -680 {}
+N -520 -70 -520 -100 {}
+N 520 -10 520 -40 {}
+N -800 -220 -800 -250 {}
+N 800 -220 800 -250 {}
+C {gnd.sym} -520 -10 0 0 {name=l99 lab=gnd global=false}
+C {gnd.sym} 520 50 0 0 {name=l100 lab=gnd global=false}
+C {gnd.sym} -800 -160 0 0 {name=l101 lab=gnd global=false}
+C {gnd.sym} 800 -160 0 0 {name=l102 lab=gnd global=false}
+T {16 units, 17000 um2:
+input offset; long L
+keeps square law
+at 1 V overdrive} -740 245 0 0 0.25 0.25 {}
+T {as M1} 510 245 0 0 0.25 0.25 {}
+T {16 units: W/L of M1
+at half the gate, so
+the follower pole
+stays off the IF} -350 245 0 0 0.25 0.25 {}
+T {as M3,
+drain on qep} 200 245 0 0 0.25 0.25 {}
+T {4 units: VB = 0.85 V
+at 100 uA a unit} -860 -470 0 0 0.25 0.25 {}
+T {as M5} 700 -470 0 0 0.25 0.25 {}
+T {4 nbias units:
+0.4 mA sink} -780 -90 0 0 0.25 0.25 {}
+T {as M7} 670 -90 0 0 0.25 0.25 {}
+T {drain bus to
+the cascode} -640 -60 0 0 0.2 0.2 {}
+T {as C1} 570 10 0 0 0.2 0.2 {}
+T {M3 gate
+bus} -890 -200 0 0 0.2 0.2 {}
+T {M4 gate
+bus} 830 -200 0 0 0.2 0.2 {}
+T {Bias-offset transconductor: drains crossed, M1 with M4 and M2 with M3} -1120 -760 0 0 0.35 0.35 {}
