@@ -46,12 +46,6 @@ C {sg13g2_pr/cap_cmim.sym} 1400 -210 0 0 {name=C4 model=cap_cmim spiceprefix=X w
 C {sg13g2_pr/cap_cmim.sym} 1880 80 0 0 {name=C5 model=cap_cmim spiceprefix=X w=37u l=37u m=1}
 C {sg13g2_pr/cap_cmim.sym} 660 120 0 0 {name=C6 model=cap_cmim spiceprefix=X w=20u l=20u m=1}
 C {sg13g2_pr/cap_cmim.sym} 660 280 0 0 {name=C7 model=cap_cmim spiceprefix=X w=20u l=20u m=1}
-C {sg13g2_pr/cap_cpara.sym} -400 140 0 0 {name=C8 model=cparasitic spiceprefix=X C=15f}
-C {sg13g2_pr/cap_cpara.sym} 400 140 0 0 {name=C9 model=cparasitic spiceprefix=X C=15f}
-C {sg13g2_pr/cap_cpara.sym} -520 -180 2 0 {name=C10 model=cparasitic spiceprefix=X C=30f}
-C {sg13g2_pr/cap_cpara.sym} 560 -180 2 0 {name=C11 model=cparasitic spiceprefix=X C=30f}
-C {sg13g2_pr/cap_cpara.sym} -780 170 0 0 {name=C12 model=cparasitic spiceprefix=X C=20f}
-C {sg13g2_pr/cap_cpara.sym} -780 -130 0 0 {name=C13 model=cparasitic spiceprefix=X C=20f}
 C {sg13g2_pr/npn13G2.sym} 1000 -330 0 0 {name=Q11 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 1540 -360 0 0 {name=Q12 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 1540 -240 0 0 {name=Q13 model=npn13G2 spiceprefix=X Nx=1}
@@ -268,12 +262,6 @@ and R11 the LO sees 50 ohm} -1290 320 0 0 0.25 0.25 {}
 T {R11, R12: 70 ohm shunt arm:
 0.35 of the LO on the bases,
 base bias from vlob} -990 320 0 0 0.25 0.25 {}
-T {C12, C13:
-wire loads} -770 -20 0 0 0.25 0.25 {}
-T {C8, C9: wire load,
-cascode to quad} -380 180 0 0 0.25 0.25 {}
-T {C10, C11: wire load,
-quad to TIA} -500 -260 0 0 0.25 0.25 {}
 T {R3, R4: 35k
 collector common
 mode sense} 600 -20 0 0 0.25 0.25 {}

@@ -19,10 +19,6 @@ C {sg13g2_pr/sg13_hv_nmos.sym} -920 -400 0 0 {name=M5[3:0] model=sg13_hv_nmos sp
 C {sg13g2_pr/sg13_hv_nmos.sym} 920 -400 0 1 {name=M6[3:0] model=sg13_hv_nmos spiceprefix=X w=200u l=1u ng=8 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} -920 -100 0 0 {name=M7 model=sg13_hv_nmos spiceprefix=X w=10u l=2u ng=2 m=4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 920 -100 0 1 {name=M8 model=sg13_hv_nmos spiceprefix=X w=10u l=2u ng=2 m=4}
-C {sg13g2_pr/cap_cpara.sym} -520 -40 0 0 {name=C1 model=cparasitic spiceprefix=X C=50f}
-C {sg13g2_pr/cap_cpara.sym} 520 20 0 0 {name=C2 model=cparasitic spiceprefix=X C=50f}
-C {sg13g2_pr/cap_cpara.sym} -800 -190 0 0 {name=C3 model=cparasitic spiceprefix=X C=30f}
-C {sg13g2_pr/cap_cpara.sym} 800 -190 0 0 {name=C4 model=cparasitic spiceprefix=X C=30f}
 N -1120 -560 -900 -560 {lab=vcc}
 N -900 -560 900 -560 {lab=vcc}
 N -900 -430 -900 -560 {}
@@ -118,11 +114,4 @@ T {as M5} 700 -470 0 0 0.25 0.25 {}
 T {4 nbias units:
 0.4 mA sink} -780 -90 0 0 0.25 0.25 {}
 T {as M7} 670 -90 0 0 0.25 0.25 {}
-T {drain bus to
-the cascode} -640 -60 0 0 0.2 0.2 {}
-T {as C1} 570 10 0 0 0.2 0.2 {}
-T {M3 gate
-bus} -890 -200 0 0 0.2 0.2 {}
-T {M4 gate
-bus} 830 -200 0 0 0.2 0.2 {}
 T {Bias-offset transconductor: drains crossed, M1 with M4 and M2 with M3} -1120 -760 0 0 0.35 0.35 {}
