@@ -6,8 +6,8 @@ set tca_cols 8                  ;# active columns, a multiple of 8
 set tca_units 16                ;# units of each of M1 to M4
 set tca_rows [expr {4 * $tca_units / $tca_cols}]
 set follower_units 4            ;# units of each of M5 and M6, one pair per row
-set quad_units 16               ;# Nx=1 cells of each of Q1 to Q4
-set quad_rows 2
+set quad_units 24               ;# Nx=1 cells of each of Q1 to Q4
+set quad_rows 4                 ;# even, with a multiple of 8 cells a row
 set cascode_units 2             ;# Nx=1 cells of each of QC1 and QC2
 set sink_units 4                ;# units of M7, M8 and the quad's M1 and M2
 
