@@ -484,8 +484,8 @@ From the bottom up the core holds:
   (M1 to M4) and odd rows swap the devices of each size, so columns hold one unit size
   (68/15.6 um for M1 and M2, 48/11 um for M3 and M4) and every device has its centroid
   at the centre;
-- the cascode row (QC1 and QC2 as A B B A) and two quad rows of 32 kit npn13G2 cells.
-  Quad rows run A B C D D C B A and the second row starts at C;
+- the cascode row (QC1 and QC2 as A B B A) and four quad rows of 24 kit npn13G2 cells.
+  Quad rows run A B C D D C B A and every second row starts at C;
 - one row of quad bias devices between two channels of metal3 tracks, with the LO
   attenuator of each side mirrored about the centre line and the two level followers
   between them;
@@ -495,28 +495,35 @@ From the bottom up the core holds:
 Metal4 spines on the left join the tracks of each net. Every port and every inner net
 that a bench probes is labelled in the top cell with its flat name (``xquad_vlob``).
 
-The figures below come from ``signoff run signoff/balix_core.toml`` on commit 4fcd280,
-which ended SIGNOFF PASS (DRC, LVS, extraction, the core row and the planted fault).
-Gains are on the extracted core with the other blocks on the schematic. Net
-capacitances are the sum of the extracted capacitors on each net.
+The figures below come from ``signoff run signoff/balix_core.toml``. The first column
+is commit 4fcd280, drawn for the 16-unit quad, which ended SIGNOFF PASS (DRC, LVS,
+extraction, the core row and the planted fault). The second is commit 99d34e3, drawn
+for the 24-unit quad, where DRC, LVS, extraction and the fault pass but the operating
+point at ff_3v6_85 fails (see below). Gains are on the extracted core with the other
+blocks on the schematic. Net capacitances are the sum of the extracted capacitors on
+each net.
 
-==============================  ===========================
-Figure                          Value
-==============================  ===========================
-area                            0.316 mm2 (balix_core.area_um2)
-wiring capacitance              10519 fF (balix_core.wiring_fF)
-qep / qen                       505 / 493 fF
-tinp / tinn                     120 / 123 fF, 15 fF between them
-ep / en                         154 / 154 fF, 87 fF between them
-basep / basen                   251 / 253 fF
-conversion gain, tt             0.96 dB
-conversion gain, ss_3v0_m40     4.16 dB
-conversion gain, ff_3v6_85      -2.40 dB
-==============================  ===========================
+=============================  ==================  ==================
+Figure                         16 units, 4fcd280   24 units, 99d34e3
+=============================  ==================  ==================
+area (balix_core.area_um2)     0.316 mm2           0.335 mm2
+wiring (balix_core.wiring_fF)  10519 fF            10970 fF
+qep / qen                      505 / 493 fF        505 / 493 fF
+tinp / tinn                    120 / 123 fF        207 / 213 fF
+between tinp and tinn          15 fF               26 fF
+ep / en                        154 / 154 fF        237 / 237 fF
+between ep and en              87 fF               132 fF
+basep / basen                  251 / 253 fF        357 / 360 fF
+conversion gain, tt            0.96 dB             0.33 dB
+conversion gain, ss_3v0_m40    4.16 dB             3.59 dB
+conversion gain, ff_3v6_85     -2.40 dB            not measured
+=============================  ==================  ==================
 
 On the schematic without wire loads the same bench reads 1.62 dB at tt and -1.64 dB at
-ff_3v6_85, so the layout costs about 0.7 dB there. The schematic's estimated loads were
-80 fF on qep, 15 fF on ep and 45 fF on tinp.
+ff_3v6_85 for the 16-unit quad, and 1.47 dB at tt for the 24-unit quad, so the layout
+costs 0.7 to 1.1 dB. The four quad rows carry twice the collector and emitter track
+of two, because every row runs its own tracks to the spines. The schematic's
+estimated loads were 80 fF on qep, 15 fF on ep and 45 fF on tinp.
 
 Failures met while drawing:
 
@@ -539,9 +546,12 @@ Operating point at ff_3v6_85
     Magic hands one gnd-tied dummy the whole gnd diffusion (5,500 um2 of source area),
     so ``make pex`` drops the dummies whose four terminals are on gnd. That was enough
     for one version of the layout but not for the next, and ``cshunt=1e-16`` in the
-    core configuration then let gmin stepping complete. The main configuration has no
-    cshunt yet: its oppoint bench failed the same way at tt with the extracted core and
-    passed with cshunt added in a scratch copy.
+    core configuration then let gmin stepping complete. With the 24-unit quad the
+    operating point at ff_3v6_85 fails again, with 1e-16 and with 1e-15. In the main
+    configuration, which has no cshunt, the oppoint bench failed the same way at tt and
+    passed with cshunt in a scratch copy, and lo_leakage failed its operating point in 12
+    of 16 samples at tt (10 of 16 with cshunt), always naming the same quad unit. This
+    is open. The six samples that ran with cshunt read 35.4 to 43.6 dB.
 
 LO leakage from the routing
     The first drawn core read -1.1 dBc of LO in the conversion bench at tt, against
@@ -550,7 +560,7 @@ LO leakage from the routing
     channels with gnd shields, dropped R3 and R4 straight onto the top quad row, swapped
     every pair's tracks in alternate TCA, follower and quad rows, and put ep and en
     between gnd shields. ``signoff sim signoff/balix.toml lo_leakage --samples 0`` at tt
-    (mismatch off) read each step:
+    (mismatch off) read each step, the last with cshunt added in a scratch copy:
 
     ===================================================  =================  =========
     Layout                                               ep / en            Rejection
@@ -559,6 +569,7 @@ LO leakage from the routing
     gnd shields beside the bases in the channels         141.5 / 141.0 fF   38.5 dB
     tin taps dropped onto the quad, ep above en          142.8 / 141.1 fF   27.6 dB
     ep and en between gnd shields, all pairs swapped     154.2 / 154.0 fF   56.3 dB
+    the same with the 24-unit quad in four rows          237.0 / 236.8 fF   62.5 dB
     schematic                                                               225.6 dB
     ===================================================  =================  =========
 
