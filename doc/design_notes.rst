@@ -521,8 +521,8 @@ conversion gain, ff_3v6_85     -2.40 dB            not measured
 
 On the schematic without wire loads the same bench reads 1.62 dB at tt and -1.64 dB at
 ff_3v6_85 for the 16-unit quad, and 1.47 dB at tt for the 24-unit quad, so the layout
-costs 0.7 to 1.1 dB. The four quad rows carry twice the collector and emitter track
-of two, because every row runs its own tracks to the spines. The schematic's
+costs 0.7 to 1.1 dB. The four quad rows carry much more collector and emitter track
+than two, because every row runs its own tracks to the spines. The schematic's
 estimated loads were 80 fF on qep, 15 fF on ep and 45 fF on tinp.
 
 Failures met while drawing:
