@@ -13,9 +13,9 @@ CORNERS := tt ss_3v0_m40 ff_3v6_85
 JOBS ?= 2
 comma := ,
 
-.PHONY: all netlists venv run test signoff tca-dc oppoint replica-loop lo-leakage offset-split crossings im3 dr3 cascode-units gds clean
+.PHONY: all netlists venv run test signoff tca-dc oppoint replica-loop lo-leakage offset-split crossings im3 dr3 cascode-units gds pex layout-png clean
 
-all: venv netlists
+all: venv netlists pex
 
 # ENVIRONMENT
 venv: $(VENV)/.done
@@ -118,14 +118,32 @@ cascode-units: all
 	done 2>&1 | tee build/cascode_units.log
 
 # LAYOUT
-# The script draws the core as it stood before the quad went to 16 units a device and
-# the TCA units grew, so its LVS against the present schematic does not match yet.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 gds: build/gds/balix_core.gds
 
 build/gds/balix_core.gds: layout/balix_core.tcl layout/resistor_layers.py
 	@mkdir -p build/gds
+	rm -f $@
 	BALIX_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/balix_core.log 2>&1
 	@test -s $@ || { echo "magic wrote no GDS, see build/gds/balix_core.log"; exit 1; }
 	klayout -b -r layout/resistor_layers.py -rd gds=$@
+
+# The extraction with the core's inner nets renamed from xquad_vlob to xquad.vlob, so
+# that a probe such as xdut.xopen.xcore.xquad.vlob still reaches them through the
+# hand-written levels above. Both configurations simulate this netlist. Dummies with
+# every terminal on gnd are dropped: they carry nothing, but Magic hands one of them
+# the whole gnd diffusion, and the operating point at ff_3v6_85 then fails.
+PEX := build/pex/balix_core.spice
+pex: $(PEX)
+
+$(PEX): build/gds/balix_core.gds layout/extract.toml netlist/balix_core.spice \
+        build/netlist/balix_tca.spice build/netlist/balix_quad.spice
+	@mkdir -p build/pex
+	signoff extract layout/extract.toml balix_core
+	sed -E -e '/^X[0-9]+ gnd gnd gnd gnd /d' -e 's/\b(xquad|xtca)_/\1./g' \
+	    build/extracted/balix_core.spice > $@
+
+# Committed picture of the drawn core
+layout-png: build/gds/balix_core.gds
+	klayout -b -r tools/layout_png.py -rd gds=$< -rd png=doc/balix_core_layout.png
