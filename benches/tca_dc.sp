@@ -1,4 +1,5 @@
 balix_tca differential transfer with balix_bias
+.include $ROOT/build/netlist/balix_tca.spice
 .param vsup={vdd} span=1 slope=1.8e6 tau=150n
 .func ramp(t) {slope*(t+t*t/(2*tau))}
 .options method=gear reltol=1e-4

@@ -1,4 +1,5 @@
 * balix_tca input offset with balix_bias, drains held at the cascode emitter level
+.include $ROOT/build/netlist/balix_tca.spice
 .param vd=0
 
 vcc vcc 0 {vdd}
