@@ -18,6 +18,9 @@ cloadn rfn 0 0.2p
 iinjp 0 rfp dc 0 ac 1
 iinjn 0 rfn dc 0 ac 1 180
 
+* The operating point of the extracted core falls into gmin stepping trouble unless the
+* follower outputs start near their level. The start-up bench powers up from zero.
+.nodeset v(xdut.xopen.xcore.xtca.g3p)=0.55 v(xdut.xopen.xcore.xtca.g3n)=0.55
 
 .control
 op

@@ -23,6 +23,9 @@ rload rfp rfn 100
 cloadp rfp 0 0.2p
 cloadn rfn 0 0.2p
 
+* The operating point of the extracted core falls into gmin stepping trouble unless the
+* follower outputs start near their level. The start-up bench powers up from zero.
+.nodeset v(xdut.xopen.xcore.xtca.g3p)=0.55 v(xdut.xopen.xcore.xtca.g3n)=0.55
 
 .control
 save i(vvcc) xdut.xopen.xcore.xquad.vlob
