@@ -18,11 +18,11 @@ cloadn rfn 0 0.2p
 iinjp 0 rfp dc 0 ac 1
 iinjn 0 rfn dc 0 ac 1 180
 
-* The operating point of the extracted core falls into gmin stepping trouble unless the
-* follower outputs start near their level. The start-up bench powers up from zero.
-.nodeset v(xdut.xopen.xcore.xtca.g3p)=0.55 v(xdut.xopen.xcore.xtca.g3n)=0.55
 
 .control
+* Where Newton and stepping fail, the operating point comes from a 20 us power-up with
+* the supplies ramped, as in the start-up bench.
+optran 1 1 1 10n 20u 1
 op
 if (v(xdut.xopen.xcore.xquad.vlob) < 1)
   echo "error: operating point did not converge to a biased circuit"
