@@ -134,6 +134,9 @@ build/gds/balix_core.gds: layout/balix_core.tcl layout/resistor_layers.py
 # hand-written levels above. Both configurations simulate this netlist. Dummies with
 # every terminal on gnd are dropped: they carry nothing, but Magic hands one of them
 # the whole gnd diffusion, and the operating point at ff_3v6_85 then fails.
+# Self-heating is turned off in the core's npn13G2 here: with it on, the kit's thermal
+# limiting meets a NaN at zero current and the extracted core's operating point fails
+# in most mismatch samples and corners. The schematic keeps it on.
 PEX := build/pex/balix_core.spice
 pex: $(PEX)
 
@@ -142,7 +145,10 @@ $(PEX): build/gds/balix_core.gds layout/extract.toml netlist/balix_core.spice \
 	@mkdir -p build/pex
 	signoff extract layout/extract.toml balix_core
 	sed -E -e '/^X[0-9]+ gnd gnd gnd gnd /d' -e 's/\b(xquad|xtca)_/\1./g' \
+	    -e 's/^(X\S+ .* npn13g2 nx=1)$$/\1 selft=0/' \
 	    build/extracted/balix_core.spice > $@
+	@test "$$(grep -c 'npn13g2 nx=1 selft=0$$' $@)" = "$$(grep -ci npn13g2 $@)" || \
+	    { echo "an extracted npn13G2 kept self-heating, see $@"; exit 1; }
 
 # Committed picture of the drawn core
 layout-png: build/gds/balix_core.gds

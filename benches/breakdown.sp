@@ -23,11 +23,7 @@ rload rfp rfn 100
 cloadp rfp 0 0.2p
 cloadn rfn 0 0.2p
 
-
 .control
-* Where Newton and stepping fail, the operating point comes from a 20 us power-up with
-* the supplies ramped, as in the start-up bench.
-optran 1 1 1 10n 20u 1
 save xdut.xopen.xcore.xquad.vlob xdut.xopen.tinp xdut.xopen.tinn xdut.xopen.xcore.qep xdut.xopen.xcore.qen
 + xdut.xopen.xcore.xquad.ep xdut.xopen.xcore.xquad.en xdut.xopen.xcore.xquad.c5 xdut.xopen.xcore.xquad.fl
 + xdut.xopen.xcore.xquad.c8 xdut.xopen.xcore.xquad.fc

@@ -23,11 +23,7 @@ rload rfp rfn 100
 cloadp rfp 0 0.2p
 cloadn rfn 0 0.2p
 
-
 .control
-* Where Newton and stepping fail, the operating point comes from a 20 us power-up with
-* the supplies ramped, as in the start-up bench.
-optran 1 1 1 10n 20u 1
 save v(rfp) v(rfn) v(ifp) v(ifn) xdut.xopen.xcore.xquad.vlob
 tran 5p 60n
 if (v(xdut.xopen.xcore.xquad.vlob)[0] < 1)

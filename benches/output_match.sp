@@ -18,11 +18,7 @@ cloadn rfn 0 0.2p
 iinjp 0 rfp dc 0 ac 1
 iinjn 0 rfn dc 0 ac 1 180
 
-
 .control
-* Where Newton and stepping fail, the operating point comes from a 20 us power-up with
-* the supplies ramped, as in the start-up bench.
-optran 1 1 1 10n 20u 1
 op
 if (v(xdut.xopen.xcore.xquad.vlob) < 1)
   echo "error: operating point did not converge to a biased circuit"
