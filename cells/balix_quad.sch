@@ -84,12 +84,6 @@ C {gnd.sym} 1400 -180 0 0 {name=l88 lab=gnd global=false}
 C {gnd.sym} 1880 110 0 0 {name=l89 lab=gnd global=false}
 C {gnd.sym} 660 150 0 0 {name=l90 lab=gnd global=false}
 C {gnd.sym} 660 310 0 0 {name=l91 lab=gnd global=false}
-C {gnd.sym} -400 170 0 0 {name=l92 lab=gnd global=false}
-C {gnd.sym} 400 170 0 0 {name=l93 lab=gnd global=false}
-C {gnd.sym} -780 200 0 0 {name=l94 lab=gnd global=false}
-C {gnd.sym} -780 -100 0 0 {name=l95 lab=gnd global=false}
-C {gnd.sym} -520 -210 2 0 {name=l96 lab=gnd global=false}
-C {gnd.sym} 560 -210 2 0 {name=l97 lab=gnd global=false}
 N 1020 200 1020 230 {}
 C {gnd.sym} 1020 230 0 0 {name=l99 lab=gnd global=false}
 N 1560 200 1560 230 {}
@@ -113,8 +107,6 @@ N 740 -80 740 -30 {}
 N 440 -30 440 -80 {}
 N -330 -120 -330 -640 {}
 N 330 -80 330 -640 {}
-N -520 -150 -520 -120 {}
-N 560 -150 560 -80 {}
 N -440 30 -440 80 {}
 N -440 80 -400 80 {}
 N -400 80 -330 80 {}
@@ -127,8 +119,6 @@ N 400 80 440 80 {}
 N 440 80 440 30 {}
 N -330 80 -330 270 {}
 N 330 80 330 270 {}
-N -400 110 -400 80 {}
-N 400 110 400 80 {}
 N -330 330 -330 600 {}
 N 330 330 330 600 {}
 N -290 300 0 300 {}
@@ -143,7 +133,6 @@ N -780 100 -560 100 {}
 N -560 100 -560 0 {}
 N -560 0 -480 0 {}
 N -900 100 -900 140 {}
-N -780 100 -780 140 {}
 N -560 100 -560 220 {}
 N -560 220 560 220 {}
 N 560 220 560 0 {}
@@ -161,7 +150,6 @@ N 0 -60 0 0 {}
 N -180 0 0 0 {}
 N 0 0 180 0 {}
 N -900 -200 -900 -240 {}
-N -780 -200 -780 -160 {}
 N -1200 200 -1200 260 {}
 N -1200 260 -900 260 {}
 N -900 260 -900 200 {}

@@ -89,14 +89,6 @@ N 520 -40 620 -40 {}
 N 620 170 620 -40 {}
 N -440 -100 -440 -680 {}
 N 440 -40 440 -680 {}
-N -520 -70 -520 -100 {}
-N 520 -10 520 -40 {}
-N -800 -220 -800 -250 {}
-N 800 -220 800 -250 {}
-C {gnd.sym} -520 -10 0 0 {name=l99 lab=gnd global=false}
-C {gnd.sym} 520 50 0 0 {name=l100 lab=gnd global=false}
-C {gnd.sym} -800 -160 0 0 {name=l101 lab=gnd global=false}
-C {gnd.sym} 800 -160 0 0 {name=l102 lab=gnd global=false}
 T {16 units, 17000 um2:
 input offset; long L
 keeps square law
