@@ -90,10 +90,10 @@ proc unit_pitch {size} {
 
 # SPINES
 # Vertical metal4 buses left of the blocks, inner first: name and width. Each spans
-# only the tracks that end on it, to keep the drain and emitter nodes light. The LO
-# bases sit outermost, away from tinp and tinn, which vcc keeps apart.
-set spine_list {qep 3 qen 3 g3p 2 g3n 2 gp 2 gn 2 nbias 2 tinp 2 vcc 3 tinn 2 gnd 6
-    vcasb 2 vlob 2 tap1 2 tap2 2 dl 2 dc 2 c5 2 c8 2 c8a 2 basep 2 basen 2}
+# only the tracks that end on it, to keep the drain nodes light. The quad's own nets
+# have no spine and are joined next to the quad.
+set spine_list {qep 3 qen 3 g3p 2 g3n 2 gp 2 gn 2 nbias 2 vcc 3 gnd 6
+    vcasb 2 vlob 2 tap1 2 tap2 2 dl 2 dc 2 c5 2 c8 2 c8a 2}
 set x -2.0
 foreach {net width} $spine_list {
     set spine_right($net) $x
@@ -321,10 +321,11 @@ set follower_bottom [expr {$follower_top - ($follower_units - 1) * $follower_pit
 tie_row 0.27 $follower_right $follower_bottom
 
 # CASCODE AND QUAD
-# QC1 and QC2 run A B B A under the quad. Q1 to Q4 run A B C D D C B A along each
-# quad row, and the next row starts at C. Emitters take metal3 across the cell
-# centre, collectors rise to the tracks above and bases drop to those below.
-proc npn_unit {x y nets tracks} {
+# QC1 and QC2 run A B B A under the quad. Emitters take metal3 across the cell centre,
+# collectors rise to the tracks above and bases drop to those below. Every collector
+# stub rises to the top of the highest track, so ep and en carry equal stubs whichever
+# track each one lands on.
+proc npn_unit {x y nets tracks top} {
     lassign $nets collector base emitter
     lassign [dict get $tracks $emitter] y1 y2
     if {$y1 > 0} {
@@ -336,7 +337,7 @@ proc npn_unit {x y nets tracks} {
     lassign [dict get $tracks $collector] y1 y2
     set y1 [expr {$y + $y1}]
     set y2 [expr {$y + $y2}]
-    rect metal1 [expr {$x - 0.4}] [expr {$y + 1.1}] [expr {$x + 0.4}] [expr {$y1 + 0.8}]
+    rect metal1 [expr {$x - 0.4}] [expr {$y + 1.1}] [expr {$x + 0.4}] [expr {$y + $top - 0.1}]
     rect via1 [expr {$x - 0.2}] [expr {$y1 + 0.2}] [expr {$x + 0.2}] [expr {$y1 + 0.6}]
     rect metal2 [expr {$x - 0.4}] [expr {$y1 + 0.1}] [expr {$x + 0.4}] [expr {$y2 - 0.1}]
     rect via2 [expr {$x - 0.2}] [expr {$y1 + 1.1}] [expr {$x + 0.2}] [expr {$y1 + 1.5}]
@@ -357,93 +358,187 @@ proc centroid {index group} {
 
 set quad_count [expr {4 * $quad_units / $quad_rows}]
 set quad_left [expr {$centre_x - ($quad_count - 1) * $quad_pitch_x / 2.0}]
-set quad_right [expr {$quad_left + ($quad_count - 1) * $quad_pitch_x + 3.35}]
+set quad_last [expr {$quad_left + ($quad_count - 1) * $quad_pitch_x}]
+set base_strap(basep) [expr {$quad_left - 5.5}]
+set base_strap(basen) [expr {$quad_last + 5.5}]
+set tie_left [expr {$base_strap(basep) - 2.5}]
+set tie_right [expr {$base_strap(basen) + 2.5}]
 set cascode_count [expr {2 * $cascode_units}]
 set cascode_left [expr {$centre_x - ($cascode_count - 1) * $quad_pitch_x / 2.0}]
 set cascode_right [expr {$cascode_left + ($cascode_count - 1) * $quad_pitch_x}]
 
 set cascode_y [expr {$tca_top + $tca_pitch_y - $big_half - 2.1 + 11.1}]
 # The emitter and cascode collector nodes take their capacitance imbalance straight
-# into the LO leakage, so ep and en each run between gnd shields.
-set cascode_tracks {qep {0.15 1.35} qen {-1.35 -0.15} ep {3.0 4.6} en {7.0 8.6} vcasb {-7.0 -4.5}}
-set cascode_shields {{1.75 2.35} {5.3 6.3}}
+# into the LO leakage, so ep and en each run between gnd shields at equal spacing.
+set cascode_tracks {qep {0.15 1.35} qen {-1.35 -0.15} ep {3.0 4.6} en {6.5 8.1} vcasb {-7.0 -4.5}}
+set cascode_shields {{1.75 2.35} {5.25 5.85} {8.75 9.35}}
 set cascode_nets {{ep vcasb qep} {en vcasb qen}}
 for {set q 0} {$q < $cascode_count} {incr q} {
     set x [expr {$cascode_left + $q * $quad_pitch_x}]
     place npn13G2 $x $cascode_y
-    npn_unit $x $cascode_y [lindex $cascode_nets [centroid $q 2]] $cascode_tracks
+    npn_unit $x $cascode_y [lindex $cascode_nets [centroid $q 2]] $cascode_tracks 8.1
 }
 foreach net {qep qen vcasb} {
     lassign [dict get $cascode_tracks $net] y1 y2
     m3_track $net 0 [expr {$cascode_right + 3.35}] [expr {$cascode_y + $y1}] [expr {$cascode_y + $y2}]
 }
+set jumper_reach [expr {2.0 * $quad_pitch_x + 1.5}]
 foreach net {ep en} {
     lassign [dict get $cascode_tracks $net] y1 y2
-    m3_track $net [expr {$cascode_left - 11.0}] [expr {$cascode_right + 11.0}] \
+    m3_track $net [expr {$centre_x - $jumper_reach}] [expr {$centre_x + $jumper_reach}] \
         [expr {$cascode_y + $y1}] [expr {$cascode_y + $y2}]
 }
-foreach shield $cascode_shields {
+# The top shield runs as far as the lowest base track, as the channel's shield does
+# above the highest one, so basep and basen see the same gnd.
+foreach shield $cascode_shields right [list $jumper_reach $jumper_reach [expr {$tie_right - $centre_x}]] {
     lassign $shield y1 y2
-    m3_track gnd 0 [expr {$cascode_right + 11.0}] [expr {$cascode_y + $y1}] [expr {$cascode_y + $y2}]
+    m3_track gnd 0 [expr {$centre_x + $right}] [expr {$cascode_y + $y1}] [expr {$cascode_y + $y2}]
 }
 
-set quad_y [expr {$cascode_y + 21.0}]
-# Odd rows swap the tracks of each pair, so each takes the outer or upper track once,
-# and gnd shields on both sides of the emitter tracks keep the bases off them.
-set quad_tracks {ep {0.15 1.35} en {-1.35 -0.15} tinp {3.5 5.5} tinn {8.0 10.0}
-    basen {-7.0 -5.0} basep {-10.0 -8.0}}
-set quad_shields {{2.3 2.9} {-2.9 -2.3}}
-proc row_tracks {row} {
-    global quad_tracks
-    if {$row % 2 == 0} {return $quad_tracks}
-    set tracks {}
-    foreach {net other} {ep en en ep tinp tinn tinn tinp basep basen basen basep} {
-        dict set tracks $net [dict get $quad_tracks $other]
-    }
-    return $tracks
-}
+# Rows alternate upright and flipped, so each pair of rows shares one collector bus
+# or one base bus, two tracks wide. Row k is row 0 with its pair nets relabelled by
+# one of the quad's own symmetries, each row by a different one. Every bus is then the
+# mirror image of itself with its two nets exchanged, and ep and en, tinp and tinn,
+# basep and basen meet the same neighbours.
+set quad_gap 12.0
+set quad_y [expr {$cascode_y + 22.35}]
+set quad_top [expr {$quad_y + ($quad_rows - 1) * $quad_gap}]
 set quad_nets {{tinp basep ep} {tinn basen ep} {tinp basen en} {tinn basep en}}
+set relabel_tin {tinp tinn tinn tinp}
+set relabel_base {basep basen basen basep}
+set relabel_emitter {ep en en ep}
+set row_relabel [list {} [concat $relabel_tin $relabel_emitter] \
+    [concat $relabel_tin $relabel_base] [concat $relabel_base $relabel_emitter]]
+
+proc relabel {nets map} {
+    return [lmap net $nets {expr {[dict exists $map $net] ? [dict get $map $net] : $net}}]
+}
+
+# Track of a bus, counted from the bus centre line: 2.0 to 3.0 um either side.
+proc bus_track {middle side} {
+    return [list [expr {$middle + $side * 2.0}] [expr {$middle + $side * 3.0}]]
+}
+
+proc ordered {y1 y2} {
+    return [list [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]]
+}
+
+# Metal2 stub from a terminal bar to its bus track, with its vias. The two rows of a
+# bus put their stubs at opposite ends of the bar. A stub that crosses to the far
+# track jogs out to offset first, because the other row's stub to its own far track
+# comes down the same column and the pair would couple tinp to tinn.
+proc bar_stub {x bar track offset layer} {
+    lassign $track y1 y2
+    set side [expr {$y1 > $bar ? 1 : -1}]
+    set start [expr {$bar - $side * 0.13}]
+    rect via1 [expr {$x - 0.15}] [expr {$bar - 0.1}] [expr {$x + 0.15}] [expr {$bar + 0.1}]
+    if {$offset != 0} {
+        rect metal2 [expr {min($x, $x + $offset) - 0.15}] $start \
+            [expr {max($x, $x + $offset) + 0.15}] [expr {$start + $side * 0.3}]
+        set x [expr {$x + $offset}]
+    }
+    set end [expr {$side > 0 ? $y2 - 0.1 : $y1 + 0.1}]
+    rect metal2 [expr {$x - 0.15}] $start [expr {$x + 0.15}] $end
+    if {$layer eq "metal3"} {
+        rect via2 [expr {$x - 0.15}] [expr {$y1 + 0.15}] [expr {$x + 0.15}] [expr {$y2 - 0.15}]
+        return
+    }
+    rect via2 [expr {$x - 0.15}] [expr {$y1 + 0.1}] [expr {$x + 0.15}] [expr {$y1 + 0.45}]
+    rect metal3 [expr {$x - 0.15}] [expr {$y1 + 0.1}] [expr {$x + 0.15}] [expr {$y2 - 0.1}]
+    rect via3 [expr {$x - 0.15}] [expr {$y2 - 0.45}] [expr {$x + 0.15}] [expr {$y2 - 0.1}]
+}
+
+set collector_buses {}
+set base_buses {}
 for {set row 0} {$row < $quad_rows} {incr row} {
-    set y [expr {$quad_y + $row * $quad_pitch_y}]
+    set y [expr {$quad_y + $row * $quad_gap}]
+    set side [expr {$row % 2 ? -1 : 1}]
+    set map [lindex $row_relabel [expr {$row % 4}]]
+    set collector_middle [expr {$y + $side * $quad_gap / 2.0}]
+    set base_middle [expr {$y - $side * $quad_gap / 2.0}]
+    set tracks [dict create]
+    dict set tracks [relabel tinn $map] [ordered {*}[bus_track $collector_middle [expr {-$side}]]]
+    dict set tracks [relabel tinp $map] [ordered {*}[bus_track $collector_middle $side]]
+    dict set tracks [relabel basep $map] [ordered {*}[bus_track $base_middle $side]]
+    dict set tracks [relabel basen $map] [ordered {*}[bus_track $base_middle [expr {-$side}]]]
+    dict set tracks [relabel ep $map] [ordered [expr {$y + $side * 0.3}] [expr {$y + $side * 0.9}]]
+    dict set tracks [relabel en $map] [ordered [expr {$y - $side * 0.3}] [expr {$y - $side * 0.9}]]
+    if {$row % 2 == 0} {
+        lappend collector_buses [dict filter $tracks key tin*]
+    }
+    if {$row == 0 || $row % 2} {
+        lappend base_buses [list $base_middle [dict filter $tracks key base*]]
+    }
+    set quad_tracks($row) $tracks
+
     for {set q 0} {$q < $quad_count} {incr q} {
         set x [expr {$quad_left + $q * $quad_pitch_x}]
-        set device [expr {([centroid $q 4] + 2 * $row) % 4}]
-        place npn13G2 $x $y
-        npn_unit $x $y [lindex $quad_nets $device] [row_tracks $row]
+        lassign [relabel [lindex $quad_nets [centroid $q 4]] $map] collector base emitter
+        place npn13G2 $x $y [expr {$side > 0 ? 0 : "v"}]
+        lassign [dict get $tracks $emitter] y1 y2
+        set via [expr {$y1 > $y ? $y1 + 0.05 : $y2 - 0.4}]
+        rect via2 [expr {$x - 0.6}] $via [expr {$x + 0.6}] [expr {$via + 0.35}]
+        set shift [expr {($q < $quad_count / 2 ? -1 : 1) * $side}]
+        foreach net [list $collector $base] bar [list [expr {$y + $side * 1.14}] [expr {$y - $side * 1.13}]] {
+            set track [dict get $tracks $net]
+            set far [expr {abs([lindex $track 0] - $y) > $quad_gap / 2.0}]
+            set layer [expr {$net in {tinp tinn} ? "metal4" : "metal3"}]
+            bar_stub [expr {$x + 0.7 * $shift}] $bar $track [expr {$far ? 1.3 * $shift : 0}] $layer
+        }
     }
-    foreach net {ep en} {
-        lassign [dict get [row_tracks $row] $net] y1 y2
-        rect metal3 [expr {$quad_left - 3.35}] [expr {$y + $y1}] $quad_right [expr {$y + $y2}]
-    }
-    foreach net {tinp tinn basep basen} {
-        lassign [dict get [row_tracks $row] $net] y1 y2
-        m3_track $net 0 $quad_right [expr {$y + $y1}] [expr {$y + $y2}]
-    }
-    foreach shield $quad_shields {
-        lassign $shield y1 y2
-        m3_track gnd 0 $quad_right [expr {$y + $y1}] [expr {$y + $y2}]
-    }
-    # Substrate ties with a metal3 gnd shield over them between the rows
-    foreach offset {-11.1 11.4} {
-        set tie_y [expr {$y + $offset}]
-        tie_row [expr {$quad_left - 3.35}] $quad_right $tie_y
-        m3_track gnd 0 $quad_right [expr {$tie_y - 0.5}] [expr {$tie_y + 0.5}]
+    foreach net [list [relabel ep $map] [relabel en $map]] {
+        lassign [dict get $tracks $net] y1 y2
+        rect metal3 [expr {$quad_left - 0.8}] $y1 [expr {$quad_last + 0.8}] $y2
     }
 }
-set quad_top [expr {$quad_y + ($quad_rows - 1) * $quad_pitch_y}]
+set quad_bottom [expr {$quad_y - $quad_gap / 2.0 - 3.0}]
+set quad_summit [expr {$quad_top + $quad_gap / 2.0 + 3.0}]
 
-# Metal4 jumpers join the cascode collectors to the quad emitters at both ends.
-foreach {x net} [list [expr {$cascode_left - 6.0}] ep [expr {$cascode_left - 9.5}] en \
-        [expr {$cascode_right + 6.0}] ep [expr {$cascode_right + 9.5}] en] {
-    lassign [dict get $cascode_tracks $net] y1 y2
-    set low [expr {$cascode_y + $y1}]
-    set high [expr {$quad_top + 1.35}]
-    rect metal4 [expr {$x - 0.75}] [expr {$low + 0.1}] [expr {$x + 0.75}] [expr {$high - 0.1}]
-    rect via3 [expr {$x - 0.5}] [expr {$low + 0.3}] [expr {$x + 0.5}] [expr {$low + 1.3}]
-    for {set row 0} {$row < $quad_rows} {incr row} {
-        lassign [dict get [row_tracks $row] $net] y1 y2
-        set top [expr {$quad_y + $row * $quad_pitch_y + $y2}]
-        rect via3 [expr {$x - 0.5}] [expr {$top - 1.0}] [expr {$x + 0.5}] [expr {$top - 0.3}]
+foreach tracks $collector_buses {
+    dict for {net track} $tracks {
+        lassign $track y1 y2
+        rect metal4 [expr {$quad_left - 2.5}] $y1 [expr {$quad_last + 2.5}] $y2
+    }
+}
+
+# Base straps at the outer ends, basep on the left and basen on the right. Both span
+# the same height, so each crosses the same ties and shields.
+foreach bus $base_buses {
+    lassign $bus middle tracks
+    tie_row $tie_left $tie_right $middle
+    dict for {net track} $tracks {
+        lassign $track y1 y2
+        if {$net eq "basep"} {
+            rect metal3 [expr {$base_strap(basep) - 0.75}] $y1 [expr {$quad_last + 2.5}] $y2
+        } else {
+            rect metal3 [expr {$quad_left - 2.5}] $y1 [expr {$base_strap(basen) + 0.75}] $y2
+        }
+        set x $base_strap($net)
+        rect via3 [expr {$x - 0.5}] [expr {$y1 + 0.2}] [expr {$x + 0.5}] [expr {$y2 - 0.2}]
+    }
+}
+
+# Metal5 jumpers join the cascode collectors to the quad emitters. ep takes the inner
+# gap on the left and the outer one on the right and en the other two, so the mirror
+# image of each ep jumper is an en jumper. Each spans the same height and lands on its
+# own tracks alone, through a metal4 pad.
+proc jumper_landing {x y1 y2} {
+    rect metal4 [expr {$x - 0.75}] [expr {$y1 + 0.05}] [expr {$x + 0.75}] [expr {$y2 - 0.05}]
+    rect via3 [expr {$x - 0.7}] [expr {$y1 + 0.15}] [expr {$x - 0.1}] [expr {$y2 - 0.15}]
+    rect via4 [expr {$x + 0.1}] [expr {$y1 + 0.15}] [expr {$x + 0.7}] [expr {$y2 - 0.15}]
+}
+
+lassign [dict get $cascode_tracks ep] jumper_low
+set jumper_low [expr {$cascode_y + $jumper_low}]
+set jumper_high [expr {$quad_top + 0.9}]
+foreach {net inner} {ep -1 en 1} {
+    foreach x [list [expr {$centre_x + $inner * $quad_pitch_x}] [expr {$centre_x - 2.0 * $inner * $quad_pitch_x}]] {
+        rect metal5 [expr {$x - 0.75}] $jumper_low [expr {$x + 0.75}] $jumper_high
+        lassign [dict get $cascode_tracks $net] y1 y2
+        jumper_landing $x [expr {$cascode_y + $y1}] [expr {$cascode_y + $y2}]
+        for {set row 0} {$row < $quad_rows} {incr row} {
+            jumper_landing $x {*}[dict get $quad_tracks($row) $net]
+        }
     }
 }
 
@@ -483,38 +578,48 @@ proc stub {x half y name net} {
     lappend channel_reach($name,$net) $x
 }
 
-# The collector taps of R3 and R4 drop on metal4 straight to the top quad row, which
-# keeps tinp and tinn out of the channels.
+# The collector taps of R3 and R4 drop on metal5 through the quad, joining both
+# collector buses of their net. Both drops reach the lowest bus track, so each crosses
+# the other net's tracks equally, and each carries its port label.
 proc drop {x y net} {
-    global quad_top quad_rows
-    lassign [dict get [row_tracks [expr {$quad_rows - 1}]] $net] y1 y2
-    set y1 [expr {$quad_top + $y1}]
-    set y2 [expr {$quad_top + $y2}]
+    global collector_buses
     set low [expr {$y - 1.6}]
     rect metal2 [expr {$x - 0.3}] $low [expr {$x + 0.3}] $y
     rect via2 [expr {$x - 0.15}] [expr {$low + 0.15}] [expr {$x + 0.15}] [expr {$low + 0.55}]
     rect metal3 [expr {$x - 0.5}] $low [expr {$x + 0.5}] [expr {$low + 0.7}]
     rect via3 [expr {$x - 0.3}] [expr {$low + 0.1}] [expr {$x + 0.3}] [expr {$low + 0.6}]
-    rect metal4 [expr {$x - 0.5}] [expr {$y1 + 0.1}] [expr {$x + 0.5}] [expr {$low + 0.7}]
-    rect via3 [expr {$x - 0.3}] [expr {$y1 + 0.2}] [expr {$x + 0.3}] [expr {$y2 - 0.2}]
+    rect metal4 [expr {$x - 0.5}] [expr {$low - 0.8}] [expr {$x + 0.5}] [expr {$low + 0.7}]
+    rect via4 [expr {$x - 0.3}] [expr {$low - 0.7}] [expr {$x + 0.3}] [expr {$low - 0.2}]
+    set bottom $low
+    foreach tracks $collector_buses {
+        dict for {name track} $tracks {
+            lassign $track y1 y2
+            set bottom [expr {min($bottom, $y1)}]
+            if {$name eq $net} {
+                rect via4 [expr {$x - 0.3}] [expr {$y1 + 0.2}] [expr {$x + 0.3}] [expr {$y2 - 0.2}]
+            }
+        }
+    }
+    rect metal5 [expr {$x - 0.5}] [expr {$bottom + 0.1}] [expr {$x + 0.5}] [expr {$low - 0.1}]
+    pin_label $net [expr {$x - 0.5}] [expr {$bottom + 0.1}] [expr {$x + 0.5}] [expr {$bottom + 1.1}] metal5
 }
 
 set bias_devices {
     {res R1 rsil 2 18.4 {ltp vlob}} {res R9 rsil 2 35.9 {ltp basep}}
-    {res R11 rsil 2 19.3 {basep vlob}} {res R3 rhigh 1 23.6 {tap1 tinp}}
-    {res R7 rppd 2 15 {vcc vlob}} {npn Q11 {vcc vcc c5}} {npn Q5 {c5 tap1 fl}}
+    {res R11 rsil 2 19.3 {vlob basep}} {res R7 rppd 2 15 {vcc vlob}}
+    {res R3 rhigh 1 23.6 {tap1 tinp}} {npn Q11 {vcc vcc c5}} {npn Q5 {c5 tap1 fl}}
     {npn Q6 {vlob vlob dl}} {npn Q7 {dl dl fl}} {mos M1 {fl nbias gnd}}
     {res R5 rhigh 1 7.3 {tap1 tap2}} {res R6 rhigh 1 34.6 {tap2 gnd}}
     {mos M2 {fc nbias gnd}} {npn Q10 {dc dc fc}} {npn Q9 {vcasb vcasb dc}}
     {npn Q8 {c8 tap2 fc}} {npn Q13 {c8a c8a c8}} {npn Q12 {vcc vcc c8a}}
-    {res R8 rppd 2 22.7 {vcc vcasb}}
-    {res R4 rhigh 1 23.6 {tap1 tinn}} {res R12 rsil 2 19.3 {basen vlob}}
+    {res R4 rhigh 1 23.6 {tap1 tinn}} {res R8 rppd 2 22.7 {vcc vcasb}}
+    {res R12 rsil 2 19.3 {vlob basen}}
     {res R10 rsil 2 35.9 {ltn basen}} {res R2 rsil 2 18.4 {ltn vlob}}
 }
 # Shields flank the bases, so each side of a pair sees the same neighbours and no LO
 # reaches the level generator's taps.
-set low_nets {tap1 fl vlob dl tap2 fc vcasb dc gnd vcc c5 c8 c8a - basep basen -}
-set high_nets {vcc vlob dl dc vcasb c5 c8 c8a tap1 tap2 - basep basen - ltp|ltn nbias}
+set low_nets {- basep basen - tap1 fl vlob dl tap2 fc vcasb dc gnd vcc c5 c8 c8a}
+set high_nets {vcc vlob dl dc vcasb c5 c8 c8a tap1 tap2 - ltp|ltn nbias}
 
 proc device_width {device} {
     global sink_units
@@ -525,7 +630,7 @@ proc device_width {device} {
     }
 }
 
-set bias_low [expr {$quad_top + 13.0}]
+set bias_low [expr {$quad_summit + 4.0}]
 set bias_bottom [expr {[channel low $bias_low $low_nets] + 2.0}]
 set bias_height 0
 set bias_width 0
@@ -680,7 +785,17 @@ foreach device $cap_devices {
 }
 set caps_right $x
 
-channel_tracks low $low_nets $bias_left $bias_right
+# The base straps run from the bases' channel tracks down to the lowest base bus.
+set strap_top [lindex $channel_track(low,basen) 1]
+foreach net {basep basen} {
+    set x $base_strap($net)
+    lassign $channel_track(low,$net) y1 y2
+    lappend channel_reach(low,$net) $x
+    rect metal4 [expr {$x - 0.75}] [expr {$quad_bottom + 0.1}] [expr {$x + 0.75}] [expr {$strap_top - 0.1}]
+    rect via3 [expr {$x - 0.5}] [expr {$y1 + 0.2}] [expr {$x + 0.5}] [expr {$y2 - 0.2}]
+}
+
+channel_tracks low $low_nets $bias_left [expr {max($bias_right, $tie_right)}]
 channel_tracks high $high_nets $caps_left $caps_right
 channel_tracks caps $cap_nets $caps_left $caps_right
 
