@@ -33,7 +33,7 @@ proc label_for {net} {
 set tca_pitch_y 42.0
 set follower_pitch_y 33.0
 set quad_pitch_x 7.5
-set quad_pitch_y 24.0
+set quad_gap 12.0                ;# row to row, one bus between
 
 # HELPERS
 proc um {value} {
@@ -400,7 +400,6 @@ foreach shield $cascode_shields right [list $jumper_reach $jumper_reach [expr {$
 # one of the quad's own symmetries, each row by a different one. Every bus is then the
 # mirror image of itself with its two nets exchanged, and ep and en, tinp and tinn,
 # basep and basen meet the same neighbours.
-set quad_gap 12.0
 set quad_y [expr {$cascode_y + 22.35}]
 set quad_top [expr {$quad_y + ($quad_rows - 1) * $quad_gap}]
 set quad_nets {{tinp basep ep} {tinn basen ep} {tinp basen en} {tinn basep en}}
