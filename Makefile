@@ -59,11 +59,13 @@ oppoint: all
 # Each block's shortest bench once at every crossing of the ranges
 CROSSINGS := ff_3v0_85 ff_3v6_m40 ss_3v6_85 ss_3v0_m40_rc_bcs ff_3v6_85_rc_wcs
 CROSSING_BENCHES := oppoint conversion tia_loop replica_loop startup output_match
+# Every bench runs even where one misses a row, so that the record is whole.
 crossings: all
+	@rm -f build/crossings.log; status=0; \
 	for bench in $(CROSSING_BENCHES); do \
 	    signoff sim tools/crossings.toml $$bench --corner $(subst $(eval) ,$(comma),$(CROSSINGS)) -j $(JOBS) \
-	        --out build/signoff/crossings.$$bench || exit 1; \
-	done 2>&1 | tee build/crossings.log
+	        --out build/signoff/crossings.$$bench 2>&1 | tee -a build/crossings.log || status=1; \
+	done; exit $$status
 
 replica-loop: all
 	for corner in $(CORNERS); do signoff sim $(CONFIG) replica_loop --corner $$corner; done 2>&1 | tee build/replica_loop.log

@@ -741,3 +741,36 @@ Benches of balix_tca alone
     tca_dc and tca_offset instantiate balix_tca, which the main configuration no longer
     lists, so they stop with "unknown subckt". They need balix_tca from their own
     include or configuration.
+
+Extracted core in the main configuration
+----------------------------------------
+
+Operating point of the extracted core
+    With the extracted core in place of the schematic one, the operating point failed in
+    every stepping method and in ngspice's transient fallback at ff_3v6_85 in the
+    conversion bench, at tt in tia_loop, and in 9 of the 16 lo_leakage samples at tt
+    (``signoff sim``, commit 37e15f9). The same decks with the schematic core converge
+    by dynamic gmin stepping. Every failing run starts with the kit's HBT thermal
+    limiting receiving a NaN in the first iteration, and which runs fail moves from
+    sample to sample with any change to the solver options (rshunt 1e9 or none, more
+    source steps, KLU), so none of those is a fix. We tried three cures:
+
+    - ``.nodeset`` of the whole circuit at the tt levels of the schematic. All 16
+      samples converged at tt, but conversion at ff_3v6_85 and tia_loop at tt still
+      failed.
+    - ngspice's transient operating point with the supplies ramped over 20 us. Every
+      bench converged, but the AC benches then solve their own operating point by gmin
+      stepping from that point, and at ff_3v6_85 it landed in another solution
+      (output_match read 0.5 dB of return loss and tia_loop found no crossing). Forcing
+      the ramped transient alone failed at once on the same NaN.
+    - Self-heating off in the extracted core's npn13G2 only. Every bench converged by
+      stepping at the three corners and in the mismatch samples, with the same figures
+      as the converged runs above to within 0.1 dB.
+
+    ``make pex`` now adds ``selft=0`` to every npn13G2 of the extracted core and checks
+    that none is missed. The schematic keeps self-heating on everywhere, and the TIA and
+    followers keep it in both. The core's devices dissipate little: a quad unit takes
+    about 0.4 mW (about 5 K with the kit's thermal resistance for one emitter) and a
+    cascode unit 0.7 mW (about 8 K), so we expect the core's figures to move by a few
+    tenths of a dB at most. The conversion gain with and without it on the extracted
+    core read 0.33 and 0.31 dB at tt and -3.11 and -3.14 dB at ff_3v6_85.
