@@ -5,7 +5,8 @@
 * The IF coupling starts from the operating point with a decaying offset that the quad
 * puts in the LO bin. A second run with the IF inverted lets the post average it away.
 .param ifsign=1
-.param ifpeak=16.2m
+* 17.1 mV puts the wanted sideband at -22.0 dBm at tt with the extracted core.
+.param ifpeak=17.1m
 
 vvcc vcc 0 {vdd}
 
