@@ -631,8 +631,8 @@ Core layout
 ``layout/balix_core.tcl`` draws balix_core in Magic and ``make gds`` writes
 ``build/gds/balix_core.gds``. ``make pex`` extracts it through signoff and writes the
 netlist that both sign-off configurations simulate, and ``make layout-png`` redraws
-``doc/balix_core_layout.png``. The unit counts are variables at the top of the script.
-From the bottom up the core holds:
+``doc/balix_core_layout.png``. The unit counts and pitches are variables at the top of
+the script. From the bottom up the core holds:
 
 - the follower block, four rows of M7 unit, M5 and M6 units and M8 unit, the pairs and
   their sinks running A B B A down the rows;
@@ -640,53 +640,164 @@ From the bottom up the core holds:
   (M1 to M4) and odd rows swap the devices of each size, so columns hold one unit size
   (68/15.6 um for M1 and M2, 48/11 um for M3 and M4) and every device has its centroid
   at the centre;
-- the cascode row (QC1 and QC2 as A B B A) and four quad rows of 24 kit npn13G2 cells.
-  Quad rows run A B C D D C B A and every second row starts at C;
+- the cascode row (QC1 and QC2 as A B B A), with ep and en between three gnd shields at
+  equal spacing;
+- four quad rows of 24 kit npn13G2 cells (below);
 - one row of quad bias devices between two channels of metal3 tracks, with the LO
   attenuator of each side mirrored about the centre line and the two level followers
   between them;
 - the MIM capacitors, C1 and C2 at the outer ends with lop and lon labelled at the
   edges.
 
-Metal4 spines on the left join the tracks of each net. Every port and every inner net
-that a bench probes is labelled in the top cell with its flat name (``xquad_vlob``).
+Metal4 spines on the left join the tracks of the TCA, follower and bias nets. The
+quad's own nets (tinp, tinn, ep, en, basep, basen) have no spine. Every port and every
+inner net that a bench probes is labelled in the top cell with its flat name
+(``xquad_vlob``).
 
-The figures below come from ``signoff run signoff/balix_core.toml``. The first column
-is commit 4fcd280, drawn for the 16-unit quad, which ended SIGNOFF PASS (DRC, LVS,
-extraction, the core row and the planted fault). The second is commit 99d34e3, drawn
-for the 24-unit quad, where DRC, LVS, extraction and the fault pass but the operating
-point at ff_3v6_85 fails (see below). Gains are on the extracted core with the other
-blocks on the schematic. Net capacitances are the sum of the extracted capacitors on
-each net.
+Quad rows
+    Rows alternate upright and flipped (the kit cell mirrored about its x axis), so
+    rows 0 and 1 share one collector bus, rows 2 and 3 another, and rows 1 and 2 share
+    a base bus. Rows 0 and 3 have a base bus each on their outer side. A bus holds the
+    two tracks of its pair 4 um apart, and a base bus also holds a substrate tie row
+    between them. Row 0 runs A B C D D C B A (Q1 to Q4). Rows 1, 2 and 3 are row 0
+    with the pair nets relabelled by the quad's three symmetries (tinp with tinn and ep
+    with en; tinp with tinn and basep with basen; basep with basen and ep with en), so
+    every column holds Q1 to Q4 once and each bus is its own mirror image with its two
+    nets exchanged. Every cell has both emitter tracks (metal3, 0.6 um wide, 0.6 um
+    apart) across its centre, and ep is the upper one in every row.
 
-=============================  ==================  ==================
-Figure                         16 units, 4fcd280   24 units, 99d34e3
-=============================  ==================  ==================
-area (balix_core.area_um2)     0.316 mm2           0.335 mm2
-wiring (balix_core.wiring_fF)  10519 fF            10970 fF
-qep / qen                      505 / 493 fF        505 / 493 fF
-tinp / tinn                    120 / 123 fF        207 / 213 fF
-between tinp and tinn          15 fF               26 fF
-ep / en                        154 / 154 fF        237 / 237 fF
-between ep and en              87 fF               132 fF
-basep / basen                  251 / 253 fF        357 / 360 fF
-conversion gain, tt            0.96 dB             0.33 dB
-conversion gain, ss_3v0_m40    4.16 dB             3.59 dB
-conversion gain, ff_3v6_85     -2.40 dB            not measured
-=============================  ==================  ==================
+    The collector buses are on metal4. Stubs run on metal2 from the terminal bars. The
+    two rows of a bus put their stubs at opposite ends of the bar, and a stub to the
+    far track jogs 1.3 um out first, because the other row's stub to its own far track
+    comes down the same column. The tinp and tinn drops from R3 and R4 in the bias row
+    run on metal5 through the quad and join both collector buses, and they carry the
+    tinp and tinn port labels, so the TIA connects next to the quad. basep and basen
+    take metal4 straps at the left and right ends of the quad up to the bottom of the
+    low channel. Four metal5 jumpers join the cascode row to the emitter tracks: ep in
+    the inner gap on the left and the outer gap on the right, en in the other two, so
+    the mirror image of each ep jumper is an en jumper.
 
-On the schematic without wire loads the same bench reads 1.62 dB at tt and -1.64 dB at
-ff_3v6_85 for the 16-unit quad, and 1.47 dB at tt for the 24-unit quad, so the layout
-costs 0.7 to 1.1 dB. The four quad rows carry much more collector and emitter track
-than two, because every row runs its own tracks to the spines. The schematic's
-estimated loads were 80 fF on qep, 15 fF on ep and 45 fF on tinp.
+The figures below are extracted, from ``make pex`` and the runs named. Net capacitances
+are the sums of the extracted capacitors on each net. Gains are on the main
+configuration with the extracted core and the other blocks on the schematic. The
+schematic reference is the same bench with balix_core on its schematic, without wire
+loads, in a scratch copy of the main configuration on commit 2bef7eb (1.47, 4.51 and
+-1.81 dB at tt, ss_3v0_m40 and ff_3v6_85).
+
+===================================  ===================  ===================
+Figure (extracted)                   first cut, 37e15f9   paired rows, 2bef7eb
+===================================  ===================  ===================
+area (balix_core.area_um2)           0.335 mm2            0.306 mm2
+wiring (balix_core.wiring_fF)        10970 fF             10116 fF
+qep / qen                            505 / 493 fF         505 / 493 fF
+tinp / tinn                          207 / 213 fF         77.3 / 77.3 fF
+between tinp and tinn                26 fF                11.2 fF
+tinp to ep and en                    15.6 fF              17.8 fF
+ep / en                              237 / 237 fF         147.3 / 147.3 fF
+between ep and en                    132 fF               65.1 fF
+basep / basen                        357 / 360 fF         99.0 / 99.2 fF
+conversion gain, tt                  0.33 dB              1.02 dB
+conversion gain, ss_3v0_m40          3.59 dB              4.19 dB
+conversion gain, ff_3v6_85           -3.11 dB             -2.34 dB
+cost against the schematic           1.14, 0.92, 1.30 dB  0.45, 0.32, 0.53 dB
+LO rejection, mismatch off, tt       62.5 dB              56.5 dB
+===================================  ===================  ===================
+
+The gains of 2bef7eb come from ``signoff sim signoff/balix.toml conversion --corner
+tt,ss_3v0_m40,ff_3v6_85``, and ``signoff run signoff/balix_core.toml`` on 2bef7eb ended
+SIGNOFF PASS (DRC, LVS, extraction, the core row at all three corners and the planted
+fault). The LO rejection with mismatch off is ``lo_leakage --samples 0`` at tt, run
+through a scratch copy of the main configuration on an extraction identical to that of
+2bef7eb. The first cut's 62.5 dB is the run in "LO leakage from the routing", with
+cshunt in a scratch copy. qep and qen were left as they are, because removing every wiring capacitor on
+them moved the gain at ff_3v6_85 by 0.002 dB (below).
+
+LO leakage with the extracted core
+    ``signoff sim signoff/balix.toml lo_leakage --corner tt`` on 2bef7eb (16 samples,
+    extracted core) failed the operating point in 9 of 16 samples (1, 2, 3, 5, 6, 7,
+    8, 10 and 16): dynamic and true gmin stepping, source stepping and the transient
+    operating point all failed. The schematic core converged in every sample of attempt
+    10 and in sample 1 here (op only), and with mismatch off the extracted core
+    converges too. Operating-point
+    runs of single samples (scratch decks, op only) showed that neither a nodeset on
+    tinp, tinn, qep and qen, nor ``itl1=1000 gminsteps=20``, nor KLU, nor removing the
+    wiring capacitors makes the failing samples converge reliably. A nodeset on all 53
+    named nodes outside the devices, taken from the mismatch-off operating point at
+    tt, let samples 1, 3, 7 and 8 converge at once without any stepping.
+
+    The 16 samples were then run through a scratch copy of the lo_leakage deck that
+    carries that nodeset in place of the deck's own, with the main configuration
+    otherwise unchanged. Every sample converged, and the seven samples that had run
+    before read the same to 0.1 mdB:
+
+    ======  ========  ======  ========  ======  ========  ======  ========
+    Sample  LO (dB)   Sample  LO (dB)   Sample  LO (dB)   Sample  LO (dB)
+    ======  ========  ======  ========  ======  ========  ======  ========
+    1       36.20     5       37.07     9       41.10     13      35.51
+    2       40.42     6       34.88     10      47.02     14      31.02
+    3       36.04     7       39.64     11      35.76     15      37.72
+    4       37.88     8       48.10     12      47.55     16      33.69
+    ======  ========  ======  ========  ======  ========  ======  ========
+
+    The worst is sample 14 at 31.02 dB with the wanted sideband at -22.30 dBm (all
+    samples between -22.55 and -22.23 dBm), against 33.25 dB in the worst sample of
+    attempt 10 on the schematic. The row holds 1.0 dB of margin on the extracted core, but only through
+    the scratch deck. The lo_leakage deck as it stands cannot run the extracted core in
+    most samples and needs a nodeset on the whole operating point, or another start,
+    before the row can be judged in sign-off.
+
+Where the gain went
+    Each run removes the extracted capacitors that touch one group of nets from a copy
+    of the first cut's extraction (commit 37e15f9) and reads conversion at ff_3v6_85 on
+    the main configuration:
+
+    ==========================================  ==========
+    Extraction of the first cut                 ff_3v6_85
+    ==========================================  ==========
+    as extracted                                -3.11 dB
+    without tinp and tinn                       -2.05 dB
+    with tinp and tinn scaled by 0.5            -2.10 dB
+    with tinp and tinn scaled by 0.3            -2.08 dB
+    without ep and en                           -2.95 dB
+    without basep and basen                     -3.00 dB
+    without qep and qen                         -3.12 dB
+    ==========================================  ==========
+
+    The quad collectors took nearly the whole loss, the emitters and bases a few
+    tenths and the TCA drains nothing. The same test on the third step below (-2.34 dB)
+    read -1.94 dB without tinp and tinn, -2.24 dB without the capacitor between them
+    and -2.25 dB without theirs to ep and en. By Magic's capacitance rules, about half
+    of the 45 fF that each collector net keeps to gnd is its metal4 tracks and half
+    its 48 metal2 stubs, and neither gets shorter with this cell and pitch.
+
+Attempts on the quad routing
+    Each step was extracted (``make pex``) and run at ff_3v6_85 on the main
+    configuration through a scratch copy pointing at a copy of the extraction.
+
+    ==  ==================================================  ===========  =========
+    #   Layout                                              tinp (tinn)  ff_3v6_85
+    ==  ==================================================  ===========  =========
+    1   paired rows, metal3 buses 3 um apart, stubs 0.35    93.4 (32.1)  -2.51 dB
+        um off the cell centre
+    2   stubs at the ends of the terminal bar               78.4 (17.9)  -2.38 dB
+    3   far stubs jogged, buses 4 um apart, collector       77.4 (11.3)  -2.34 dB
+        buses on metal4, drops and jumpers on metal5
+    4   R3 and R4 moved away from the base stubs,           77.3 (11.2)  -2.34 dB
+        jumpers mirrored ep to en, lowest base bus 4 um
+        from the cascode shield
+    ==  ==================================================  ===========  =========
+
+    The figure in brackets is the capacitance between tinp and tinn, in fF. One more
+    step between 2 and 3 (buses spread on metal3, stubs jogged) was extracted and not
+    simulated: 80.3 fF with 13.2 fF between.
 
 Failures met while drawing:
 
 LVS against the wire loads
     LVS refused the schematic because its cap_cpara wire loads are ideal elements. The
     loads in balix_tca, balix_quad and balix_core are removed, since the extraction
-    replaces them.
+    replaces them. Their wire stubs and ground symbols are removed from the schematics
+    as well, with the netlists unchanged.
 
 Probes inside the extracted core
     The benches probe inner core nets such as ``xdut.xopen.xcore.xquad.vlob``. signoff
@@ -700,16 +811,42 @@ Operating point at ff_3v6_85
     On the extracted core the operating point at ff_3v6_85 failed in every stepping
     method and in the transient fallback, with the trouble reported at one quad unit.
     Magic hands one gnd-tied dummy the whole gnd diffusion (5,500 um2 of source area),
-    so ``make pex`` drops the dummies whose four terminals are on gnd. That was enough
-    for one version of the layout but not for the next, and ``cshunt=1e-16`` in the
-    core configuration then let gmin stepping complete. With the 24-unit quad the
-    operating point at ff_3v6_85 fails again, with 1e-16 and with 1e-15. In the main
-    configuration, which has no cshunt, the oppoint bench failed the same way at tt and
-    passed with cshunt in a scratch copy, and lo_leakage failed its operating point in 12
-    of 16 samples at tt (10 of 16 with cshunt), always naming the same quad unit. This
-    is open. The six samples that ran with cshunt read 35.4 to 43.6 dB.
+    so ``make pex`` drops the dummies whose four terminals are on gnd. ``cshunt=1e-16``
+    in the core configuration then let gmin stepping complete for the 16-unit quad but
+    not for the 24-unit one. Every steady-state bench now sets the follower outputs
+    g3p and g3n as a ``.nodeset`` start, and with it the core configuration runs
+    without cshunt: the core row converged at all three corners in the sign-off run of
+    2bef7eb, so cshunt was removed. With mismatch on, the operating point still fails in
+    most lo_leakage samples (see "LO leakage with the extracted core").
 
-LO leakage from the routing
+Collector stubs of two rows in one column
+    The first paired layout put the stubs of both rows of a collector bus on the
+    centre line of the column. Where both rows cross to their far track the two stubs
+    overlap, and LVS found tinp and tinn shorted. The rows now use opposite ends of the
+    bar.
+
+Far stubs past the end of the tracks
+    Jogging the far stubs 1.3 um out put the outermost columns' stubs beyond the ends
+    of the bus tracks, and LVS found those collectors open. The bus tracks now run 2.5
+    um past the outer cells.
+
+LO from the tap resistors
+    With the paired rows (step 3) the LO rejection with mismatch off read 43.6 dB. The
+    drop of R3 (tinp) ran beside the basep stub of R11, and R4 beside that of R12, so
+    each collector net coupled more to its own side's base. The term
+    C(tinp,basep) - C(tinp,basen) - C(tinn,basep) + C(tinn,basen) was 193 aF (94 aF in
+    the first cut). R7 and R8 now sit between them, which brought it to 17 aF. The
+    jumpers were mirrored ep to en in the same step, which brought the ep and en
+    difference from 257 aF to 67 aF.
+
+Base imbalance from the cascode shield
+    The lowest base bus had basen 1.65 um from the cascode row's top gnd shield, while
+    the highest had basep 4 um from the channel's shield, and basen carried 1.1 fF more
+    to gnd. The lowest bus now sits 4 um above that shield, which runs as far right as
+    the channel's shield does, and the difference is 0.12 fF. With both changes the LO
+    rejection with mismatch off reads 56.5 dB.
+
+LO leakage from the routing (first cut)
     The first drawn core read -1.1 dBc of LO in the conversion bench at tt, against
     -26.9 dBc on the schematic. The bias channel had basen next to tinp (24 fF, against
     5 fF to tinn). We then put the base spines outermost, flanked the bases in the
@@ -732,12 +869,7 @@ LO leakage from the routing
     The emitter nodes weigh most: 1.7 fF of imbalance on them cost 11 dB. Any change
     near ep and en must keep them mirrored.
 
-Gain at ff_3v6_85
-    The first extraction had 177 fF on tinp (51 fF of it to tinn) and read -2.80 dB at
-    ff_3v6_85. Spacing the collector tracks and taking tinp and tinn out of the bias
-    channel brought them to 120 fF and the gain to -2.40 dB.
-
 Benches of balix_tca alone
-    tca_dc and tca_offset instantiate balix_tca, which the main configuration no longer
-    lists, so they stop with "unknown subckt". They need balix_tca from their own
-    include or configuration.
+    tca_dc and tca_offset instantiated balix_tca, which the main configuration no
+    longer lists, so they stopped with "unknown subckt". They now include the
+    schematic balix_tca themselves.
