@@ -787,9 +787,9 @@ Attempts on the quad routing
         from the cascode shield
     ==  ==================================================  ===========  =========
 
-    The figure in brackets is the capacitance between tinp and tinn, in fF. One more
-    step between 2 and 3 (buses spread on metal3, stubs jogged) was extracted and not
-    simulated: 80.3 fF with 13.2 fF between.
+    The third column gives the capacitance of tinp and, in brackets, that between
+    tinp and tinn, in fF. One more step between 2 and 3 (buses spread on metal3, stubs
+    jogged) was extracted and not simulated: 80.3 fF with 13.2 fF between.
 
 Failures met while drawing:
 
