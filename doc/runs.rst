@@ -1,11 +1,65 @@
 Recorded runs
 =============
 
-Every figure here is from the schematic: the leaf cells netlisted by xschem, with
+The figures in "Extracted core" and "Crossings" have the drawn core extracted in place.
+Every other figure is from the schematic: the leaf cells netlisted by xschem, with
 junction areas and estimated wire loads, simulated in ngspice 45 with the IHP SG13G2
-models. No layout has been drawn, so nothing here is extracted, and no model exists yet.
+models. No model exists yet.
 The runs were made on 2026-12-23. The core rework runs name their commit, and the
 sections after them were made on the source of commit e1bd755, the first circuit.
+
+Extracted core
+--------------
+
+These runs simulate the main configuration with the drawn core extracted (capacitance
+only, self-heating off in its npn13G2) and the other blocks on the schematic, with
+``signoff sim`` at -j 4. The first layout is that of commit 95e9cb6, the second that of
+commit 2bef7eb (paired quad rows).
+
+=============================  =============  ==========  =========  ==========
+Row                            tt             ss_3v0_m40  ff_3v6_85  Limit
+=============================  =============  ==========  =========  ==========
+conversion, first layout (dB)  0.31           3.51        -3.14      >= -3
+conversion, second layout      1.00           4.12        -2.36      >= -3
+lo_leakage, second layout      31.50                                 >= 30
+output_return_loss (dB)        12.85          11.44       13.38      >= 10
+breakdown at 3.6 V (V)         1.200          1.321       1.168      <= 1.5
+power (mW)                     88.38                                 <= 90
+tia_stability (deg)            77.0           77.9        77.6       >= 45
+replica_stability (deg)        69.7           73.6        65.7       >= 45
+M1 Vds margin, oppoint (V)     0.714          0.259       1.130      >= 0.2
+=============================  =============  ==========  =========  ==========
+
+The lo_leakage run used an IF of 17.1 mV, which puts the wanted sideband at -22.0 dBm.
+Its 16 samples read, in order: 36.9, 40.5, 36.3, 38.7, 36.9, 34.6, 41.1, 49.2, 41.8,
+47.9, 36.5, 48.2, 36.4, 31.5, 37.6 and 34.6 dB. With the first layout and 16.2 mV of
+IF (wanted -23.3 to -22.9 dBm) the worst read 32.42 dB at sample 7. ``signoff run
+signoff/balix_core.toml`` on the second layout ended SIGNOFF PASS (DRC, LVS,
+extraction, core_conversion_gain at three corners, and the planted layout fault),
+with an area of 0.306 mm2.
+
+Crossings
+---------
+
+``make crossings`` ran once on commit 95e9cb6 (first layout, extracted core) at -j 4.
+Every figure is on the extracted core.
+
+=======================  ==========  ==========  =========  =================  ================
+Figure                   ff_3v0_85   ff_3v6_m40  ss_3v6_85  ss_3v0_m40_rc_bcs  ff_3v6_85_rc_wcs
+=======================  ==========  ==========  =========  =================  ================
+conversion (dB)          -3.17       1.77        -2.16      1.03               -1.49
+output return loss (dB)  no op       7.98        21.12      8.88               19.06
+TIA phase margin (deg)   77.8        75.6        78.7       80.6               76.1
+replica margin (deg)     65.5        70.7        68.5       71.5               67.3
+M1 Vds margin (V)        0.717       0.895       0.940      0.226              1.174
+quad Vce, LO peak (V)    0.437       0.560       0.555      0.475              0.524
+=======================  ==========  ==========  =========  =================  ================
+
+Start-up settled within 3.8 us at every crossing. The output match misses 10 dB at
+ff_3v6_m40 and at ss_3v0_m40_rc_bcs, and the operating point of the output_match bench
+did not converge at ff_3v0_85. The conversion gain at ff_3v0_85 was measured with the
+first layout, which the second layout lifts by about 0.8 dB. These are listed in
+``signoff/pending`` and not yet mended.
 
 Sign-off run of the merged circuit
 ----------------------------------
