@@ -906,3 +906,12 @@ Operating point of the extracted core
     cascode unit 0.7 mW (about 8 K), so we expect the core's figures to move by a few
     tenths of a dB at most. The conversion gain with and without it on the extracted
     core read 0.33 and 0.31 dB at tt and -3.11 and -3.14 dB at ff_3v6_85.
+
+Output match at two crossings
+    ``make crossings`` on the extracted core (first layout, commit 95e9cb6) read an
+    output return loss of 7.98 dB at ff_3v6_m40 and 8.88 dB at ss_3v0_m40_rc_bcs, and
+    the output_match operating point did not converge at ff_3v0_85. At the three corners
+    it reads 11.4 dB or more. The cause has not been analysed. The followers' output
+    resistance moves with their current and with the cold Vbe, and the 22 ohm series
+    resistors with the passive corner, so both cold crossings are the likely ones. No fix
+    has been tried, and the item stays on signoff/pending.

@@ -22,28 +22,28 @@ OP1dB. A beta-multiplier bias generator with a TCA replica feeds every block.
 
 ## Results
 
-The schematic columns are from the sign-off run of `.ci/run` on commit cd38169 and the
-core runs of commit 09e1798 (leaf cells netlisted by xschem, with junction areas and
-estimated wire loads). The extracted columns have the drawn core (balix_core, extracted
-by Magic through signoff, capacitance only) in place and the other blocks on the
-schematic, from `signoff sim signoff/balix.toml` runs on commit 95e9cb6 with the
-second layout of commit 2bef7eb (conversion and lo_leakage) and on commit 95e9cb6 with
-the first layout (the other rows, whose benches the layout barely moves). The margin is
-the distance of the worst extracted corner from the limit. `doc/runs.rst` holds the
-runs.
+The schematic column is from the sign-off run of `.ci/run` on commit cd38169 and the core
+runs of commit 09e1798 (leaf cells netlisted by xschem, with junction areas and
+estimated wire loads). The extracted column is from the sign-off run of `.ci/run` on a
+clean clone of commit ce4915a, where the drawn core (balix_core, extracted by Magic
+through signoff, capacitance only, second layout) is simulated in place of its
+schematic and the other blocks are on the schematic. signoff labels those rows "met on
+the schematic" because the blocks around the core are schematics. The margin is the
+distance of the worst extracted corner from the limit.
 
 | Row | Limit | Schematic tt / ss / ff | Extracted tt / ss / ff | Margin | Status |
 |---|---|---|---|---|---|
+| function, whole circuit from power-up | >= -3 dB | 1.31 / 4.42 / -1.79 dB | 1.04 / 4.09 / -2.38 dB | 0.62 dB | met |
 | conversion gain, 20 MHz IF | >= -3 dB | 1.34 / 4.40 / -1.93 dB | 1.00 / 4.12 / -2.36 dB | 0.64 dB | met |
-| compression at -12 dBm wanted | <= 1 dB | 0.03 / 0.02 / 0.05 dB | in the final sign-off | 0.95 dB | met (schematic) |
+| compression at -12 dBm wanted | <= 1 dB | 0.03 / 0.02 / 0.05 dB | 0.04 / 0.02 / 0.06 dB | 0.94 dB | met |
 | LO leakage, worst of 16 samples at -22 dBm wanted, tt | >= 30 dB | 33.25 dB | 31.50 dB (sample 14) | 1.50 dB | met |
-| output return loss at 2.44 GHz | >= 10 dB | 12.8 / 11.4 / 13.3 dB | 12.85 / 11.44 / 13.38 dB | 1.44 dB | met |
-| highest npn13G2 Vce at 3.6 V | <= 1.5 V | 1.20 / 1.36 / 1.17 V | 1.20 / 1.32 / 1.17 V | 0.18 V | met |
+| output return loss at 2.44 GHz | >= 10 dB | 12.8 / 11.4 / 13.3 dB | 12.82 / 11.43 / 13.36 dB | 1.43 dB | met |
+| highest npn13G2 Vce at 3.6 V | <= 1.5 V | 1.20 / 1.36 / 1.17 V | 1.20 / 1.35 / 1.17 V | 0.15 V | met |
 | supply power, tt | <= 90 mW | 88.4 mW | 88.4 mW | 1.6 mW | met |
-| TIA loop phase margin | >= 45 deg | 73.9 / 75.0 / 74.5 deg | 77.0 / 77.9 / 77.6 deg | 32.0 deg | met |
+| TIA loop phase margin | >= 45 deg | 73.9 / 75.0 / 74.5 deg | 75.3 / 76.4 / 75.9 deg | 30.3 deg | met |
 | replica loop phase margin | >= 45 deg | 69.7 / 73.6 / 65.7 deg | 69.7 / 73.6 / 65.7 deg | 20.7 deg | met |
-| bias start-up, 10 ns and 1 ms ramps | <= 10 us | 3.5 us (tt) | in the final sign-off | 4.7 us | met (schematic) |
-| OIP3 - OP1dB, transistors (make im3) | >= 14 dB | 12.3 / 12.7 / 11.8 dB | not run | -2.2 dB | missed; the row itself is judged on the model, not written |
+| bias start-up, 10 ns ramp (1 ms ramp reads 0) | <= 10 us | 3.5 / 5.3 / 2.3 us | 3.5 / 5.3 / 2.3 us | 4.7 us | met |
+| OIP3 - OP1dB, transistors (make im3, schematic core) | >= 14 dB | 12.3 / 12.7 / 11.8 dB | not run | -2.2 dB | missed; the row itself is judged on the model, not written |
 | model against transistors | <= 0.5 dB | | | | open, no model |
 
 The drawn core passes DRC in the kit's deck and LVS, and `signoff run
