@@ -19,23 +19,23 @@ C {lab_pin.sym} 20 -30 0 1 {name=l0 lab=outp}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=bp}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=tail}
 C {lab_pin.sym} 20 0 0 1 {name=l3 lab=gnd}
-T {Nx=4: 3 mA, gm well above 1/Rc} 60 -10 0 0 0.25 0.25 {}
+T {Nx=4: 3.7 mA, gm well above 1/Rc} 60 -10 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=4 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=1"}
 C {lab_pin.sym} 420 -30 0 1 {name=l4 lab=outn}
 C {lab_pin.sym} 380 0 0 0 {name=l5 lab=bn}
 C {lab_pin.sym} 420 30 0 1 {name=l6 lab=tail}
 C {lab_pin.sym} 420 0 0 1 {name=l7 lab=gnd}
 T {Nx=4: as Q1} 460 -10 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=Mt model=sg13_hv_nmos spiceprefix=X w=10u l=2u ng=2 m=54}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=Mt model=sg13_hv_nmos spiceprefix=X w=10u l=2u ng=2 m=75}
 C {lab_pin.sym} 820 -30 0 1 {name=l8 lab=tail}
 C {lab_pin.sym} 780 0 0 0 {name=l9 lab=nref}
 C {lab_pin.sym} 820 30 0 1 {name=l10 lab=gnd}
 C {lab_pin.sym} 820 0 0 1 {name=l11 lab=gnd}
-T {54 nref units: 2 x 2.7 mA, scaled from Vbe(Qr)/Rr} 860 -10 0 0 0.25 0.25 {}
+T {75 nref units: 2 x 3.7 mA, so the signal is a smaller part of the bias (IM3)} 860 -10 0 0 0.25 0.25 {}
 C {sg13g2_pr/rsil.sym} 0 200 0 0 {name=R1 model=rsil spiceprefix=X w=2u l=96u m=1 b=0 body=gnd}
 C {lab_pin.sym} 0 170 0 1 {name=l12 lab=vcc}
 C {lab_pin.sym} 0 230 0 1 {name=l13 lab=outp}
-T {333 ohm: 1.0 V drop (15 R1/Rr Vbe(Qr)), five times the collector swing} 60 190 0 0 0.25 0.25 {}
+T {333 ohm kept with the larger tail: 1.4 V drop, a ratio of Vbe(Qr); the load sets the gain} 60 190 0 0 0.25 0.25 {}
 C {sg13g2_pr/rsil.sym} 400 200 0 0 {name=R2 model=rsil spiceprefix=X w=2u l=96u m=1 b=0 body=gnd}
 C {lab_pin.sym} 400 170 0 1 {name=l14 lab=vcc}
 C {lab_pin.sym} 400 230 0 1 {name=l15 lab=outn}

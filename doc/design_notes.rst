@@ -340,6 +340,56 @@ Ideas that were tried and dropped
       limits it. An ideal current-source collector load (1.2 kohm carrying 0.5 mA) made it
       14 dB better, which led to the larger drop behind the coupling caps.
 
+TIA and followers, third cut
+----------------------------
+
+The figures in this section come from the im3 bench (two tones at 20 and 40 mV per tone,
+and the OP1dB sweep) on scratch copies of the netlists of commit 024c9f8, with the
+extracted core in place, at tt unless a corner is named. IM3 is the worse product.
+
+Where the IM3 came from
+    On 024c9f8 OIP3 - OP1dB read 12.04 dB at tt (OIP3 +9.75 dBm, OP1dB -2.29 dBm). At 20
+    mV per tone the quad current read -72.6 dBc, the TIA output -63.0 dBc and the load
+    -60.4 dBc. The tia_loop records give a differential loop gain of 13.2 at 20 MHz but
+    1.38 at -98 degrees at 2.44 GHz, with its pole near 0.4 GHz, so the feedback barely
+    linearises the CE pair at the output frequency. The TIA's IM3 then follows the part of
+    its bias current that the signal takes, and the followers' IM3 follows the load they
+    drive, including the drain capacitance of their sinks: 0.22 pF for 48 units of 10/2
+    um at 1.2 V (a device run), beside the 0.2 pF of the specification's load.
+
+Attempts at OIP3 - OP1dB, third cut
+    ==================================================================  =====  =====  ==========
+    Circuit                                                             OIP3   OP1dB  Difference
+    ==================================================================  =====  =====  ==========
+    024c9f8 as it stands                                                +9.75  -2.29  12.04
+    A0 lowered by the replica ratio (MQ0 3 units against 54)            +9.71  -2.29  12.00
+    A0 lowered further (MQ0 2 units against 54)                         +9.66  -2.28  11.94
+    PMOS source capacitance kept off tin (scratch only, 1 uH with 2k)   +10.76 -2.05  12.81
+    followers at 0.8 of their current                                   +8.65  -3.80  12.46
+    TIA tail 75 units with the loads scaled to keep a 1.0 V drop        +10.65 -2.14  12.79
+    TIA tail 75 units, 333 ohm loads kept, followers at 0.8             +10.14 -3.81  13.95
+    as above, sink capacitance kept off the emitters (scratch only)     +10.95 -3.49  14.44
+    as the seventh row with the 28 ohm rppd series resistors            +10.15 -3.80  13.95
+    ==================================================================  =====  =====  ==========
+
+    The transconductor does not set OP1dB: with its grounded sources its Gm falls slowly
+    past 2A0, and lowering A0 moved nothing. The followers do when their current is
+    lowered, because an emitter follower cuts off hard when the load takes its sink
+    current, while the TIA's soft IM3 falls with more tail current and the same load
+    resistors. That trade costs no power: the seventh row draws 87.1 mW at tt, against
+    88.4 mW before. Its tail drop of 1.4 V leaves the TIA tail 0.75 V of Vds at
+    ss_3v0_m40 (oppoint), but its followers, 0.4 V lower and on less current, reached
+    1.73 V of Vce in the breakdown bench at ss_3v0_m40. At ss_3v0_m40 and ff_3v6_85 the seventh row read 14.58 and
+    13.61 dB.
+
+    Built: the seventh row with the rppd series resistors, follower sinks of 48 units of
+    5/1 um (the nref W/L at half the size, 0.11 pF of drain against 0.22 pF) and a 115 ohm
+    follower collector resistor, which brings the followers' peak Vce back to 1.39 V
+    (breakdown, ss_3v0_m40). make im3 on it is in doc/runs.rst. Two further scratch variants of
+    the built circuit, each with two tones at 20 mV: followers Nx=6 read -64.4 dBc at the
+    load against -64.1 dBc, and followers at 0.7 with a TIA tail of 86 units read -62.7
+    dBc, because the followers then set the IM3.
+
 PMOS sources in triode at ss
     The first sources (640 um at L = 1 um) need 0.65 V of overdrive for 5.5 mA at
     ss_3v0_m40, against 0.54 V of Vsd (a DC sweep of the device alone). They were made
@@ -911,7 +961,16 @@ Output match at two crossings
     ``make crossings`` on the extracted core (first layout, commit 95e9cb6) read an
     output return loss of 7.98 dB at ff_3v6_m40 and 8.88 dB at ss_3v0_m40_rc_bcs, and
     the output_match operating point did not converge at ff_3v0_85. At the three corners
-    it reads 11.4 dB or more. The cause has not been analysed. The followers' output
-    resistance moves with their current and with the cold Vbe, and the 22 ohm series
-    resistors with the passive corner, so both cold crossings are the likely ones. No fix
-    has been tried, and the item stays on signoff/pending.
+    it read 11.4 dB or more.
+
+    Cause: the 22 ohm series resistors were rsil, whose sheet resistance falls 14 % at
+    the bcs corner and 21 % more from 27 to -40 C (tc1 of 3100 ppm/K in the kit's model).
+    The differential output impedance read 62.7 ohm at tt but 43.1 ohm at ff_3v6_m40
+    (schematic output_match runs on the second layout): about 7 ohm a side of that
+    came from the resistor and the rest from the colder, faster followers. The
+    operating point at ff_3v0_85 converged on the second layout without a change.
+
+    Fix: the series resistors are rppd (tc1 of 170 ppm/K), 20/1.9 um for 28 ohm. Scratch
+    output_match runs with 25 and 28 ohm of rppd read 11.06 and 12.49 dB at ff_3v6_m40
+    and 12.10 and 13.62 dB at ss_3v0_m40_rc_bcs; 28 ohm was taken. It costs 0.2 dB of
+    conversion gain at ff_3v6_85 (-2.57 dB in a scratch run).
