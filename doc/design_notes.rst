@@ -973,4 +973,5 @@ Output match at two crossings
     Fix: the series resistors are rppd (tc1 of 170 ppm/K), 20/1.9 um for 28 ohm. Scratch
     output_match runs with 25 and 28 ohm of rppd read 11.06 and 12.49 dB at ff_3v6_m40
     and 12.10 and 13.62 dB at ss_3v0_m40_rc_bcs; 28 ohm was taken. It costs 0.2 dB of
-    conversion gain at ff_3v6_85 (-2.57 dB in a scratch run).
+    conversion gain at ff_3v6_85 (-2.57 dB in a scratch run). ``make crossings`` on commit
+    0b94881 then read 12.65 dB at ff_3v6_m40 and 13.81 dB at ss_3v0_m40_rc_bcs.

@@ -41,25 +41,31 @@ with an area of 0.306 mm2.
 Crossings
 ---------
 
-``make crossings`` ran once on commit 95e9cb6 (first layout, extracted core) at -j 4.
+``make crossings`` ran on commit 0b94881 (second layout, extracted core, third cut of
+the TIA and followers) at -j 3, after it first ran on commit 95e9cb6 (first layout).
 Every figure is on the extracted core.
 
 =======================  ==========  ==========  =========  =================  ================
 Figure                   ff_3v0_85   ff_3v6_m40  ss_3v6_85  ss_3v0_m40_rc_bcs  ff_3v6_85_rc_wcs
 =======================  ==========  ==========  =========  =================  ================
-conversion (dB)          -3.17       1.77        -2.16      1.03               -1.49
-output return loss (dB)  no op       7.98        21.12      8.88               19.06
-TIA phase margin (deg)   77.8        75.6        78.7       80.6               76.1
+conversion (dB)          -2.36       1.27        -0.63      0.61               -0.16
+output return loss (dB)  15.44       12.65       21.82      13.81              19.92
+TIA phase margin (deg)   no op       72.3        74.5       78.1               71.0
 replica margin (deg)     65.5        70.7        68.5       71.5               67.3
+start-up, 10 ns (us)     2.43        3.05        3.80       3.49               3.48
 M1 Vds margin (V)        0.717       0.895       0.940      0.226              1.174
-quad Vce, LO peak (V)    0.437       0.560       0.555      0.475              0.524
+TIA tail Vds (V)         1.05        1.35        1.60       0.72               1.66
+follower sink Vds (V)    1.08        1.37        1.63       0.75               1.68
+quad Vce, LO peak (V)    0.426       0.555       0.535      0.471              0.505
 =======================  ==========  ==========  =========  =================  ================
 
-Start-up settled within 3.8 us at every crossing. The output match misses 10 dB at
-ff_3v6_m40 and at ss_3v0_m40_rc_bcs, and the operating point of the output_match bench
-did not converge at ff_3v0_85. The conversion gain at ff_3v0_85 was measured with the
-first layout, which the second layout lifts by about 0.8 dB. These are listed in
-``signoff/pending`` and not yet mended.
+Start-up after the 1 ms ramp read 0 at every crossing. The output match, which read 7.98
+dB at ff_3v6_m40 and 8.88 dB at ss_3v0_m40_rc_bcs on commit 95e9cb6, now holds 12.65 dB
+or more with the rppd series resistors (design notes, "Output match at two crossings").
+The operating point of the tia_loop deck did not converge at ff_3v0_85 (dynamic gmin,
+true gmin and source stepping all failed), so its phase margin there is not measured;
+on commit 95e9cb6 the same crossing failed in the output_match deck instead and read
+77.8 deg in tia_loop. That item stays in ``signoff/pending``.
 
 Sign-off run of the merged circuit
 ----------------------------------

@@ -24,26 +24,27 @@ OP1dB. A beta-multiplier bias generator with a TCA replica feeds every block.
 
 The schematic column is from the sign-off run of `.ci/run` on commit cd38169 and the core
 runs of commit 09e1798 (leaf cells netlisted by xschem, with junction areas and
-estimated wire loads). The extracted column is from the sign-off run of `.ci/run` on a
-clean clone of commit ce4915a, where the drawn core (balix_core, extracted by Magic
-through signoff, capacitance only, second layout) is simulated in place of its
-schematic and the other blocks are on the schematic. signoff labels those rows "met on
-the schematic" because the blocks around the core are schematics. The margin is the
-distance of the worst extracted corner from the limit.
+estimated wire loads), before the third cut of the TIA and followers. The extracted
+column is from `signoff run signoff/balix.toml` on commit 0b94881, which has that third
+cut, with the drawn core (balix_core, extracted by Magic through signoff, capacitance
+only, second layout) simulated in place of its schematic and the other blocks on the
+schematic. signoff labels those rows "met on the schematic" because the blocks around
+the core are schematics. The margin is the distance of the worst extracted corner from
+the limit.
 
 | Row | Limit | Schematic tt / ss / ff | Extracted tt / ss / ff | Margin | Status |
 |---|---|---|---|---|---|
-| function, whole circuit from power-up | >= -3 dB | 1.31 / 4.42 / -1.79 dB | 1.04 / 4.09 / -2.38 dB | 0.62 dB | met |
-| conversion gain, 20 MHz IF | >= -3 dB | 1.34 / 4.40 / -1.93 dB | 1.00 / 4.12 / -2.36 dB | 0.64 dB | met |
-| compression at -12 dBm wanted | <= 1 dB | 0.03 / 0.02 / 0.05 dB | 0.04 / 0.02 / 0.06 dB | 0.94 dB | met |
-| LO leakage, worst of 16 samples at -22 dBm wanted, tt | >= 30 dB | 33.25 dB | 31.50 dB (sample 14) | 1.50 dB | met |
-| output return loss at 2.44 GHz | >= 10 dB | 12.8 / 11.4 / 13.3 dB | 12.82 / 11.43 / 13.36 dB | 1.43 dB | met |
-| highest npn13G2 Vce at 3.6 V | <= 1.5 V | 1.20 / 1.36 / 1.17 V | 1.20 / 1.35 / 1.17 V | 0.15 V | met |
-| supply power, tt | <= 90 mW | 88.4 mW | 88.4 mW | 1.6 mW | met |
-| TIA loop phase margin | >= 45 deg | 73.9 / 75.0 / 74.5 deg | 75.3 / 76.4 / 75.9 deg | 30.3 deg | met |
+| function, whole circuit from power-up | >= -3 dB | 1.31 / 4.42 / -1.79 dB | 0.66 / 3.23 / -2.37 dB | 0.63 dB | met |
+| conversion gain, 20 MHz IF | >= -3 dB | 1.34 / 4.40 / -1.93 dB | 0.70 / 3.25 / -2.32 dB | 0.68 dB | met |
+| compression at -12 dBm wanted | <= 1 dB | 0.03 / 0.02 / 0.05 dB | 0.03 / 0.01 / 0.05 dB | 0.95 dB | met |
+| LO leakage, worst of 16 samples at -22 dBm wanted, tt | >= 30 dB | 33.25 dB | 31.52 dB (sample 14) | 1.52 dB | met |
+| output return loss at 2.44 GHz | >= 10 dB | 12.8 / 11.4 / 13.3 dB | 16.24 / 17.16 / 15.32 dB | 5.32 dB | met |
+| highest npn13G2 Vce at 3.6 V | <= 1.5 V | 1.20 / 1.36 / 1.17 V | 1.22 / 1.39 / 1.17 V | 0.11 V | met |
+| supply power, tt | <= 90 mW | 88.4 mW | 88.8 mW | 1.2 mW | met |
+| TIA loop phase margin | >= 45 deg | 73.9 / 75.0 / 74.5 deg | 73.1 / 74.9 / 73.0 deg | 28.0 deg | met |
 | replica loop phase margin | >= 45 deg | 69.7 / 73.6 / 65.7 deg | 69.7 / 73.6 / 65.7 deg | 20.7 deg | met |
 | bias start-up, 10 ns ramp (1 ms ramp reads 0) | <= 10 us | 3.5 / 5.3 / 2.3 us | 3.5 / 5.3 / 2.3 us | 4.7 us | met |
-| OIP3 - OP1dB, transistors (make im3, schematic core) | >= 14 dB | 12.3 / 12.7 / 11.8 dB | not run | -2.2 dB | missed; the row itself is judged on the model, not written |
+| OIP3 - OP1dB, transistors (im3 bench) | >= 14 dB | 12.3 / 12.7 / 11.8 dB | 14.17 / 15.56 / see doc/runs.rst dB | 0.17 dB at tt | met at tt and ss on transistors; the row itself is judged on the model, not written |
 | model against transistors | <= 0.5 dB | | | | open, no model |
 
 The drawn core passes DRC in the kit's deck and LVS, and `signoff run
@@ -52,12 +53,15 @@ planted layout fault (M3 and M4 drains left uncrossed) caught by LVS. Its area i
 0.306 mm2 and its wiring capacitance 10.1 pF (signoff figures, commit 2bef7eb). The
 layout costs 0.45, 0.32 and 0.53 dB of conversion gain at tt, ss_3v0_m40 and
 ff_3v6_85. In the extracted core self-heating is off in the npn13G2, because with it on
-the operating point fails in most mismatch samples (design notes). The crossings ran
-once and found the output match under 10 dB at two of them (signoff/pending).
+the operating point fails in most mismatch samples (design notes). The crossings ran on
+commit 0b94881 and met every row they measured; the TIA loop's operating point did not
+converge at ff_3v0_85 (signoff/pending).
 Everything that is not met or not built yet is listed in `signoff/pending`.
 
 `make im3` runs the two-tone IM3 and OP1dB bench on transistors at the three corners (two
-at a time, about 30 minutes) and writes its table into `doc/runs.rst`.
+at a time, about 40 minutes) and writes its table into `doc/runs.rst`. The extracted
+figures above at tt and ss_3v0_m40 are from scratch runs of the same bench on the
+netlists of commit 0b94881 with tones of 20 and 40 mV.
 
 ## Setting up and running
 
