@@ -385,7 +385,12 @@ Attempts at OIP3 - OP1dB, third cut
     Built: the seventh row with the rppd series resistors, follower sinks of 48 units of
     5/1 um (the nref W/L at half the size, 0.11 pF of drain against 0.22 pF) and a 115 ohm
     follower collector resistor, which brings the followers' peak Vce back to 1.39 V
-    (breakdown, ss_3v0_m40). make im3 on it is in doc/runs.rst. Two further scratch variants of
+    (breakdown, ss_3v0_m40). The im3 bench on its netlists (tones of 20 and 40 mV)
+    read 14.17 dB at tt (OIP3 +11.15 dBm, OP1dB -3.02 dBm) and 15.56 dB at ss_3v0_m40
+    (+13.80 and -1.77 dBm). At ff_3v6_85 the 20 mV products read -90.4 dBm, under the
+    bench's -90 dBm floor, so the bench gave no figure; its sweep puts OP1dB near -4.0
+    dBm and the 40 mV tones alone put OIP3 near +9.6 dBm, about 13.6 dB, which would miss
+    the row by about 0.4 dB there. This is a reading of one level, not the bench's figure. Two further scratch variants of
     the built circuit, each with two tones at 20 mV: followers Nx=6 read -64.4 dBc at the
     load against -64.1 dBc, and followers at 0.7 with a TIA tail of 86 units read -62.7
     dBc, because the followers then set the IM3.

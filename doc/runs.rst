@@ -278,6 +278,35 @@ ramp and 0 after the 1 ms ramp, against 6.14 us and 0 before.
 Two scratch checks on the same circuit are in the design notes: the OTA loop that holds
 the quad collectors (73 to 78 deg) and the TIA loop with Rf = 500 ohm (68 to 69 deg).
 
+Two-tone linearity, third cut
+-----------------------------
+
+The im3 bench ran on scratch copies of the netlists of commit 0b94881 (the same netlists
+as the commit, compared line by line), with the extracted core in place, tones of 20 and
+40 mV per tone per side and the OP1dB sweep, one corner per thread. ``make im3`` on the
+commit itself was started but had not finished its ff_3v6_85 corner when these records
+were written; its 28 mV runs at tt and ss_3v0_m40 read -58.0 and -58.6 dBc at the load.
+
+=============================  =======  ==========  ====================
+Figure                         tt       ss_3v0_m40  ff_3v6_85
+=============================  =======  ==========  ====================
+OIP3 (dBm)                     11.15    13.80       no figure (floor)
+OP1dB (dBm)                    -3.02    -1.77       about -4.0 (sweep)
+OIP3 - OP1dB (dB)              14.17    15.56       no figure
+tone at the load, 20 mV (dBm)  -20.67   -18.21      -23.53
+IM3 quad current, 20 mV (dBc)  -76.8    -80.2       -80.1
+IM3 TIA output, 20 mV (dBc)    -69.6    -71.9       -73.2
+IM3 load, 20 mV (dBc)          -64.1    -65.1       -66.9
+tone at the load, 40 mV (dBm)  -14.69   -12.23      -17.54
+IM3 quad current, 40 mV (dBc)  -64.3    -69.3       -67.4
+IM3 TIA output, 40 mV (dBc)    -57.1    -58.1       -60.7
+IM3 load, 40 mV (dBc)          -51.2    -50.9       -54.3
+=============================  =======  ==========  ====================
+
+At ff_3v6_85 the 20 mV products at the load read -90.4 dBm, under the bench's -90 dBm
+floor, so the bench found no pair of levels on the 3:1 slope and printed no OIP3. The
+section below is the second cut, kept as it was recorded.
+
 Two-tone linearity (make im3)
 -----------------------------
 
