@@ -44,7 +44,7 @@ the limit.
 | TIA loop phase margin | >= 45 deg | 73.9 / 75.0 / 74.5 deg | 73.1 / 74.9 / 73.0 deg | 28.0 deg | met |
 | replica loop phase margin | >= 45 deg | 69.7 / 73.6 / 65.7 deg | 69.7 / 73.6 / 65.7 deg | 20.7 deg | met |
 | bias start-up, 10 ns ramp (1 ms ramp reads 0) | <= 10 us | 3.5 / 5.3 / 2.3 us | 3.5 / 5.3 / 2.3 us | 4.7 us | met |
-| OIP3 - OP1dB, transistors (im3 bench) | >= 14 dB | 12.3 / 12.7 / 11.8 dB | 14.17 / 15.56 / no figure (about 13.6) dB | 0.17 dB at tt | met at tt and ss on transistors, likely missed at ff; the row itself is judged on the model, not written |
+| OIP3 - OP1dB, transistors (im3 bench) | >= 14 dB | 12.3 / 12.7 / 11.8 dB (schematic core, commit 272d83f) | 14.17 / 15.56 / no figure (about 13.6) dB | 0.17 dB at tt | met at tt and ss on transistors, likely missed at ff; the row itself is judged on the model, not written |
 | model against transistors | <= 0.5 dB | | | | open, no model |
 
 The drawn core passes DRC in the kit's deck and LVS, and `signoff run
