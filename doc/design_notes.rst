@@ -980,3 +980,11 @@ Output match at two crossings
     and 12.10 and 13.62 dB at ss_3v0_m40_rc_bcs; 28 ohm was taken. It costs 0.2 dB of
     conversion gain at ff_3v6_85 (-2.57 dB in a scratch run). ``make crossings`` on commit
     0b94881 then read 12.65 dB at ff_3v6_m40 and 13.81 dB at ss_3v0_m40_rc_bcs.
+
+TIA loop operating point at ff_3v0_85
+    In the same ``make crossings`` run on commit 0b94881, the tia_loop deck's operating
+    point did not converge at ff_3v0_85 on the extracted core: dynamic gmin, true gmin and
+    source stepping all failed, and a resistor in the core logged a vmax warning. The other
+    five benches converged at that crossing. On commit 95e9cb6 the output_match deck
+    failed there instead. The cause has not been analysed and nothing has been tried yet.
+    The item is open in signoff/pending.
