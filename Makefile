@@ -13,9 +13,9 @@ CORNERS := tt ss_3v0_m40 ff_3v6_85
 JOBS ?= 2
 comma := ,
 
-.PHONY: all netlists venv run test signoff tca-dc oppoint replica-loop lo-leakage offset-split crossings im3 dr3 cascode-units gds pex layout-png clean
+.PHONY: all netlists model venv run test signoff tca-dc oppoint replica-loop lo-leakage offset-split crossings im3 model-check curves dr3 cascode-units gds pex layout-png clean
 
-all: venv netlists pex
+all: venv netlists pex model
 
 # ENVIRONMENT
 venv: $(VENV)/.done
@@ -35,6 +35,13 @@ build/netlist/%.spice: cells/%.sch
 	    --tcl 'set undo_type memory' -o build/netlist $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
+
+# MODEL
+model: build/model/balix.osdi
+
+build/model/balix.osdi: model/balix.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # MAIN JOB
 run: all
@@ -87,6 +94,27 @@ IM3_OUT := build/signoff/im3
 im3: all
 	-signoff sim $(CONFIG) im3 --corner $(subst $(eval) ,$(comma),$(CORNERS)) -j 2 --out $(IM3_OUT) 2>&1 | tee build/im3.log
 	$(PY) -m balix_meas.im3 record $(IM3_OUT)/spec/im3 doc/runs.rst
+
+# The model against a transistor two-tone run at one level near OP1dB at each corner
+# (design review DR9), recorded in doc/runs.rst. The two benches run side by side.
+CHECK_LEVEL := 0.06
+MODEL_OUT := build/signoff/model-check
+CHECK_OUT := build/signoff/im3-check
+model-check: all
+	-signoff sim $(CONFIG) model --corner $(subst $(eval) ,$(comma),$(CORNERS)) -j 3 --out $(MODEL_OUT) > build/model_check.log 2>&1 & \
+	signoff sim $(CONFIG) im3 --corner $(subst $(eval) ,$(comma),$(CORNERS)) -j 3 -D im3_levels=$(CHECK_LEVEL) --out $(CHECK_OUT) \
+	    > build/im3_check.log 2>&1; wait
+	$(PY) -m balix_meas.model record $(MODEL_OUT)/spec/model doc/runs.rst
+	SPICE_USERINIT_DIR=$(MODEL_OUT)/spice $(PY) -m balix_meas.model check $(MODEL_OUT)/spec/model $(CHECK_OUT)/spec/im3 doc/runs.rst
+
+# Datasheet curves from the model-check runs and an output match run at the three corners;
+# make model-check must have run first.
+MATCH_OUT := build/signoff/match
+curves: all
+	-signoff sim $(CONFIG) output_match --corner $(subst $(eval) ,$(comma),$(CORNERS)) --out $(MATCH_OUT) 2>&1 | tee build/match.log
+	$(PY) -m balix_meas.plot linearity $(MODEL_OUT)/spec/model $(CHECK_OUT)/spec/im3 doc/linearity.png
+	$(PY) -m balix_meas.plot if-response $(MODEL_OUT)/spec/model doc/if_response.png
+	$(PY) -m balix_meas.plot match $(MATCH_OUT)/spec/output_match doc/output_match.png
 
 clean:
 	rm -rf build

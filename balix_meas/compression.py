@@ -88,11 +88,16 @@ def compose(body, parameters, header, netlist, root, title):
 
 
 def run(folder, name, text, record_name):
-    """Run one deck as folder/NAME.sp and keep its record as folder/NAME.txt."""
+    """Run one deck as folder/NAME.sp and keep its record as folder/NAME.txt.
+
+    With a tuple of record names, every record must be written, each is kept as
+    folder/NAME_RECORD, and their paths come back in the same order.
+    """
+    names = (record_name,) if isinstance(record_name, str) else tuple(record_name)
     path = folder / f"{name}.sp"
     log = path.with_suffix(".log")
-    record = folder / record_name
-    record.unlink(missing_ok=True)
+    for record in names:
+        (folder / record).unlink(missing_ok=True)
     path.write_text(text)
 
     with open(log, "w") as output:
@@ -100,9 +105,12 @@ def run(folder, name, text, record_name):
     problems = [line.strip() for line in log.read_text(errors="replace").splitlines() if NGSPICE_ERROR.search(line)]
     if done.returncode or problems:
         raise MeasurementError(f"ngspice failed on {path} (exit {done.returncode}): {problems[0] if problems else 'no message'}; see {log}")
-    if not record.exists():
-        raise MeasurementError(f"ngspice ran {path} but wrote no {record_name}")
-    return record.rename(folder / f"{name}.txt")
+    for record in names:
+        if not (folder / record).exists():
+            raise MeasurementError(f"ngspice ran {path} but wrote no {record}")
+    if isinstance(record_name, str):
+        return (folder / record_name).rename(folder / f"{name}.txt")
+    return [(folder / record).rename(folder / f"{name}_{record}") for record in names]
 
 
 def simulate(folder, index, text):

@@ -260,16 +260,21 @@ def table(summaries):
         for stage, title in (("quad", "quad current"), ("tia", "TIA output"), ("load", "load")):
             rows.append((f"IM3 {title}, {label} (dBc)", lambda s, pick=pick, stage=stage: pick(s, lambda e: e[stage]["worst_dbc"])))
 
-    width = max(len(label) for label, _ in rows)
-    columns = [max(len(corner), 7) for corner in corners]
-    rule = "  ".join(["=" * width] + ["=" * column for column in columns])
-    lines = [rule, "  ".join([f"{'Figure':<{width}}"] + [f"{corner:<{column}}" for corner, column in zip(corners, columns)]), rule]
-    for label, value in rows:
-        cells = []
-        for corner, column in zip(corners, columns):
-            number = value(summaries[corner])
-            cells.append(f"{'' if number is None else f'{number:.1f}':<{column}}")
-        lines.append("  ".join([f"{label:<{width}}"] + cells).rstrip())
+    return rst_table(["Figure", *corners], [[label, *(value(summaries[corner]) for corner in corners)] for label, value in rows])
+
+
+def rst_table(headings, rows, digits=1):
+    """A simple reStructuredText table; numbers get `digits` decimals and None stays blank."""
+    def text(cell):
+        if cell is None:
+            return ""
+        return cell if isinstance(cell, str) else f"{cell:.{digits}f}"
+
+    cells = [[text(cell) for cell in row] for row in rows]
+    widths = [max([len(heading), 7 if index else 0] + [len(row[index]) for row in cells]) for index, heading in enumerate(headings)]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(f"{heading:<{width}}" for heading, width in zip(headings, widths)).rstrip(), rule]
+    lines += ["  ".join(f"{cell:<{width}}" for cell, width in zip(row, widths)).rstrip() for row in cells]
     lines.append(rule)
     return "\n".join(lines)
 
@@ -287,6 +292,12 @@ def record(folder, corners, document, heading):
         except (OSError, json.JSONDecodeError) as error:
             raise MeasurementError(f"{path} can't be read: {error}") from None
 
+    replace_table(document, heading, table(summaries))
+    return summaries
+
+
+def replace_table(document, heading, new_table):
+    """Put new_table in place of the first table under heading, or after its text."""
     text = Path(document).read_text()
     underline = "-" * len(heading)
     match = re.search(rf"^{re.escape(heading)}\n{underline}\n\n(.*?)(?=\n[^\n]+\n-+\n|\Z)", text, re.M | re.S)
@@ -294,13 +305,11 @@ def record(folder, corners, document, heading):
         raise MeasurementError(f"{document} has no section {heading!r}")
     body = match[1]
     tables = list(re.finditer(r"^(=+  )+=+\n.*?^(=+  )+=+\n.*?^(=+  )+=+$", body, re.M | re.S))
-    new_table = table(summaries)
     if tables:
         body = body[:tables[0].start()] + new_table + body[tables[0].end():]
     else:
         body = body.rstrip("\n") + "\n\n" + new_table + "\n"
     Path(document).write_text(text[:match.start(1)] + body + text[match.end(1):])
-    return summaries
 
 
 def main(argv=None):

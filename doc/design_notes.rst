@@ -988,3 +988,103 @@ TIA loop operating point at ff_3v0_85
     five benches converged at that crossing. On commit 95e9cb6 the output_match deck
     failed there instead. The cause has not been analysed and nothing has been tried yet.
     The item is open in signoff/pending.
+
+Behavioural model
+-----------------
+
+model/balix.va follows the signal through the blocks: the IF coupling network, the
+bias-offset pair in square law (k, VB, A0, with a smooth turn-on and mobility
+reduction) behind the level-shift followers' pole and zero, a tanh commutator scaled to
+the quad's conversion, the TIA and the followers as soft stages, the output resistance
+and a fitted LO feedthrough. Every parameter comes from a block run of the model bench
+at the same corner (balix_meas/README.md lists them). The figures below are from scratch
+runs of the bench at tt on the netlists of commit 998bf68 with the extracted core; the
+circuit was not changed.
+
+Model gain 6 dB high
+    The first model read +6.73 dB against +0.70 dB on transistors. The TIA block's test
+    source pushed its current into one collector and pulled it out of the other, which is
+    twice the difference current that the quad's two collectors carry. The block's
+    current is now defined as the difference current, half in each source. The model
+    then read +0.707 dB.
+
+Output resistance taken with the load on
+    The output impedance was first read from an AC injection with the 100 ohm load still
+    in place, which gave 21.5 ohm a side. With the load taken away it is 37.9 ohm a side
+    (28 ohm of rppd and the followers), which also fixes the follower gain that the model
+    derives from it.
+
+IM3 in the wrong stage
+    With each soft stage fitted to a rising 2.44 GHz tone alone (its gain against its
+    drive), the model read -47.4 dBc of IM3 at the load for 40 mV tones against -51.2 dBc
+    on transistors. A two-tone block run (0.5 mA per tone) showed why: the fit put the
+    IM3 in the followers (model -44.3 dBc at the load, transistors -47.8 dBc) and took it
+    out of the TIA (model -60.3 dBc, transistors -54.7 dBc). Compression alone can't tell
+    a stage's small-signal cubic from its clip, so each stage got a cubic term, and the
+    TIA block now runs two tones at two levels (0.15 and 0.30 V per tone at the TIA
+    output) beside the rising tone.
+
+Low-level IM3 left open by one two-tone level
+    With one two-tone level, two fits of the same records from different starting points
+    read -70.5 and -62.0 dBc at 20 mV in the whole circuit, because the level did not fix
+    how the products fall. Two levels fix the slope, the fit now starts from three points
+    and keeps the best, and 1 dB of IM3 weighs as much as 0.5 dB of compression. The
+    ramp's fundamental is read against the drive demodulated in the same windows, because
+    a rising peak biases each window's amplitude by its slope over 4 pi f (0.14 dB at
+    the first window).
+
+The model's floor
+    The im3 bench's fixed -90 dBm floor rejected every level pair of the model, whose
+    products rise on 3:1 only below about 14 mV. The model bench runs the 25 MHz tone
+    alone at each level and reads the upper product's frequency in that record, which
+    holds only the simulation's own error (about -115 dBm). OIP3 comes from the lowest
+    pair that rises at 3 +- 0.75 dB per dB with both products 10 dB above the highest
+    floor.
+
+Level-shift follower distortion
+    The held-collector core with 40 mV tones carries -70.5 dBc of upper IM3 in its
+    sideband current, where the model's pair, driven by a linear follower, gives about
+    -77 dBc. The followers M5 and M6 distort: their output carries -56.6 dBc against
+    -82.4 dBc at the gates, because their 0.4 mA sink slews the 40 pF of M3 and M4 gate at
+    large IF. The model keeps the followers linear. The core's IM3 is about 19 dB under
+    that of the whole circuit at the load (-51.2 dBc at 40 mV, tt), so the omission is
+    worth at most 0.9 dB there, and less where the products of the stages do not add in
+    phase.
+
+Agreement at ss_3v0_m40 and 40 mV
+    At 60 mV tones the model's upper IM3 lies within 0.45 dB of the im3 bench at all three
+    corners (``make model-check`` records the check). At 40 mV it lies within 0.4 dB at tt
+    and ff_3v6_85, but at ss_3v0_m40 it reads -49.1 dBc against -50.9 dBc on transistors
+    (scratch runs of the im3 bench and of the model at the same levels). The model's
+    stages match the TIA block's two-tone runs within 0.3 dB there, so the difference lies
+    in how the four in-band tones of the whole circuit meet the stages, which a memoryless
+    stage fitted to two tones can't follow exactly. The model errs on the high side of
+    IM3 there, and the cause has not been run down.
+
+Planted fault for the model
+    The planted fault must move a figure of the model, and im3_margin must catch it. We
+    read eight slips a designer could make with the model bench, each in a scratch copy of
+    the project. The first six rows used the fit as it stood before the last weighting
+    change, whose reading of the unchanged circuit at tt was 14.30 dB; the last two use the
+    present fit, whose reading at ss_3v0_m40 is 14.36 dB.
+
+    ============================================  ==========  ==========================
+    Slip                                          Corner      OIP3 - OP1dB (model)
+    ============================================  ==========  ==========================
+    replica mirror MQ0 with one unit, A0 lower    tt          14.52 dB
+    feedback resistors R3 and R4 twice as long    tt          14.63 dB
+    TIA pair Q1 and Q2 with one emitter           tt          15.21 dB
+    followers with two emitters                   tt          13.62 dB
+    TIA loads R1 and R2 1.5 times as long         tt          15.03 dB
+    TIA tail with 25 units                        tt          no figure: the fit stopped
+    follower sinks drawn as 20/4 um units         ss_3v0_m40  14.44 dB
+    followers with one emitter                    ss_3v0_m40  5.25 dB
+    ============================================  ==========  ==========================
+
+    A smaller A0 or more gain moves OIP3 and OP1dB together, because the followers set
+    both. Followers drawn with the npn13G2 symbol's default of one emitter run their
+    4.7 mA and the load peak in one emitter, past the card's high-injection knee, and
+    soften long before their sinks cut off, so OIP3 falls 13 dB while OP1dB falls 4 dB at
+    ss_3v0_m40. That slip is the planted fault (tests/faults/followers_single_emitter.patch).
+    With the TIA tail at a third, the TIA block's rising tone grew faster than linear and the
+    bench stopped, which signoff would count as a crash, not a catch.

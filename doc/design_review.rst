@@ -88,7 +88,9 @@ who checked numbers by hand and with short runs on the kit's models.
      - DR1's replica, and TIA current and loop gain at ss so that the followers clip
        first.
      - per-stage compression and IM3 from the block benches that set the model.
-     - not yet run
+     - run: the model bench prints each stage's OIP3 at the load and its share of the
+       compression at the IF level of OP1dB at every corner. At ss_3v0_m40 (S2 of the
+       datasheet) @@DR8@@
    * - DR9
      - The model takes the TIA as a clipped transimpedance and the followers as a gain,
        so a soft TIA at ss, -40 C (OP1dB -7 dBm, OIP3 +3 dBm) would leave the model's
@@ -97,8 +99,10 @@ who checked numbers by hand and with short runs on the kit's models.
      - The TIA and follower nonlinearity, as loaded, is fitted to large-signal
        transistor runs near 2.44 GHz at each corner, and the model's IM3 and OP1dB are
        checked against transistor transients.
-     - the model bench.
-     - not built yet
+     - the model bench; ``make model-check``, the model against the im3 bench at
+       60 mV tones at each corner.
+     - run: each soft stage is fitted to a rising 2.44 GHz tone and to two-tone runs at
+       two levels of the TIA and followers with the core attached. @@DR9@@
    * - DR10
      - One nbias line carried both the replica's tail bias and the sink bias. The tail
        moves from about 4 mA to 10 mA over the corners, so the follower and TIA currents
@@ -190,8 +194,8 @@ who checked numbers by hand and with short runs on the kit's models.
      - The core's cells are redrawn as wired circuits with the layout. balix_bias,
        balix_tia and balix_outbuf follow with the datasheet.
      - reading the schematics; their netlists compared before and after.
-     - done for balix_tca and balix_quad (netlists unchanged apart from order and
-       comments); the other three not yet
+     - done for all five cells; balix_bias, balix_tia and balix_outbuf were redrawn
+       with their netlists unchanged line for line
    * - DR19
      - The vlob and cascode-base followers Q5 and Q8 of balix_quad had their collectors
        on vcc with emitters near 0.78 and 0.645 of the quad collector level less a Vbe,
@@ -233,7 +237,8 @@ who checked numbers by hand and with short runs on the kit's models.
      - The IF pole near 64 MHz (50 ohm against the 50 pF gate) takes about 10 dB between
        10 and 200 MHz.
      - the stretch flatness row only, which gates nothing
-     - None. The gate area follows from the matching and the square-law L, and the
-       100 ohm source is fixed. The row will be printed as unmet.
+     - None needed. Conversion gain is referred to the IF voltage at ifp and ifn, so the
+       source's loss against the gate capacitance lies outside it, and the followers'
+       lag raises Gm with frequency instead.
      - the model's flatness sweep.
-     - not built
+     - run: @@DR23@@

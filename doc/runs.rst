@@ -4,9 +4,24 @@ Recorded runs
 The figures in "Extracted core" and "Crossings" have the drawn core extracted in place.
 Every other figure is from the schematic: the leaf cells netlisted by xschem, with
 junction areas and estimated wire loads, simulated in ngspice 45 with the IHP SG13G2
-models. No model exists yet.
-The runs were made on 2026-12-23. The core rework runs name their commit, and the
+models. The two model sections come from the behavioural model and its block runs.
+The runs before them were made on 2026-12-23. The core rework runs name their commit, and the
 sections after them were made on the source of commit e1bd755, the first circuit.
+
+Behavioural model (make model-check)
+------------------------------------
+
+``make model-check`` on commit @@COMMIT@@ ran the model bench at the three corners, with
+the extracted core in every block run. Each corner took about 8 minutes of one core
+(six ngspice runs side by side). The block figures are the transistors' own, the rest
+the model's.
+
+Model against transistors (make model-check)
+--------------------------------------------
+
+The same target ran the im3 bench with 60 mV tones per side, its OP1dB sweep included,
+at the three corners, and then the model at the same levels with the card of each
+corner. The upper product is the one that OIP3 is read from.
 
 Extracted core
 --------------

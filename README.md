@@ -22,30 +22,40 @@ OP1dB. A beta-multiplier bias generator with a TCA replica feeds every block.
 
 ## Results
 
-The schematic column is from the sign-off run of `.ci/run` on commit cd38169 and the core
-runs of commit 09e1798 (leaf cells netlisted by xschem, with junction areas and
-estimated wire loads), before the third cut of the TIA and followers. The extracted
-column is from `signoff run signoff/balix.toml` on commit 0b94881, which has that third
-cut, with the drawn core (balix_core, extracted by Magic through signoff, capacitance
-only, second layout) simulated in place of its schematic and the other blocks on the
-schematic. signoff labels those rows "met on the schematic" because the blocks around
-the core are schematics. The margin is the distance of the worst extracted corner from
-the limit.
+The transistor rows are from `signoff run signoff/balix.toml` on commit 0b94881, the
+circuit of this release, with the drawn core (balix_core, extracted by Magic through
+signoff, capacitance only) simulated in place of its schematic and the other blocks on
+the schematic. signoff labels them "met on the schematic" because the blocks around the
+core are schematics. The schematic column is from the sign-off run of commit cd38169,
+before the third cut of the TIA and followers. The model rows are from `make
+model-check` on commit @@COMMIT@@, whose model bench fits model/balix.va to block runs
+with the extracted core at each corner. The margin is the distance of the worst corner
+from the limit. doc/datasheet.rst gives the same figures as a datasheet, with its curves.
 
-| Row | Limit | Schematic tt / ss / ff | Extracted tt / ss / ff | Margin | Status |
-|---|---|---|---|---|---|
-| function, whole circuit from power-up | >= -3 dB | 1.31 / 4.42 / -1.79 dB | 0.66 / 3.23 / -2.37 dB | 0.63 dB | met |
-| conversion gain, 20 MHz IF | >= -3 dB | 1.34 / 4.40 / -1.93 dB | 0.70 / 3.25 / -2.32 dB | 0.68 dB | met |
-| compression at -12 dBm wanted | <= 1 dB | 0.03 / 0.02 / 0.05 dB | 0.03 / 0.01 / 0.05 dB | 0.95 dB | met |
-| LO leakage, worst of 16 samples at -22 dBm wanted, tt | >= 30 dB | 33.25 dB | 31.52 dB (sample 14) | 1.52 dB | met |
-| output return loss at 2.44 GHz | >= 10 dB | 12.8 / 11.4 / 13.3 dB | 16.24 / 17.16 / 15.32 dB | 5.32 dB | met |
-| highest npn13G2 Vce at 3.6 V | <= 1.5 V | 1.20 / 1.36 / 1.17 V | 1.22 / 1.39 / 1.17 V | 0.11 V | met |
-| supply power, tt | <= 90 mW | 88.4 mW | 88.8 mW | 1.2 mW | met |
-| TIA loop phase margin | >= 45 deg | 73.9 / 75.0 / 74.5 deg | 73.1 / 74.9 / 73.0 deg | 28.0 deg | met |
-| replica loop phase margin | >= 45 deg | 69.7 / 73.6 / 65.7 deg | 69.7 / 73.6 / 65.7 deg | 20.7 deg | met |
-| bias start-up, 10 ns ramp (1 ms ramp reads 0) | <= 10 us | 3.5 / 5.3 / 2.3 us | 3.5 / 5.3 / 2.3 us | 4.7 us | met |
-| OIP3 - OP1dB, transistors (im3 bench) | >= 14 dB | 12.3 / 12.7 / 11.8 dB (schematic core, commit 272d83f) | 14.17 / 15.56 / no figure (about 13.6) dB | 0.17 dB at tt | met at tt and ss on transistors, likely missed at ff; the row itself is judged on the model, not written |
-| model against transistors | <= 0.5 dB | | | | open, no model |
+| Row | Limit | Schematic tt / ss / ff | Extracted tt / ss / ff | Model tt / ss / ff | Margin | Status |
+|---|---|---|---|---|---|---|
+| function, whole circuit from power-up | >= -3 dB | 1.31 / 4.42 / -1.79 dB | 0.66 / 3.23 / -2.37 dB | | 0.63 dB | met |
+| conversion gain, 20 MHz IF | >= -3 dB | 1.34 / 4.40 / -1.93 dB | 0.70 / 3.25 / -2.32 dB | 0.69 / 3.21 / -2.31 dB | 0.68 dB | met |
+| compression at -12 dBm wanted | <= 1 dB | 0.03 / 0.02 / 0.05 dB | 0.03 / 0.01 / 0.05 dB | | 0.95 dB | met |
+| OIP3 - OP1dB, tones at 15 and 25 MHz | >= 14 dB | | 13.43 / none / 13.33 dB (40 and 60 mV tones) | 13.77 / 14.36 / 13.48 dB | -0.52 dB | missed at tt and ff, pending |
+| LO leakage, worst of 16 samples at -22 dBm wanted, tt | >= 30 dB | 33.25 dB | 31.52 dB (sample 14) | | 1.52 dB | met |
+| output return loss at 2.44 GHz | >= 10 dB | 12.8 / 11.4 / 13.3 dB | 16.24 / 17.16 / 15.32 dB | | 5.32 dB | met |
+| highest npn13G2 Vce at 3.6 V, 100 mV IF a side | <= 1.5 V | 1.20 / 1.36 / 1.17 V | 1.22 / 1.39 / 1.17 V | | 0.11 V | met at this drive |
+| supply power, tt | <= 90 mW | 88.4 mW | 88.8 mW | | 1.2 mW | met |
+| TIA loop phase margin | >= 45 deg | 73.9 / 75.0 / 74.5 deg | 73.1 / 74.9 / 73.0 deg | | 28.0 deg | met |
+| replica loop phase margin | >= 45 deg | 69.7 / 73.6 / 65.7 deg | 69.7 / 73.6 / 65.7 deg | | 20.7 deg | met |
+| bias start-up, 10 ns ramp (1 ms ramp reads 0) | <= 10 us | 3.5 / 5.3 / 2.3 us | 3.5 / 5.3 / 2.3 us | | 4.7 us | met |
+| model gain against the transistors, 20 MHz | <= 0.5 dB | | | 0.004 / 0.036 / 0.013 dB | 0.46 dB | met |
+| OIP3 - OP1dB, stretch | >= 18 dB | | | 13.77 / 14.36 / 13.48 dB | | printed |
+| gain flatness 10 to 200 MHz, stretch | <= 1 dB | | | 1.02 / 1.30 / 0.84 dB | | printed |
+
+The transistor OIP3 - OP1dB comes from scratch runs of the im3 bench on the netlists of
+commit 998bf68 (the same circuit) with tones of 40 and 60 mV. At ss_3v0_m40 those two
+levels rise at 4.3 dB per dB, so they give no 3:1 reading. The model reads OIP3 from
+10 and 14 mV tones, where its products rise on the 3:1 slope, and agrees with the im3
+bench within 0.45 dB of IM3 at 60 mV tones and 0.42 dB of OP1dB at every corner
+(doc/runs.rst). The breakdown row holds at the bench's 100 mV of IF per side; driven
+harder, the TIA pair passes 1.5 V at ss_3v0_m40, and no maximum IF is stated yet.
 
 The drawn core passes DRC in the kit's deck and LVS, and `signoff run
 signoff/balix_core.toml` ends SIGNOFF PASS with its core_conversion_gain row and the
@@ -55,13 +65,10 @@ layout costs 0.45, 0.32 and 0.53 dB of conversion gain at tt, ss_3v0_m40 and
 ff_3v6_85. In the extracted core self-heating is off in the npn13G2, because with it on
 the operating point fails in most mismatch samples (design notes). The crossings ran on
 commit 0b94881 and met every row they measured; the TIA loop's operating point did not
-converge at ff_3v0_85 (signoff/pending).
+converge at ff_3v0_85 (signoff/pending). The main configuration carries two planted
+circuit faults: a start-up pull-down on the wrong node, caught by bias_startup, and
+output followers drawn with one emitter, caught by im3_margin through the model.
 Everything that is not met or not built yet is listed in `signoff/pending`.
-
-`make im3` runs the two-tone IM3 and OP1dB bench on transistors at the three corners (two
-at a time, about 40 minutes) and writes its table into `doc/runs.rst`. The extracted
-figures above at tt and ss_3v0_m40 are from scratch runs of the same bench on the
-netlists of commit 0b94881 with tones of 20 and 40 mV.
 
 ## Setting up and running
 
@@ -82,10 +89,15 @@ and `make dr3` (LO leakage with mismatch off, then with a planted input offset i
 of the project). `make gds` draws the core in Magic into `build/gds/balix_core.gds`, `make pex`
 extracts it through signoff into the netlist that both configurations simulate, `make
 layout-png` redraws `doc/balix_core_layout.png`, and `make crossings` runs the shortest
-benches once at the crossings of `tools/crossings.toml`.
+benches once at the crossings of `tools/crossings.toml`. `make model` compiles
+`model/balix.va` into `build/model/balix.osdi`, `make model-check` runs the model bench
+and the im3 bench with 60 mV tones at the three corners side by side (about 40 minutes)
+and writes their comparison into `doc/runs.rst`, and `make curves` then draws the
+datasheet's curves into `doc/`.
 
-The project needs these tools, which the machine image provides: ngspice, xschem, the IHP
-SG13G2 PDK under `$PDK_ROOT`, Python 3 with venv, and `signoff`. `signoff` is the
+The project needs these tools, which the machine image provides: ngspice, xschem,
+OpenVAF, Magic, KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with venv, and
+`signoff`. `signoff` is the
 project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`. The Python
 packages (numpy, scipy, scikit-rf, matplotlib, pytest) are installed from PyPI into
@@ -112,7 +124,7 @@ are plain ngspice decks in `benches/`, and the measurements are the Python packa
 
 ## Simulation notes
 
-- Every npn13G2 is simulated with self-heating on. Some benches reach their operating
+- Every npn13G2 outside the extracted core is simulated with self-heating on. Some benches reach their operating
   point only through ngspice's transient fallback at some corner, which signoff notes.
   Each bench checks that the quad's vlob is biased.
 - The simulator options carry `rshunt=1e10`, without which the whole circuit's operating
@@ -124,6 +136,7 @@ are plain ngspice decks in `benches/`, and the measurements are the Python packa
 
 ## Documents
 
+- `doc/datasheet.rst`: the datasheet, with its curves
 - `doc/design_review.rst`: the review findings and the runs that cover them
 - `doc/design_notes.rst`: design failures met, with cause and fix
 - `doc/runs.rst`: the results of the make targets and the CPU time of each bench

@@ -100,9 +100,37 @@ OIP3 is P + (P - Pim3)/2 of the upper product at the load, averaged over the low
 
 Each run also leaves im3.json in its folder, and `python -m balix_meas.im3 record FOLDER doc/runs.rst` writes the table of every CORNER/im3.json under FOLDER into the section "Two-tone linearity (make im3)", replacing the table that is there. A corner with no summary is left blank.
 
+## Behavioural model
+
+`python -m balix_meas.model` is the model bench, a command bench like the compression search. At each corner it runs the blocks on transistors, fits the parameters of model/balix.va to them (balix_meas.fit), writes them into model_card.spice in the run folder, and then runs the model (benches/model_run.sp) for the records that the transistors cannot carry. It keeps every deck, log and record of the run, and model.json with the parameters, the block figures and every sweep.
+
+| Block run | Body | What it sets |
+|---|---|---|
+| DC sweep of the pair, gates about vifcm, drains held at 0.645 of the quad collector level | model_tca.sp | k, vb, a0, delta, theta from the differential drain current within ±1.2 V; gf, the slope of the shifted-gate difference at rest |
+| AC of the whole circuit at its operating point | model_ac.sp | cc, cg, rb, rg from the gate over the source EMF (1 MHz to 1 GHz); tauf, tauz from the shifted gates over the gates (1 to 300 MHz); taut from the TIA output per difference current (2 to 8 GHz); the small-signal gains of the TIA and followers at 2.44 GHz; rout from the output impedance with the load taken away |
+| The core with its collectors held at vdd - 0.5 V, 10 mV of IF at 20 MHz, LO on | model_quad.sp | vsw from the third LO harmonic of the sideband current over the first, alpha from the sideband current over the model's own Gm at 20 MHz |
+| The whole circuit with a test current between the quad collectors, LO on | model_tia.sp | gft from the LO alone; two tones at 2.44 and 2.48 GHz at two levels; one 2.44 GHz tone whose peak rises linearly; the soft stages of the TIA (gt, at, yt, ct) and of the followers (go, ao, yo, co); vocm and idd |
+| The whole circuit, 10 mV of IF at 20 MHz | compression_body.sp | the transistor gain that the model is held to |
+
+Each soft stage's output y solves g x = y + a atanh(y / Y) + c y³. The small-signal gain g / (1 + a / Y) is the AC run's, and a, Y and c are fitted to the rising tone (by its fundamental, one window of 12 periods at a time) and to the upper product of the two-tone levels, 1 dB of IM3 weighing as much as 0.5 dB of compression. The cubic is held above the value that would let the stage's slope fall under a tenth of its small-signal slope.
+
+The model runs are the conversion gain (10 mV at 20 MHz, the conversion bench's record), OP1dB (a 20 MHz tone from 10 mV, then from 40 mV up in 1 dB steps until the gain has fallen by 1 dB), two tones at 15 and 25 MHz of 5 to 56 mV each with a 25 MHz tone alone at each level for the floor, the gain at every 10 MHz from 10 to 200 MHz (100 ns windows), and each stage alone with the soft terms of the others removed.
+
+| Figure | Meaning |
+|---|---|
+| gain_error_db | \|model gain - transistor gain\| at 20 MHz, never negative; model_gain_db and transistor_gain_db beside it |
+| oip3_minus_op1db_db, oip3_dbm, op1db_dbm | OIP3 from the upper product at the lowest pair of levels that rise at 3 ± 0.75 dB per dB with both products 10 dB above the highest floor of the sweep (im3_floor_dbm), with oip3_level_mv the lower level of that pair |
+| flatness_db | highest less lowest gain from 10 to 200 MHz |
+| im3_NNmv_dbc | the worse product at each two-tone level (NpN for fractions of a mV) |
+| tca_oip3_dbm, tia_oip3_dbm, followers_oip3_dbm | OIP3 at the load with only that stage's soft terms left, from 20 mV tones |
+| tca_compression_db, tia_compression_db, followers_compression_db | the gain lost by that stage alone at the IF level of OP1dB |
+| tia_block_im3_N_dbc, load_block_im3_N_dbc | the block's two-tone IM3 at the TIA output and at the load for its two levels |
+
+`python -m balix_meas.model check MODEL_FOLDER IM3_FOLDER doc/runs.rst` reruns the model at the levels of the im3 bench's records with the card of each corner and writes the table of both into the section "Model against transistors (make model-check)".
+
 ## Plots
 
-`python -m balix_meas.plot spectrum FOLDER OUT.png` draws the spectrum of v(rfp) - v(rfn) in FOLDER/function.txt (or in a record named directly) over the same 50 ns window, in dBm into 100 ohm, with the wanted, image and LO levels marked.
+`python -m balix_meas.plot spectrum FOLDER OUT.png` draws the spectrum of v(rfp) - v(rfn) in FOLDER/function.txt (or in a record named directly) over the same 50 ns window, in dBm into 100 ohm, with the wanted, image and LO levels marked. `linearity MODEL_FOLDER IM3_FOLDER OUT.png [--corner tt]`, `if-response MODEL_FOLDER OUT.png` and `match FOLDER OUT.png` draw the model's output power and IM3 against IF level with the transistor points of one corner, the model's conversion gain against IF frequency, and \|Sdd22\| of the output_match records against frequency.
 
 ## Tests
 
