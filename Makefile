@@ -105,7 +105,7 @@ model-check: all
 	signoff sim $(CONFIG) im3 --corner $(subst $(eval) ,$(comma),$(CORNERS)) -j 3 -D im3_levels=$(CHECK_LEVEL) --out $(CHECK_OUT) \
 	    > build/im3_check.log 2>&1; wait
 	$(PY) -m balix_meas.model record $(MODEL_OUT)/spec/model doc/runs.rst
-	SPICE_USERINIT_DIR=$(MODEL_OUT)/spice $(PY) -m balix_meas.model check $(MODEL_OUT)/spec/model $(CHECK_OUT)/spec/im3 doc/runs.rst
+	SPICE_USERINIT_DIR=$(CURDIR)/$(MODEL_OUT)/spice $(PY) -m balix_meas.model check $(MODEL_OUT)/spec/model $(CHECK_OUT)/spec/im3 doc/runs.rst
 
 # Datasheet curves from the model-check runs and an output match run at the three corners;
 # make model-check must have run first.

@@ -422,7 +422,7 @@ def check(model_folder, im3_folder, corners, root):
     """
     rows = {}
     for corner in corners:
-        folder = Path(model_folder) / corner
+        folder = (Path(model_folder) / corner).resolve()
         try:
             transistor = json.loads((Path(im3_folder) / corner / im3.SUMMARY).read_text())
             fitted = json.loads((folder / SUMMARY).read_text())

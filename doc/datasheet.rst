@@ -63,38 +63,41 @@ whether a figure comes from the transistors with the drawn core extracted (extra
 from the behavioural model (model), and which run made it:
 
 - S1: ``signoff run signoff/balix.toml`` on commit 0b94881, the circuit of this release.
-- S2: ``make model-check`` on commit @@COMMIT@@: the model bench and the im3 bench with
+- S2: ``make model-check`` on commit 9dcfc98: the model bench and the im3 bench with
   60 mV tones at each corner, recorded in doc/runs.rst.
 - S3: scratch runs of the im3 bench on commit 998bf68 (tones of 40 and 60 mV per side).
 
 Conversion gain is the wanted sideband on the load over the differential IF voltage at
 ifp and ifn.
 
-=====================================  ================================  ========  ========  ========  ====  ===============
-Parameter                              Conditions                        Min       Typ       Max       Unit  Source
-=====================================  ================================  ========  ========  ========  ====  ===============
-conversion gain                        20 MHz IF, 10 mV peak             -2.32     0.70      3.25      dB    extracted, S1
-conversion gain from power-up          supply ramp, then 50 mV IF        -2.37     0.66      3.23      dB    extracted, S1
-gain change                            IF for -12 dBm wanted             0.01      0.03      0.05      dB    extracted, S1
-output 1 dB compression (OP1dB)        20 MHz IF                         @@       @@       @@       dBm   model, S2
-OP1dB                                  20 MHz IF                         @@       @@       @@       dBm   extracted, S2
-OIP3                                   tones at 15 and 25 MHz            @@       @@       @@       dBm   model, S2
-OIP3 - OP1dB                           lowest levels on the 3:1 slope    @@       @@       @@       dB    model, S2
-OIP3 - OP1dB                           from 40 and 60 mV tones           13.33     13.43     none      dB    extracted, S3
-upper IM3                              60 mV tones per side              @@       @@       @@       dBc   extracted, S2
-LO leakage below the wanted sideband   -22 dBm wanted, 16 samples, tt    31.52                         dB    extracted, S1
-output return loss                     2.44 GHz, 100 ohm                 15.32     16.24     17.16     dB    extracted, S1
-highest npn13G2 Vce                    3.6 V, 100 mV IF per side         1.17      1.22      1.39      V     extracted, S1
-supply power                           tt                                          88.8                mW    extracted, S1
-TIA loop phase margin                  lower of differential and CM      73.0      73.1      74.9      deg   extracted, S1
-replica loop phase margin                                                65.7      69.7      73.6      deg   extracted, S1
-bias start-up                          10 ns supply ramp                 2.3       3.5       5.3       us    extracted, S1
-gain flatness                          10 to 200 MHz IF                  @@       @@       @@       dB    model, S2
-model gain against transistors         20 MHz IF                         @@       @@       @@       dB    model, S2
-=====================================  ================================  ========  ========  ========  ====  ===============
+====================================  ==============================  ======  ======  ======  =====  =============
+Parameter                             Conditions                      Min     Typ     Max     Unit   Source
+====================================  ==============================  ======  ======  ======  =====  =============
+conversion gain                       20 MHz IF, 10 mV peak           -2.32   0.70    3.25    dB     extracted, S1
+conversion gain from power-up         supply ramp, then 50 mV IF      -2.37   0.66    3.23    dB     extracted, S1
+gain change                           IF for -12 dBm wanted           0.01    0.03    0.05    dB     extracted, S1
+output 1 dB compression (OP1dB)       20 MHz IF                       -3.70   -2.60   -1.24   dBm    model, S2
+OP1dB                                 20 MHz IF                       -3.99   -3.02   -1.77   dBm    extracted, S2
+OIP3                                  tones at 15 and 25 MHz          9.77    11.16   13.12   dBm    model, S2
+OIP3 - OP1dB                          lowest levels on the 3:1 slope  13.48   13.77   14.36   dB     model, S2
+OIP3 - OP1dB                          from 40 and 60 mV tones         13.33   13.43           dB     extracted, S3
+upper IM3                             60 mV tones per side            -46.33  -42.34  -39.12  dBc    extracted, S2
+upper IM3                             60 mV tones per side            -45.96  -41.90  -39.45  dBc    model, S2
+LO leakage below the wanted sideband  -22 dBm wanted, 16 samples, tt  31.52                   dB     extracted, S1
+output return loss                    2.44 GHz, 100 ohm               15.32   16.24   17.16   dB     extracted, S1
+highest npn13G2 Vce                   3.6 V, 100 mV IF per side       1.17    1.22    1.39    V      extracted, S1
+supply power                          tt                                      88.8            mW     extracted, S1
+TIA loop phase margin                 lower of differential and CM    73.0    73.1    74.9    deg    extracted, S1
+replica loop phase margin                                             65.7    69.7    73.6    deg    extracted, S1
+bias start-up                         10 ns supply ramp               2.3     3.5     5.3     us     extracted, S1
+gain flatness                         10 to 200 MHz IF                0.84    1.02    1.30    dB     model, S2
+model gain against transistors        20 MHz IF                       0.004   0.004   0.036   dB     model, S2
+====================================  ==============================  ======  ======  ======  =====  =============
 
 OIP3 - OP1dB on transistors from 40 and 60 mV tones has no ss_3v0_m40 figure, because
-there the products rise at 4.3 dB per dB, off the 3:1 slope. The IM3 at the lowest
+there the products rise at 4.3 dB per dB, off the 3:1 slope, so its maximum is left
+blank. The LO leakage is the worst of the 16 samples at tt, and supply power is stated
+at tt alone. The IM3 at the lowest
 levels lies under the simulator's numerical floor on transistors, which is why the
 main figure is read on the model. With a 1 ms supply ramp the bias has settled before
 the ramp ends, and start-up reads 0 us.
@@ -105,8 +108,8 @@ Limits met and missed
 Every transistor row of the specification is met at the three corners with the core
 extracted (S1). The model meets its agreement with the transistors within 0.5 dB at
 every corner (S2). OIP3 - OP1dB, which the specification asks to be at least 14 dB on
-the model, reads @@ at tt, @@ at ss_3v0_m40 and @@ at ff_3v6_85, so it is missed at
-@@. The stretch rows (18 dB of OIP3 - OP1dB and 1 dB of flatness) are printed and gate
+the model, reads 13.77 dB at tt, 14.36 dB at ss_3v0_m40 and 13.48 dB at ff_3v6_85, so
+it is missed at tt and ff_3v6_85 and stays open. The stretch rows (18 dB of OIP3 - OP1dB and 1 dB of flatness) are printed and gate
 nothing.
 
 Not characterised
@@ -126,8 +129,9 @@ Curves
 ------
 
 The curves are drawn by ``make curves`` from the runs of ``make model-check`` (S2) and an
-``output_match`` run at the three corners on the same commit. ``make lo-leakage`` draws
-the leakage histogram and ``make layout-png`` the layout.
+``output_match`` run at the three corners on the same source. ``make lo-leakage`` drew
+the leakage histogram from its 16 samples on that source too (worst 31.52 dB, sample
+14, as in S1), and ``make layout-png`` draws the layout.
 
 .. figure:: linearity.png
 
@@ -167,7 +171,7 @@ Model part            Behaviour
 ====================  ===========================================================
 IF coupling           series coupling capacitor, gate capacitance with its series
                       resistance, bias resistor to AC ground
-transconductor        square law with a smooth turn-on and mobility reduction; M1
+transconductor        square law with a smooth turn-on and mobility reduction, M1
                       and M2 at overdrive a0 + vb, M3 and M4 at a0 behind the
                       followers' gain, pole and zero
 quad                  sideband current alpha tanh(vLO / vsw) times the pair's current,

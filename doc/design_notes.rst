@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each failure met while building BALIX, with its cause and the fix. Figures name the run
-that showed them. All are schematic simulations.
+that showed them. The sections on the drawn core and on the behavioural model say where
+the extracted core was in place, and the others are schematic simulations.
 
 Core after the first circuit
 ----------------------------
@@ -358,19 +359,19 @@ Where the IM3 came from
     um at 1.2 V (a device run), beside the 0.2 pF of the specification's load.
 
 Attempts at OIP3 - OP1dB, third cut
-    ==================================================================  =====  =====  ==========
-    Circuit                                                             OIP3   OP1dB  Difference
-    ==================================================================  =====  =====  ==========
-    024c9f8 as it stands                                                +9.75  -2.29  12.04
-    A0 lowered by the replica ratio (MQ0 3 units against 54)            +9.71  -2.29  12.00
-    A0 lowered further (MQ0 2 units against 54)                         +9.66  -2.28  11.94
-    PMOS source capacitance kept off tin (scratch only, 1 uH with 2k)   +10.76 -2.05  12.81
-    followers at 0.8 of their current                                   +8.65  -3.80  12.46
-    TIA tail 75 units with the loads scaled to keep a 1.0 V drop        +10.65 -2.14  12.79
-    TIA tail 75 units, 333 ohm loads kept, followers at 0.8             +10.14 -3.81  13.95
-    as above, sink capacitance kept off the emitters (scratch only)     +10.95 -3.49  14.44
-    as the seventh row with the 28 ohm rppd series resistors            +10.15 -3.80  13.95
-    ==================================================================  =====  =====  ==========
+    ==================================================================  ======  =====  ==========
+    Circuit                                                             OIP3    OP1dB  Difference
+    ==================================================================  ======  =====  ==========
+    024c9f8 as it stands                                                +9.75   -2.29  12.04
+    A0 lowered by the replica ratio (MQ0 3 units against 54)            +9.71   -2.29  12.00
+    A0 lowered further (MQ0 2 units against 54)                         +9.66   -2.28  11.94
+    PMOS source capacitance kept off tin (scratch only, 1 uH with 2k)   +10.76  -2.05  12.81
+    followers at 0.8 of their current                                   +8.65   -3.80  12.46
+    TIA tail 75 units with the loads scaled to keep a 1.0 V drop        +10.65  -2.14  12.79
+    TIA tail 75 units, 333 ohm loads kept, followers at 0.8             +10.14  -3.81  13.95
+    as above, sink capacitance kept off the emitters (scratch only)     +10.95  -3.49  14.44
+    as the seventh row with the 28 ohm rppd series resistors            +10.15  -3.80  13.95
+    ==================================================================  ======  =====  ==========
 
     The transconductor does not set OP1dB: with its grounded sources its Gm falls slowly
     past 2A0, and lowering A0 moved nothing. The followers do when their current is
@@ -998,7 +999,7 @@ reduction) behind the level-shift followers' pole and zero, a tanh commutator sc
 the quad's conversion, the TIA and the followers as soft stages, the output resistance
 and a fitted LO feedthrough. Every parameter comes from a block run of the model bench
 at the same corner (balix_meas/README.md lists them). The figures below are from scratch
-runs of the bench at tt on the netlists of commit 998bf68 with the extracted core; the
+runs of the bench at tt on the netlists of commit 998bf68 with the extracted core, and the
 circuit was not changed.
 
 Model gain 6 dB high
@@ -1052,7 +1053,7 @@ Level-shift follower distortion
     phase.
 
 Agreement at ss_3v0_m40 and 40 mV
-    At 60 mV tones the model's upper IM3 lies within 0.45 dB of the im3 bench at all three
+    At 60 mV tones the model's upper IM3 lies within 0.43 dB of the im3 bench at all three
     corners (``make model-check`` records the check). At 40 mV it lies within 0.4 dB at tt
     and ff_3v6_85, but at ss_3v0_m40 it reads -49.1 dBc against -50.9 dBc on transistors
     (scratch runs of the im3 bench and of the model at the same levels). The model's
@@ -1065,7 +1066,7 @@ Planted fault for the model
     The planted fault must move a figure of the model, and im3_margin must catch it. We
     read eight slips a designer could make with the model bench, each in a scratch copy of
     the project. The first six rows used the fit as it stood before the last weighting
-    change, whose reading of the unchanged circuit at tt was 14.30 dB; the last two use the
+    change, whose reading of the unchanged circuit at tt was 14.30 dB. The last two use the
     present fit, whose reading at ss_3v0_m40 is 14.36 dB.
 
     ============================================  ==========  ==========================

@@ -89,8 +89,12 @@ who checked numbers by hand and with short runs on the kit's models.
        first.
      - per-stage compression and IM3 from the block benches that set the model.
      - run: the model bench prints each stage's OIP3 at the load and its share of the
-       compression at the IF level of OP1dB at every corner. At ss_3v0_m40 (S2 of the
-       datasheet) @@DR8@@
+       compression at the IF level of OP1dB at every corner. At ss_3v0_m40 (``make
+       model-check`` on commit 9dcfc98) the transconductor alone gives +27.4 dBm of
+       OIP3 at the load, the TIA +15.6 dBm and the followers +16.0 dBm, and of the 1 dB
+       at OP1dB the followers take 0.89 dB, the TIA 0.30 dB and the transconductor
+       0.01 dB, so the followers compress first. The TIA and followers miss +15 dBm at tt
+       (+14.1 and +13.9 dBm) and ff_3v6_85 (+12.8 and +12.0 dBm)
    * - DR9
      - The model takes the TIA as a clipped transimpedance and the followers as a gain,
        so a soft TIA at ss, -40 C (OP1dB -7 dBm, OIP3 +3 dBm) would leave the model's
@@ -99,10 +103,14 @@ who checked numbers by hand and with short runs on the kit's models.
      - The TIA and follower nonlinearity, as loaded, is fitted to large-signal
        transistor runs near 2.44 GHz at each corner, and the model's IM3 and OP1dB are
        checked against transistor transients.
-     - the model bench; ``make model-check``, the model against the im3 bench at
+     - the model bench, and ``make model-check``, the model against the im3 bench at
        60 mV tones at each corner.
      - run: each soft stage is fitted to a rising 2.44 GHz tone and to two-tone runs at
-       two levels of the TIA and followers with the core attached. @@DR9@@
+       two levels of the TIA and followers with the core attached. ``make model-check``
+       on commit 9dcfc98: at 60 mV tones the model's upper IM3 is within 0.43 dB and its
+       OP1dB within 0.53 dB of the transistors at every corner. Scratch runs at 40 mV
+       agree within 0.4 dB at tt and ff_3v6_85, but the model reads 1.8 dB more IM3 at
+       ss_3v0_m40 (design notes)
    * - DR10
      - One nbias line carried both the replica's tail bias and the sink bias. The tail
        moves from about 4 mA to 10 mA over the corners, so the follower and TIA currents
@@ -194,7 +202,7 @@ who checked numbers by hand and with short runs on the kit's models.
      - The core's cells are redrawn as wired circuits with the layout. balix_bias,
        balix_tia and balix_outbuf follow with the datasheet.
      - reading the schematics; their netlists compared before and after.
-     - done for all five cells; balix_bias, balix_tia and balix_outbuf were redrawn
+     - done for all five cells. balix_bias, balix_tia and balix_outbuf were redrawn
        with their netlists unchanged line for line
    * - DR19
      - The vlob and cascode-base followers Q5 and Q8 of balix_quad had their collectors
@@ -241,4 +249,5 @@ who checked numbers by hand and with short runs on the kit's models.
        source's loss against the gate capacitance lies outside it, and the followers'
        lag raises Gm with frequency instead.
      - the model's flatness sweep.
-     - run: @@DR23@@
+     - run: 1.02, 1.30 and 0.84 dB at tt, ss_3v0_m40 and ff_3v6_85 (model, ``make
+       model-check`` on commit 9dcfc98)

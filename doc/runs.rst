@@ -1,20 +1,54 @@
 Recorded runs
 =============
 
-The figures in "Extracted core" and "Crossings" have the drawn core extracted in place.
-Every other figure is from the schematic: the leaf cells netlisted by xschem, with
-junction areas and estimated wire loads, simulated in ngspice 45 with the IHP SG13G2
-models. The two model sections come from the behavioural model and its block runs.
-The runs before them were made on 2026-12-23. The core rework runs name their commit, and the
+The figures in the two model sections, "Extracted core" and "Crossings" have the drawn
+core extracted in place, and the model sections also hold figures of the behavioural
+model, which their tables name. Every other figure is from the schematic: the leaf
+cells netlisted by xschem, with junction areas and estimated wire loads, simulated in
+ngspice 45 with the IHP SG13G2 models. The model runs were made on 2026-12-24 and the
+runs after them on 2026-12-23. The core rework runs name their commit, and the
 sections after them were made on the source of commit e1bd755, the first circuit.
 
 Behavioural model (make model-check)
 ------------------------------------
 
-``make model-check`` on commit @@COMMIT@@ ran the model bench at the three corners, with
+``make model-check`` on commit 9dcfc98 ran the model bench at the three corners, with
 the extracted core in every block run. Each corner took about 8 minutes of one core
 (six ngspice runs side by side). The block figures are the transistors' own, the rest
-the model's.
+the model's. The target's last step stopped on two relative paths (the run folder and
+ngspice's start-up folder), which the next commit makes absolute. The two tables below
+were then written by the same commands by hand, from the records of that run.
+
+=======================================  ========  ==========  =========
+Figure                                   tt        ss_3v0_m40  ff_3v6_85
+=======================================  ========  ==========  =========
+transistor gain, 20 MHz (dB)             0.695     3.246       -2.319
+model gain, 20 MHz (dB)                  0.691     3.210       -2.306
+gain error (dB)                          0.004     0.036       0.013
+OP1dB (dBm)                              -2.604    -1.244      -3.703
+OIP3 (dBm)                               11.162    13.119      9.774
+OIP3 - OP1dB (dB)                        13.766    14.363      13.477
+IM3 slope (dB/dB)                        2.968     3.175       3.011
+lower level of the OIP3 pair (mV)        10.000    10.000      10.000
+highest floor (dBm)                      -116.903  -114.681    -121.707
+IM3 at 20 mV (dBc)                       -64.172   -62.416     -67.022
+IM3 at 40 mV (dBc)                       -50.976   -49.063     -54.141
+flatness, 10 to 200 MHz (dB)             1.022     1.302       0.840
+gain at 10 MHz (dB)                      0.565     2.989       -2.367
+gain at 200 MHz (dB)                     1.587     4.290       -1.527
+TCA alone, OIP3 (dBm)                    23.555    27.440      21.211
+TIA alone, OIP3 (dBm)                    14.097    15.583      12.752
+followers alone, OIP3 (dBm)              13.874    15.992      12.016
+TCA share of compression at OP1dB (dB)   0.018     0.010       0.036
+TIA share (dB)                           0.323     0.297       0.321
+followers share (dB)                     0.845     0.885       0.835
+block: TIA IM3, 0.15 V tones (dBc)       -66.753   -69.774     -63.666
+block: TIA IM3, 0.30 V tones (dBc)       -52.982   -56.991     -50.096
+block: load IM3, 0.15 V tones (dBc)      -60.016   -63.910     -56.186
+block: load IM3, 0.30 V tones (dBc)      -45.971   -50.764     -41.835
+block: transimpedance at 2.44 GHz (ohm)  558.927   497.362     566.399
+block: quad transconductance (mS)        4.408     6.599       3.115
+=======================================  ========  ==========  =========
 
 Model against transistors (make model-check)
 --------------------------------------------
@@ -22,6 +56,20 @@ Model against transistors (make model-check)
 The same target ran the im3 bench with 60 mV tones per side, its OP1dB sweep included,
 at the three corners, and then the model at the same levels with the card of each
 corner. The upper product is the one that OIP3 is read from.
+
+==========  ======================  ===========  =======  ==========
+Corner      Figure                  Transistors  Model    Difference
+==========  ======================  ===========  =======  ==========
+tt          OP1dB (dBm)             -3.02        -2.60    0.42
+tt          60 mV, tone (dBm)       -11.26       -11.57   -0.30
+tt          60 mV, upper IM3 (dBc)  -42.34       -41.90   0.43
+ss_3v0_m40  OP1dB (dBm)             -1.77        -1.24    0.53
+ss_3v0_m40  60 mV, tone (dBm)       -8.85        -9.05    -0.20
+ss_3v0_m40  60 mV, upper IM3 (dBc)  -39.12       -39.45   -0.33
+ff_3v6_85   OP1dB (dBm)             -3.99        -3.70    0.29
+ff_3v6_85   60 mV, tone (dBm)       -14.08       -14.53   -0.45
+ff_3v6_85   60 mV, upper IM3 (dBc)  -46.33       -45.96   0.37
+==========  ======================  ===========  =======  ==========
 
 Extracted core
 --------------

@@ -30,7 +30,7 @@ module balix(vcc, gnd, ifp, ifn, lop, lon, rfp, rfn);
     // QUAD AND LO
     parameter real rlo = 50 from (0:inf);      // LO port resistance a side
     parameter real vsw = 0.1 from (0:inf);     // switching width of the LO at the port
-    parameter real alpha = 1;                  // current gain of cascode and quad
+    parameter real alpha = 1;                  // scales the commutated current to the quad's conversion
     parameter real gft = 0;                    // LO feedthrough into the TIA input
 
     // TIA

@@ -36,7 +36,7 @@ def plot(figures, path):
     axes.set_xlabel("LO rejection below the -22 dBm wanted sideband (dB)")
     axes.set_ylabel("samples")
     axes.yaxis.set_major_locator(MaxNLocator(integer=True))
-    axes.set_title(f"LO leakage, {len(values)} mismatch samples at tt (schematic)", fontsize=9)
+    axes.set_title(f"LO leakage, {len(values)} mismatch samples at tt (extracted core)", fontsize=9)
     axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(path, dpi=100)

@@ -28,7 +28,7 @@ signoff, capacitance only) simulated in place of its schematic and the other blo
 the schematic. signoff labels them "met on the schematic" because the blocks around the
 core are schematics. The schematic column is from the sign-off run of commit cd38169,
 before the third cut of the TIA and followers. The model rows are from `make
-model-check` on commit @@COMMIT@@, whose model bench fits model/balix.va to block runs
+model-check` on commit 9dcfc98, whose model bench fits model/balix.va to block runs
 with the extracted core at each corner. The margin is the distance of the worst corner
 from the limit. doc/datasheet.rst gives the same figures as a datasheet, with its curves.
 
@@ -53,8 +53,8 @@ The transistor OIP3 - OP1dB comes from scratch runs of the im3 bench on the netl
 commit 998bf68 (the same circuit) with tones of 40 and 60 mV. At ss_3v0_m40 those two
 levels rise at 4.3 dB per dB, so they give no 3:1 reading. The model reads OIP3 from
 10 and 14 mV tones, where its products rise on the 3:1 slope, and agrees with the im3
-bench within 0.45 dB of IM3 at 60 mV tones and 0.42 dB of OP1dB at every corner
-(doc/runs.rst). The breakdown row holds at the bench's 100 mV of IF per side; driven
+bench within 0.43 dB of IM3 at 60 mV tones and 0.53 dB of OP1dB at every corner
+(doc/runs.rst). The breakdown row holds at the bench's 100 mV of IF per side. Driven
 harder, the TIA pair passes 1.5 V at ss_3v0_m40, and no maximum IF is stated yet.
 
 The drawn core passes DRC in the kit's deck and LVS, and `signoff run

@@ -106,10 +106,10 @@ Each run also leaves im3.json in its folder, and `python -m balix_meas.im3 recor
 
 | Block run | Body | What it sets |
 |---|---|---|
-| DC sweep of the pair, gates about vifcm, drains held at 0.645 of the quad collector level | model_tca.sp | k, vb, a0, delta, theta from the differential drain current within ±1.2 V; gf, the slope of the shifted-gate difference at rest |
-| AC of the whole circuit at its operating point | model_ac.sp | cc, cg, rb, rg from the gate over the source EMF (1 MHz to 1 GHz); tauf, tauz from the shifted gates over the gates (1 to 300 MHz); taut from the TIA output per difference current (2 to 8 GHz); the small-signal gains of the TIA and followers at 2.44 GHz; rout from the output impedance with the load taken away |
+| DC sweep of the pair, gates about vifcm, drains held at 0.645 of the quad collector level | model_tca.sp | k, vb, a0, delta, theta from the differential drain current within ±1.2 V, and gf, the slope of the shifted-gate difference at rest |
+| AC of the whole circuit at its operating point | model_ac.sp | cc, cg, rb, rg from the gate over the source EMF (1 MHz to 1 GHz), tauf and tauz from the shifted gates over the gates (1 to 300 MHz), taut from the TIA output per difference current (2 to 8 GHz); the small-signal gains of the TIA and followers at 2.44 GHz; rout from the output impedance with the load taken away |
 | The core with its collectors held at vdd - 0.5 V, 10 mV of IF at 20 MHz, LO on | model_quad.sp | vsw from the third LO harmonic of the sideband current over the first, alpha from the sideband current over the model's own Gm at 20 MHz |
-| The whole circuit with a test current between the quad collectors, LO on | model_tia.sp | gft from the LO alone; two tones at 2.44 and 2.48 GHz at two levels; one 2.44 GHz tone whose peak rises linearly; the soft stages of the TIA (gt, at, yt, ct) and of the followers (go, ao, yo, co); vocm and idd |
+| The whole circuit with a test current between the quad collectors, LO on | model_tia.sp | gft from the LO alone, then two tones at 2.44 and 2.48 GHz at two levels and one 2.44 GHz tone whose peak rises linearly for the soft stages of the TIA (gt, at, yt, ct) and of the followers (go, ao, yo, co); vocm and idd |
 | The whole circuit, 10 mV of IF at 20 MHz | compression_body.sp | the transistor gain that the model is held to |
 
 Each soft stage's output y solves g x = y + a atanh(y / Y) + c y³. The small-signal gain g / (1 + a / Y) is the AC run's, and a, Y and c are fitted to the rising tone (by its fundamental, one window of 12 periods at a time) and to the upper product of the two-tone levels, 1 dB of IM3 weighing as much as 0.5 dB of compression. The cubic is held above the value that would let the stage's slope fall under a tenth of its small-signal slope.
@@ -118,7 +118,7 @@ The model runs are the conversion gain (10 mV at 20 MHz, the conversion bench's 
 
 | Figure | Meaning |
 |---|---|
-| gain_error_db | \|model gain - transistor gain\| at 20 MHz, never negative; model_gain_db and transistor_gain_db beside it |
+| gain_error_db | \|model gain - transistor gain\| at 20 MHz, never negative, with model_gain_db and transistor_gain_db beside it |
 | oip3_minus_op1db_db, oip3_dbm, op1db_dbm | OIP3 from the upper product at the lowest pair of levels that rise at 3 ± 0.75 dB per dB with both products 10 dB above the highest floor of the sweep (im3_floor_dbm), with oip3_level_mv the lower level of that pair |
 | flatness_db | highest less lowest gain from 10 to 200 MHz |
 | im3_NNmv_dbc | the worse product at each two-tone level (NpN for fractions of a mV) |
