@@ -1063,8 +1063,8 @@ Agreement at ss_3v0_m40 and 40 mV
     IM3 there, and the cause has not been run down.
 
 Planted fault for the model
-    The planted fault must move a figure of the model, and im3_margin must catch it. We
-    read eight slips a designer could make with the model bench, each in a scratch copy of
+    The planted fault must move a figure of the model, and im3_margin must catch it. Eight
+    slips a designer could make were read with the model bench, each in a scratch copy of
     the project. The first six rows used the fit as it stood before the last weighting
     change, whose reading of the unchanged circuit at tt was 14.30 dB. The last two use the
     present fit, whose reading at ss_3v0_m40 is 14.36 dB.
