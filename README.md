@@ -66,8 +66,10 @@ ff_3v6_85. In the extracted core self-heating is off in the npn13G2, because wit
 the operating point fails in most mismatch samples (design notes). The crossings ran on
 commit 0b94881 and met every row they measured; the TIA loop's operating point did not
 converge at ff_3v0_85 (signoff/pending). The main configuration carries two planted
-circuit faults: a start-up pull-down on the wrong node, caught by bias_startup, and
-output followers drawn with one emitter, caught by im3_margin through the model.
+circuit faults. A start-up pull-down on the wrong node is caught by bias_startup.
+Output followers drawn with one emitter take the model's OIP3 - OP1dB at ss_3v0_m40
+from 14.36 to 5.25 dB, but signoff counts that fault as pending, because im3_margin
+already fails without it at tt and ff_3v6_85.
 Everything that is not met or not built yet is listed in `signoff/pending`.
 
 ## Setting up and running
