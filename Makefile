@@ -13,7 +13,7 @@ CORNERS := tt ss_3v0_m40 ff_3v6_85
 JOBS ?= 2
 comma := ,
 
-.PHONY: all netlists model venv run test signoff tca-dc oppoint replica-loop lo-leakage offset-split crossings im3 model-check curves dr3 cascode-units gds pex layout-png clean
+.PHONY: all netlists model venv run test signoff tca-dc oppoint replica-loop lo-leakage offset-split crossings im3 card model-check curves dr3 cascode-units gds pex layout-png clean
 
 all: venv netlists pex model
 
@@ -89,30 +89,37 @@ offset-split: all
 	signoff sim $(CONFIG) tca_offset --corner tt --out $(SPLIT)
 	$(PY) -m balix_meas.offset split $(SPLIT) --seed 2 | tee build/offset_split.log
 
-# Two-tone IM3 and OP1dB on transistors, two corners at a time, recorded in doc/runs.rst
+# Two-tone IM3 and OP1dB on transistors, IM3_CORNERS corners at a time with IM3_JOBS runs side
+# by side in each, recorded in doc/runs.rst
 IM3_OUT := build/signoff/im3
+IM3_JOBS ?= 5
+IM3_CORNERS ?= 1
 im3: all
-	-signoff sim $(CONFIG) im3 --corner $(subst $(eval) ,$(comma),$(CORNERS)) -j 2 --out $(IM3_OUT) 2>&1 | tee build/im3.log
+	-signoff sim $(CONFIG) im3 --corner $(subst $(eval) ,$(comma),$(CORNERS)) -j $(IM3_CORNERS) -D im3_options=--jobs=$(IM3_JOBS) \
+	    --out $(IM3_OUT) 2>&1 | tee build/im3.log
 	$(PY) -m balix_meas.im3 record $(IM3_OUT)/spec/im3 doc/runs.rst
 
-# The model against a transistor two-tone run at one level near OP1dB at each corner
-# (design review DR9), recorded in doc/runs.rst. The two benches run side by side.
-CHECK_LEVEL := 0.06
-MODEL_OUT := build/signoff/model-check
-CHECK_OUT := build/signoff/im3-check
-model-check: all
-	-signoff sim $(CONFIG) model --corner $(subst $(eval) ,$(comma),$(CORNERS)) -j 3 --out $(MODEL_OUT) > build/model_check.log 2>&1 & \
-	signoff sim $(CONFIG) im3 --corner $(subst $(eval) ,$(comma),$(CORNERS)) -j 3 -D im3_levels=$(CHECK_LEVEL) --out $(CHECK_OUT) \
-	    > build/im3_check.log 2>&1; wait
-	$(PY) -m balix_meas.model record $(MODEL_OUT)/spec/model doc/runs.rst
-	SPICE_USERINIT_DIR=$(CURDIR)/$(MODEL_OUT)/spice $(PY) -m balix_meas.model check $(MODEL_OUT)/spec/model $(CHECK_OUT)/spec/im3 doc/runs.rst
+# npn13G2 current and Vce against the kit's model card, at rest and at OP1dB, corners one
+# after another, recorded in doc/runs.rst
+CARD_OUT := build/signoff/card
+card: all
+	-signoff sim $(CONFIG) card --corner $(subst $(eval) ,$(comma),$(CORNERS)) -j 1 --out $(CARD_OUT) 2>&1 | tee build/card.log
+	$(PY) -m balix_meas.card record $(CARD_OUT)/spec/card doc/runs.rst
 
-# Datasheet curves from the model-check runs and an output match run at the three corners;
-# make model-check must have run first.
+# The model bench at the three corners, then the model at every level of the im3 runs
+# (design review DR9), recorded in doc/runs.rst; make im3 must have run first.
+MODEL_OUT := build/signoff/model-check
+model-check: all
+	-signoff sim $(CONFIG) model --corner $(subst $(eval) ,$(comma),$(CORNERS)) -j 3 --out $(MODEL_OUT) 2>&1 | tee build/model_check.log
+	$(PY) -m balix_meas.model record $(MODEL_OUT)/spec/model doc/runs.rst
+	SPICE_USERINIT_DIR=$(CURDIR)/$(MODEL_OUT)/spice $(PY) -m balix_meas.model check $(MODEL_OUT)/spec/model $(IM3_OUT)/spec/im3 doc/runs.rst
+
+# Datasheet curves from the im3 and model-check runs and an output match run at the three
+# corners; make im3 and make model-check must have run first.
 MATCH_OUT := build/signoff/match
 curves: all
 	-signoff sim $(CONFIG) output_match --corner $(subst $(eval) ,$(comma),$(CORNERS)) --out $(MATCH_OUT) 2>&1 | tee build/match.log
-	$(PY) -m balix_meas.plot linearity $(MODEL_OUT)/spec/model $(CHECK_OUT)/spec/im3 doc/linearity.png
+	$(PY) -m balix_meas.plot linearity $(MODEL_OUT)/spec/model $(IM3_OUT)/spec/im3 doc/linearity.png
 	$(PY) -m balix_meas.plot if-response $(MODEL_OUT)/spec/model doc/if_response.png
 	$(PY) -m balix_meas.plot match $(MATCH_OUT)/spec/output_match doc/output_match.png
 

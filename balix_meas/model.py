@@ -317,7 +317,7 @@ def two_tone_levels(folder, header, netlist, root, levels, model="balix_model", 
     """Tones and products at the load for each tone peak per side, in dBm and dBc.
 
     With floor, each level also runs the 25 MHz tone alone, whose record holds nothing at
-    the upper product's frequency but the simulation's own error: that level is its floor.
+    the product frequencies but the simulation's own error: that level is its floor.
     """
     low, high = im3.LOW_HZ - LO_HZ, im3.HIGH_HZ - LO_HZ
     result = []
@@ -332,22 +332,28 @@ def two_tone_levels(folder, header, netlist, root, levels, model="balix_model", 
             "upper_dbm": spectrum.dbm(tones.upper, LOAD_OHM),
             "lower_dbm": spectrum.dbm(tones.lower, LOAD_OHM),
             "upper_dbc": tones.upper_dbc, "lower_dbc": tones.lower_dbc,
+            "tones_dbm": {product: spectrum.dbm(tones.tone_for(product), LOAD_OHM) for product in im3.PRODUCTS},
+            "products_dbm": {product: spectrum.dbm(getattr(tones, product), LOAD_OHM) for product in im3.PRODUCTS},
         }
+        entry["oip3_dbm"] = im3.worst_intercept(entry)
         if floor:
             record = records.read(model_record(folder, f"{prefix}_{index}_floor", header, netlist, root, 0.0, low,
                                                amplitude, high, TWO_TONE_STOP_S, TWO_TONE_ENVELOPE_S, model))
             start, stop = record.window(im3.RECORD_S)
-            residue = spectrum.phasor(record.scale, record["v(rfp)"] - record["v(rfn)"], im3.PRODUCT_HZ["upper"], start, stop, im3.POINTS)
-            entry["floor_dbm"] = spectrum.dbm(max(abs(residue), 1e-15), LOAD_OHM)
+            residues = spectrum.phasors(record.scale, record["v(rfp)"] - record["v(rfn)"],
+                                        [im3.PRODUCT_HZ[product] for product in im3.PRODUCTS], start, stop, im3.POINTS)
+            entry["floors_dbm"] = {product: spectrum.dbm(max(abs(residue), 1e-15), LOAD_OHM)
+                                   for product, residue in zip(im3.PRODUCTS, residues)}
+            entry["floor_dbm"] = max(entry["floors_dbm"].values())
         result.append(entry)
     return result
 
 
 def intercept(levels, margin_db=FLOOR_MARGIN_DB):
-    """(OIP3, slope, index) from the lowest pair of levels on the 3:1 slope whose products
-    stand margin_db above the highest floor of the sweep."""
-    floor = max(entry["floor_dbm"] for entry in levels) + margin_db
-    return im3.oip3([(entry["tone_dbm"], entry["upper_dbm"]) for entry in levels], floor_dbm=floor)
+    """The 3:1 reading of the im3 bench: the worse product on the lowest pair of levels whose
+    products stand margin_db above that product's highest floor of the sweep."""
+    floors = {product: max(entry["floors_dbm"][product] for entry in levels) for product in im3.PRODUCTS}
+    return im3.resolve(levels, floors, margin_db)
 
 
 def measure(folder, header, netlist, root):
@@ -379,10 +385,20 @@ def measure(folder, header, netlist, root):
 
     # TWO TONES
     levels = two_tone_levels(folder, header, netlist, root, TWO_TONE_LEVELS_V)
-    oip3, slope, index = intercept(levels)
     summary["two_tone"] = levels
-    figures.update(oip3_dbm=oip3, op1db_dbm=op1db, oip3_minus_op1db_db=oip3 - op1db, oip3_slope=slope,
-                   oip3_level_mv=levels[index]["tone_amplitude_v"] * 1e3, im3_floor_dbm=max(entry["floor_dbm"] for entry in levels))
+    reading = intercept(levels)
+    summary["oip3"] = reading
+    figures.update(oip3_dbm=reading["oip3_dbm"], op1db_dbm=op1db, oip3_minus_op1db_db=reading["oip3_dbm"] - op1db,
+                   oip3_slope=reading["slope"], oip3_level_mv=reading["levels_mv"][0],
+                   im3_floor_dbm=max(entry["floor_dbm"] for entry in levels))
+
+    # One level im3.BACKOFF_DB under OP1dB a tone, scaled from the small-signal run
+    small_v, small_dbm = summary["single_tone"][0]
+    amplitude = small_v * 10 ** ((op1db - im3.BACKOFF_DB - small_dbm) / 20)
+    backoff = two_tone_levels(folder, header, netlist, root, [amplitude], prefix="backoff", floor=False)[0]
+    summary["backoff"] = backoff
+    figures.update(backoff_tone_dbm=max(backoff["tones_dbm"].values()), backoff_oip3_dbm=backoff["oip3_dbm"],
+                   backoff_oip3_minus_op1db_db=backoff["oip3_dbm"] - op1db)
     for entry in levels:
         name = f"im3_{entry['tone_amplitude_v'] * 1e3:g}mv_dbc".replace(".", "p")
         figures[name] = worst.highest({"lower": entry["lower_dbc"], "upper": entry["upper_dbc"]})[1]
@@ -430,13 +446,18 @@ def check(model_folder, im3_folder, corners, root):
             raise MeasurementError(f"the records of {corner} can't be read: {error}") from None
         if not transistor.get("levels"):
             raise MeasurementError(f"the im3 run at {corner} holds no two-tone level")
+        measured_levels = list(transistor["levels"]) + ([transistor["backoff"]] if "backoff" in transistor else [])
         levels = two_tone_levels(folder, folder / "header.spice", folder / "cells.spice", root,
-                                 [entry["tone_amplitude_v"] for entry in transistor["levels"]], prefix="check", floor=False)
+                                 [entry["tone_amplitude_v"] for entry in measured_levels], prefix="check", floor=False)
+        resolved = transistor.get("oip3", {}).get("levels_mv", [])
         result = {"op1db": (transistor.get("op1db_dbm"), fitted["figures"]["op1db_dbm"]), "levels": []}
-        for measured, modelled in zip(transistor["levels"], levels):
+        for measured, modelled in zip(measured_levels, levels):
+            millivolts = measured["tone_amplitude_v"] * 1e3
             result["levels"].append({
-                "millivolts": measured["tone_amplitude_v"] * 1e3,
-                "tone": (measured["tone_dbm"], modelled["tone_dbm"]),
+                "millivolts": millivolts,
+                "resolved": any(abs(millivolts - level) < 1e-6 for level in resolved),
+                "tone": (measured["tones_dbm"]["upper"], modelled["tones_dbm"]["upper"]),
+                "lower": (measured["load"]["lower_dbc"], modelled["lower_dbc"]),
                 "upper": (measured["load"]["upper_dbc"], modelled["upper_dbc"]),
             })
         rows[corner] = result
@@ -448,6 +469,8 @@ RECORDED = (
     ("gain error (dB)", "gain_error_db"), ("OP1dB (dBm)", "op1db_dbm"), ("OIP3 (dBm)", "oip3_dbm"),
     ("OIP3 - OP1dB (dB)", "oip3_minus_op1db_db"), ("IM3 slope (dB/dB)", "oip3_slope"),
     ("lower level of the OIP3 pair (mV)", "oip3_level_mv"), ("highest floor (dBm)", "im3_floor_dbm"),
+    ("tone 10 dB under OP1dB (dBm)", "backoff_tone_dbm"), ("OIP3 there (dBm)", "backoff_oip3_dbm"),
+    ("OIP3 - OP1dB there (dB)", "backoff_oip3_minus_op1db_db"),
     ("IM3 at 20 mV (dBc)", "im3_20mv_dbc"), ("IM3 at 40 mV (dBc)", "im3_40mv_dbc"),
     ("flatness, 10 to 200 MHz (dB)", "flatness_db"), ("gain at 10 MHz (dB)", "gain_10mhz_db"), ("gain at 200 MHz (dB)", "gain_200mhz_db"),
     ("TCA alone, OIP3 (dBm)", "tca_oip3_dbm"), ("TIA alone, OIP3 (dBm)", "tia_oip3_dbm"), ("followers alone, OIP3 (dBm)", "followers_oip3_dbm"),
@@ -476,9 +499,10 @@ def check_table(rows):
         transistor, modelled = result["op1db"]
         lines.append([corner, "OP1dB (dBm)", transistor, modelled, None if transistor is None else modelled - transistor])
         for level in result["levels"]:
-            for key, label in (("tone", "tone (dBm)"), ("upper", "upper IM3 (dBc)")):
+            mark = ", 3:1 pair" if level["resolved"] else ""
+            for key, label in (("tone", "tone (dBm)"), ("lower", "lower IM3 (dBc)"), ("upper", "upper IM3 (dBc)")):
                 transistor, modelled = level[key]
-                lines.append([corner, f"{level['millivolts']:.0f} mV, {label}", transistor, modelled, modelled - transistor])
+                lines.append([corner, f"{level['millivolts']:.4g} mV{mark}, {label}", transistor, modelled, modelled - transistor])
     return im3.rst_table(["Corner", "Figure", "Transistors", "Model", "Difference"], lines, digits=2)
 
 

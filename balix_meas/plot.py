@@ -118,12 +118,12 @@ def model_linearity(path):
     """Curves of one model.json against the IF peak per side in dBV, and its OP1dB and OIP3."""
     summary = read_summary(path)
     single_v, single_dbm = columns(path, summary, "single_tone", (0, 1))
-    tone_v, tone_dbm, upper_dbm = columns(path, summary, "two_tone", ("tone_amplitude_v", "tone_dbm", "upper_dbm"))
+    tone_v, tone_dbm, lower_dbm, upper_dbm = columns(path, summary, "two_tone", ("tone_amplitude_v", "tone_dbm", "lower_dbm", "upper_dbm"))
     figures = summary.get("figures")
     return {
         "single_tone": (dbv(path, single_v), single_dbm),
         "tone": (dbv(path, tone_v), tone_dbm),
-        "upper": (dbv(path, tone_v), upper_dbm),
+        "im3": (dbv(path, tone_v), np.maximum(lower_dbm, upper_dbm)),
         "op1db_dbm": figure_value(path, figures, "op1db_dbm"),
         "oip3_dbm": figure_value(path, figures, "oip3_dbm"),
     }
@@ -133,8 +133,12 @@ def transistor_linearity(path):
     """Points of one im3.json against the IF peak per side in dBV. The single tone is left out
     by --skip-op1db, so it may be None."""
     summary = read_summary(path)
-    tone_v, tone_dbm, product_dbm = columns(path, summary, "levels", ("tone_amplitude_v", "tone_dbm", "product_dbm"))
-    curves = {"single_tone": None, "tone": (dbv(path, tone_v), tone_dbm), "upper": (dbv(path, tone_v), product_dbm)}
+    try:
+        rows = [(level["tone_amplitude_v"], level["tones_dbm"]["upper"], max(level["products_dbm"].values())) for level in summary["levels"]]
+    except (KeyError, TypeError, AttributeError, ValueError):
+        raise MeasurementError(f"{path} has no readable levels (tone_amplitude_v, tones_dbm, products_dbm)") from None
+    tone_v, tone_dbm, product_dbm = columns(path, {"levels": rows}, "levels", (0, 1, 2))
+    curves = {"single_tone": None, "tone": (dbv(path, tone_v), tone_dbm), "im3": (dbv(path, tone_v), product_dbm)}
     if "single_tone" in summary:
         single_v, single_dbm = columns(path, summary, "single_tone", (0, 1))
         curves["single_tone"] = (dbv(path, single_v), single_dbm)
@@ -152,7 +156,7 @@ def plot_linearity(model_folder, im3_folder, output, corner="tt"):
     plt = _pyplot()
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
     styles = {"single_tone": ("-", "o", "single tone, wanted"), "tone": ("--", "s", "two tones, each tone"),
-              "upper": (":", "^", "two tones, upper IM3")}
+              "im3": (":", "^", "two tones, larger IM3 product")}
 
     # MODEL LINES
     for name, curves in modelled.items():

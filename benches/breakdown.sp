@@ -1,4 +1,4 @@
-* BALIX breakdown: highest collector-emitter voltage of every npn13G2, LO on, 0.2 V peak IF
+* BALIX breakdown: highest collector-emitter voltage of every npn13G2, LO on, IF at its maximum level
 
 .include $ROOT/netlist/balix.spice
 
@@ -10,9 +10,11 @@ vlon lon_emf 0 sin(0 -0.632 2.42g)
 rlop lop_emf lop 50
 rlon lon_emf lon 50
 
-* IF, 0.2 V peak differential from 100 ohm
-vifp ifp_emf 0 sin(0 100m 20meg)
-vifn ifn_emf 0 sin(0 -100m 20meg)
+* IF, peak per side from 50 ohm
+* The datasheet's maximum IF is the highest OP1dB drive of the three corners plus 3 dB.
+.param if_peak=310m
+vifp ifp_emf 0 sin(0 {if_peak} 20meg)
+vifn ifn_emf 0 sin(0 {-if_peak} 20meg)
 rifp ifp_emf ifp 50
 rifn ifn_emf ifn 50
 
@@ -43,11 +45,13 @@ let vce_level_q5 = v(xdut.xopen.xcore.xquad.c5) - v(xdut.xopen.xcore.xquad.fl)
 let vce_level_q8 = v(xdut.xopen.xcore.xquad.c8) - v(xdut.xopen.xcore.xquad.fc)
 let vce_tia_q1 = v(xdut.outp) - v(xdut.xopen.xtia.tail)
 let vce_tia_q2 = v(xdut.outn) - v(xdut.xopen.xtia.tail)
+let vce_tia_q3 = v(xdut.outp) - v(xdut.xopen.xtia.tail)
+let vce_tia_q4 = v(xdut.outn) - v(xdut.xopen.xtia.tail)
 let vce_tia_qr = v(xdut.xopen.xtia.rq)
 let vce_buf_q1 = v(xdut.xopen.xbuf.coll) - v(xdut.xopen.xbuf.emitp)
 let vce_buf_q2 = v(xdut.xopen.xbuf.coll) - v(xdut.xopen.xbuf.emitn)
 set wr_singlescale
 set wr_vecnames
-wrdata breakdown.txt vce_quad_q1 vce_quad_q2 vce_quad_q3 vce_quad_q4 vce_cascode_qc1 vce_cascode_qc2 vce_level_q5 vce_level_q8 vce_tia_q1 vce_tia_q2 vce_tia_qr vce_buf_q1 vce_buf_q2
+wrdata breakdown.txt vce_quad_q1 vce_quad_q2 vce_quad_q3 vce_quad_q4 vce_cascode_qc1 vce_cascode_qc2 vce_level_q5 vce_level_q8 vce_tia_q1 vce_tia_q2 vce_tia_q3 vce_tia_q4 vce_tia_qr vce_buf_q1 vce_buf_q2
 .endc
 .end

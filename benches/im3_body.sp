@@ -11,10 +11,13 @@ rlop lop_emf lop 50
 rlon lon_emf lon 50
 
 * IF tones from 100 ohm, each tone_amplitude peak per side
+* low_tone=0 leaves the 25 MHz tone alone, whose record holds the bench's floor at the
+* product frequencies.
+.param low_tone=1
 * The tones rise under a 100 ns raised cosine so that the IF coupling starts with almost no
 * offset, which would otherwise leak from the LO bin into the lower product at LO + 5 MHz.
 .param envelope_s=100n
-bifp ifp_emf 0 v = {tone_amplitude} * (sin(2*pi*15e6*time) + sin(2*pi*25e6*time))
+bifp ifp_emf 0 v = {tone_amplitude} * ({low_tone} * sin(2*pi*15e6*time) + sin(2*pi*25e6*time))
 + * (time < envelope_s ? 0.5 * (1 - cos(pi * time / envelope_s)) : 1)
 bifn ifn_emf 0 v = -v(ifp_emf)
 rifp ifp_emf ifp 50

@@ -48,6 +48,14 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 480 100 0 1 {name=Mla model=sg13_hv_pmos spicepre
 C {sg13g2_pr/sg13_hv_pmos.sym} 740 100 0 0 {name=Mlb model=sg13_hv_pmos spiceprefix=X w=4u l=2u ng=1 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 590 520 0 0 {name=Ms model=sg13_hv_nmos spiceprefix=X w=2u l=2u ng=1 m=1}
 C {sg13g2_pr/cap_cmim.sym} 960 150 2 0 {name=Cc model=cap_cmim spiceprefix=X w=36u l=36u m=1}
+C {sg13g2_pr/npn13G2.sym} -100 -400 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=2 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=1"}
+C {sg13g2_pr/npn13G2.sym} 100 -400 0 1 {name=Q4 model=npn13G2 spiceprefix=X Nx=2 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=1"}
+C {sg13g2_pr/rppd.sym} -180 -430 0 1 {name=R5 model=rppd spiceprefix=X w=1u l=32u m=1 b=0 body=gnd}
+C {sg13g2_pr/rppd.sym} 180 -430 0 0 {name=R6 model=rppd spiceprefix=X w=1u l=32u m=1 b=0 body=gnd}
+C {sg13g2_pr/rhigh.sym} -180 -330 0 1 {name=R7 model=rhigh spiceprefix=X w=1u l=7u m=1 b=0 body=gnd}
+C {sg13g2_pr/rhigh.sym} 180 -330 0 0 {name=R8 model=rhigh spiceprefix=X w=1u l=7u m=1 b=0 body=gnd}
+C {sg13g2_pr/cap_cmim.sym} -280 -430 0 0 {name=C9 model=cap_cmim spiceprefix=X w=3.7u l=3.7u m=1}
+C {sg13g2_pr/cap_cmim.sym} 280 -430 0 1 {name=C10 model=cap_cmim spiceprefix=X w=3.7u l=3.7u m=1}
 N -1200 -760 -820 -760 {}
 N -820 -760 -340 -760 {}
 N -340 -760 340 -760 {}
@@ -66,12 +74,15 @@ N -690 -640 -580 -640 {}
 N -580 -640 -580 -490 {}
 N -340 -760 -340 -730 {}
 N -340 -670 -340 -560 {}
-N -340 -560 -340 -350 {}
+N -340 -560 -340 -470 {}
+N -340 -470 -340 -350 {}
 N -340 -560 -260 -560 {}
 N -260 -560 -140 -560 {}
 N -340 -320 -260 -320 {}
 N -340 -290 -340 -240 {}
-N -340 -240 0 -240 {}
+N -340 -240 -180 -240 {}
+N -180 -240 -80 -240 {}
+N -80 -240 0 -240 {}
 N 820 -760 820 -630 {}
 N 820 -630 820 -600 {}
 N 820 -570 820 -480 {}
@@ -86,13 +97,16 @@ N 580 -640 690 -640 {}
 N 580 -640 580 -490 {}
 N 340 -760 340 -730 {}
 N 340 -670 340 -560 {}
-N 340 -560 340 -350 {}
+N 340 -560 340 -470 {}
+N 340 -470 340 -350 {}
 N 140 -560 260 -560 {}
 N 260 -560 340 -560 {}
 N 260 -320 340 -320 {}
 N 340 -290 340 -240 {}
-N 0 -240 140 -240 {}
-N 140 -240 340 -240 {}
+N 0 -240 80 -240 {}
+N 80 -240 140 -240 {}
+N 140 -240 180 -240 {}
+N 180 -240 340 -240 {}
 N 0 -240 0 -200 {}
 N 0 -170 0 -140 {}
 N 0 -140 0 -110 {}
@@ -198,6 +212,30 @@ N 1280 220 1380 220 {}
 N 1280 220 1280 320 {}
 N 800 320 1280 320 {}
 N 1420 320 1460 320 {}
+N -340 -470 -280 -470 {}
+N -280 -470 -180 -470 {}
+N -180 -470 -80 -470 {}
+N -280 -470 -280 -460 {}
+N -180 -470 -180 -460 {}
+N -80 -470 -80 -430 {}
+N -280 -400 -180 -400 {}
+N -180 -400 -120 -400 {}
+N -180 -400 -180 -360 {}
+N -180 -300 -180 -240 {}
+N -80 -370 -80 -240 {}
+N -80 -400 -40 -400 {}
+N 340 -470 280 -470 {}
+N 280 -470 180 -470 {}
+N 180 -470 80 -470 {}
+N 280 -470 280 -460 {}
+N 180 -470 180 -460 {}
+N 80 -470 80 -430 {}
+N 280 -400 180 -400 {}
+N 180 -400 120 -400 {}
+N 180 -400 180 -360 {}
+N 180 -300 180 -240 {}
+N 80 -370 80 -240 {}
+N 80 -400 40 -400 {}
 C {lab_pin.sym} -900 -600 0 0 {name=l1 lab=pgate}
 C {gnd.sym} -260 -500 0 0 {name=g2 lab=gnd global=false}
 C {gnd.sym} -260 -320 0 0 {name=g3 lab=gnd global=false}
@@ -229,7 +267,11 @@ C {gnd.sym} 670 320 0 0 {name=g28 lab=gnd global=false}
 C {lab_pin.sym} 530 520 0 0 {name=l29 lab=nbias}
 C {lab_wire.sym} 1300 220 0 0 {name=l30 lab=vref}
 C {lab_pin.sym} 1460 320 0 1 {name=l31 lab=nref}
-T {TIA: shunt-feedback CE pair with PMOS sources on the quad collectors, their common-mode loop, and the Vbe reference for nref} -1100 -860 0 0 0.35 0.35 {}
+C {gnd.sym} -40 -400 0 0 {name=g32 lab=gnd global=false}
+C {gnd.sym} 40 -400 0 0 {name=g33 lab=gnd global=false}
+C {lab_wire.sym} -150 -400 0 0 {name=l34 lab=clampp}
+C {lab_wire.sym} 150 -400 0 1 {name=l35 lab=clampn}
+T {TIA: shunt-feedback CE pair with Vce clamps, PMOS sources on the quad collectors, their common-mode loop, and the Vbe reference for nref} -1100 -860 0 0 0.35 0.35 {}
 T {1200 um at L=0.5:
 5.5 mA at 0.33 V
 overdrive, ss -40 C} -810 -555 0 0 0.25 0.25 {}
@@ -292,3 +334,21 @@ the common-mode loop} 975 150 0 0 0.25 0.25 {}
 T {2.7k: vref = vcc - 0.5 V,
 a ratio of Vbe(Qr)} 1400 20 0 0 0.25 0.25 {}
 T {2 nref units: Iref} 1410 350 0 0 0.25 0.25 {}
+T {Vce clamp,
+Nx=2 for
+2 mA peaks} -75 -365 0 0 0.25 0.25 {}
+T {as Q3} 75 -365 0 1 0.25 0.25 {}
+T {8.3k rppd,
+ratio 1.8} -170 -455 0 0 0.25 0.25 {}
+T {as R5} 170 -455 0 1 0.25 0.25 {}
+T {10k rhigh,
+falling with
+T: the clamp
+stays near
+1.45 V} -170 -355 0 0 0.25 0.25 {}
+T {as R7} 170 -355 0 1 0.25 0.25 {}
+T {20 fF:
+ratio
+held at
+2.4 GHz} -290 -455 0 1 0.25 0.25 {}
+T {as C9} 290 -455 0 0 0.25 0.25 {}

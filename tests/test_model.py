@@ -109,19 +109,32 @@ def test_quad_conversion_scales_with_the_sideband(tmp_path, scale):
     assert figures["quad_third_over_first"] == pytest.approx(8.2 / 32, rel=1e-3)
 
 
+def level(amplitude, tone, lower, upper, lower_floor=-120.0, upper_floor=-120.0):
+    return {"tone_amplitude_v": amplitude, "tones_dbm": {"lower": tone, "upper": tone},
+            "products_dbm": {"lower": lower, "upper": upper}, "floors_dbm": {"lower": lower_floor, "upper": upper_floor}}
+
+
 def test_intercept_skips_pairs_near_the_floor():
-    levels = [{"tone_dbm": tone, "upper_dbm": 3 * tone + 10, "floor_dbm": -120.0} for tone in (-40.0, -34.0, -28.0)]
-    levels[0]["upper_dbm"] = -150.0
-    oip3, slope, index = model.intercept(levels)
-    assert index == 1
-    assert slope == pytest.approx(3.0)
-    assert oip3 == pytest.approx(-5.0)
+    levels = [level(0.001 * 2 ** index, tone, 3 * tone + 10, 3 * tone + 10) for index, tone in enumerate((-40.0, -34.0, -28.0))]
+    levels[0]["products_dbm"] = {"lower": -150.0, "upper": -150.0}
+    reading = model.intercept(levels)
+    assert reading["levels_mv"] == [2.0, 4.0]
+    assert reading["slope"] == pytest.approx(3.0)
+    assert reading["oip3_dbm"] == pytest.approx(-5.0)
 
 
 def test_intercept_takes_the_highest_floor():
-    levels = [{"tone_dbm": tone, "upper_dbm": 3 * tone + 10, "floor_dbm": floor} for tone, floor in ((-40.0, -160.0), (-34.0, -90.0))]
+    levels = [level(0.001, -40.0, -110.0, -110.0, -160.0, -160.0), level(0.002, -34.0, -92.0, -92.0, -90.0, -90.0)]
     with pytest.raises(MeasurementError, match="3:1 slope"):
         model.intercept(levels)
+
+
+def test_intercept_takes_the_worse_product():
+    # the lower product is 4 dB larger, so OIP3 falls by 2 dB
+    levels = [level(0.001 * 2 ** index, tone, 3 * tone + 14, 3 * tone + 10) for index, tone in enumerate((-40.0, -34.0))]
+    reading = model.intercept(levels)
+    assert reading["product"] == "lower"
+    assert reading["oip3_dbm"] == pytest.approx(-7.0)
 
 
 # TIA BLOCK
@@ -222,3 +235,14 @@ def test_recorded_table_refuses_a_missing_corner(tmp_path):
 def test_check_refuses_a_missing_transistor_run(tmp_path):
     with pytest.raises(MeasurementError, match="tt"):
         model.check(tmp_path / "model", tmp_path / "im3", ["tt"], tmp_path)
+
+
+def test_check_table_marks_the_pair_and_signs_the_difference():
+    rows = {"tt": {"op1db": (-3.0, -2.6), "levels": [
+        {"millivolts": 10.0, "resolved": True, "tone": (-26.0, -26.2), "lower": (-76.0, -75.0), "upper": (-77.0, -78.5)},
+        {"millivolts": 56.0, "resolved": False, "tone": (-12.0, -12.1), "lower": (-44.0, -44.2), "upper": (-45.0, -44.0)}]}}
+    lines = model.check_table(rows).splitlines()
+    assert any(line.startswith("tt") and "OP1dB (dBm)" in line and line.rstrip().endswith("0.40") for line in lines)
+    upper = next(line for line in lines if "10 mV, 3:1 pair, upper IM3" in line)
+    assert upper.split()[-1] == "-1.50"
+    assert not any("56 mV, 3:1 pair" in line for line in lines)

@@ -46,7 +46,8 @@ def clipped_model(folder, corner="tt", gain_db=10.0, clip_dbm=0.0):
 def test_linearity(tmp_path):
     clipped_model(tmp_path / "model")
     (tmp_path / "im3" / "tt").mkdir(parents=True)
-    transistors = {"levels": [{"tone_amplitude_v": 0.01, "tone_dbm": -16.0, "product_dbm": -88.0}], "single_tone": [[0.01, -30.0]]}
+    transistors = {"levels": [{"tone_amplitude_v": 0.01, "tones_dbm": {"lower": -16.1, "upper": -16.0},
+                               "products_dbm": {"lower": -86.0, "upper": -88.0}}], "single_tone": [[0.01, -30.0]]}
     (tmp_path / "im3" / "tt" / "im3.json").write_text(json.dumps(transistors))
     (tmp_path / "im3" / "ss_3v0_m40").mkdir()
     (tmp_path / "im3" / "ss_3v0_m40" / "im3.json").write_text("{")
@@ -57,7 +58,11 @@ def test_linearity(tmp_path):
     assert output[0] == pytest.approx(-40)
     assert output[-1] == pytest.approx(0)
     assert plot.model_label("tt", curves) == "tt model: OP1dB -1.0 dBm, OIP3 14.0 dBm"
-    assert plot.transistor_linearity(tmp_path / "im3" / "tt" / "im3.json")["upper"][0] == pytest.approx([-40])
+    measured = plot.transistor_linearity(tmp_path / "im3" / "tt" / "im3.json")
+    assert measured["im3"][0] == pytest.approx([-40])
+    # the larger of the two products, here the lower one
+    assert measured["im3"][1] == pytest.approx([-86.0])
+    assert curves["im3"][1][0] == pytest.approx(3 * (output[0] - 6) - 40)
 
     output = tmp_path / "linearity.png"
     assert plot.main(["linearity", str(tmp_path / "model"), str(tmp_path / "im3"), str(output)]) == 0

@@ -1,7 +1,8 @@
 * Ideal tanh upconverter for the two-tone run
 
-* IF tones, each tone_amplitude peak per side
-bifp ifp 0 v = {tone_amplitude} * (sin(2*pi*15e6*time) + sin(2*pi*25e6*time))
+* IF tones, each tone_amplitude peak per side, the 15 MHz one left out where low_tone is 0
+.param low_tone=1
+bifp ifp 0 v = {tone_amplitude} * ({low_tone} * sin(2*pi*15e6*time) + sin(2*pi*25e6*time))
 bifn ifn 0 v = -v(ifp)
 
 * The quad column is the same upconverter without the limit, so it carries no IM3.

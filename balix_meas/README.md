@@ -21,8 +21,10 @@ ngspice 45 names a complex AC vector over both of its columns (`vx vx`), while o
 | tia_loop | loop_dm_v.txt, loop_dm_i.txt, loop_cm_v.txt, loop_cm_i.txt (AC) | vx ix |
 | replica_loop | loop_v.txt, loop_i.txt (AC) | vx ix |
 | startup | startup.txt | one current per column, any names, each with an optional NAME_floor column holding the least final value of a running circuit |
-| im3 (two tones) | im3_N.txt, one per level | quad, tia, load: i(vquadp) - i(vquadn), v(outp) - v(outn), v(rfp) - v(rfn) |
+| im3 (two tones) | im3_NNmv.txt, one per level, and im3_backoff.txt | quad, tia, load: i(vquadp) - i(vquadn), v(outp) - v(outn), v(rfp) - v(rfn) |
+| im3 (floor) | floor_NNmv.txt, the 25 MHz tone alone | as the two tones |
 | im3 (single tone) | op1db_N.txt, one per level | as compression |
+| card | rest.txt, peak.txt | the collector current of every npn13G2 and its collector and emitter voltages |
 
 ## Figures
 
@@ -70,7 +72,7 @@ For the differential and common-mode loops the deck writes the half-difference o
 
 ## Compression search
 
-`python -m balix_meas.compression` is a command bench. It reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `$SIGNOFF_DIR`, and takes its body from benches/compression_body.sp (or `--body FILE`). The body is an ordinary deck that uses the parameter `if_amplitude` (IF peak per side in volts) and writes compression.txt with the columns of the conversion bench. For each run we drop its title and `.end`, replace `$ROOT` by the project root, include the header and the netlist ahead of it and put `.param if_amplitude=...` after it, so that this value wins over any default in the body. Each run leaves compression_N.sp, .log and .txt in the run folder.
+`python -m balix_meas.compression` is a command bench. It reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `$SIGNOFF_DIR`, and takes its body from benches/compression_body.sp (or `--body FILE`). The body is an ordinary deck that uses the parameter `if_amplitude` (IF peak per side in volts) and writes compression.txt with the columns of the conversion bench. For each run its title and `.end` are dropped, `$ROOT` is replaced by the project root, the header and the netlist are included ahead of it and the bench puts `.param if_amplitude=...` after it, so that this value wins over any default in the body. Each run leaves compression_N.sp, .log and .txt in the run folder.
 
 The first run is at 10 mV and gives the small-signal gain. The IF level is then searched with a secant on dB levels until the wanted sideband is -12.0 ± 0.05 dBm, with at most 6 more runs, steps of at most 20 dB and at most 1 V per side. A failed ngspice run (non-zero exit, or a log line such as `Error`, `error:` or `Timestep too small`), a missing record and a search that does not converge all end with a non-zero exit.
 
@@ -85,20 +87,27 @@ The first run is at 10 mV and gives the small-signal gain. The IF level is then 
 
 `python -m balix_meas.im3` is a command bench like the compression search, with the bodies benches/im3_body.sp (parameter `tone_amplitude`, the peak of each IF tone per side) and benches/compression_body.sp. It first sweeps a single 20 MHz tone for OP1dB: 10 mV for the small-signal gain, then 40 mV and up in 3 dB steps until the gain has fallen by 1 dB, then one more run at the level interpolated between the last two. OP1dB is the wanted output at that level, interpolated linearly in input dB.
 
-The two-tone body puts IF tones at 15 and 25 MHz on each side, raised under a 100 ns raised cosine, and records 500 ns. The wanted tones (LO + 15 and LO + 25 MHz) and the IM3 products (LO + 5 and LO + 35 MHz) are single-bin DFTs over the last 200 ns, resampled to 32768 points. Each product is given against its neighbouring tone, and the larger one is named as the worst. The tones at the load must agree within 1 dB.
+The two-tone body puts IF tones at 15 and 25 MHz on each side, raised under a 100 ns raised cosine, and records 500 ns. The wanted tones (LO + 15 and LO + 25 MHz) and the IM3 products (LO + 5 and LO + 35 MHz) are single-bin DFTs over the last 200 ns, resampled to 32768 points. Each product is given against its neighbouring tone, and the larger one is named as the worst. The tones at the load must agree within 1 dB. With `low_tone` at 0 the same body carries the 25 MHz tone alone, and what its record holds at the two product frequencies is the bench's floor for that product: the simulator's own error and what the IF coupling's start-up leaves near the LO, which falls mostly on the lower product.
 
 The body wires the blocks as balix_open does, with 0 V sources between the quad collectors and the TIA, so the quad output current is read at the bench and the TIA output and load as nets.
 
-OIP3 is P + (P - Pim3)/2 of the upper product at the load, averaged over the lowest pair of neighbouring levels whose products are above -90 dBm and rise at 3 ± 0.75 dB per dB. No such pair is an error. The default levels are 20, 28 and 40 mV (the `im3_levels` entry of [vars] in signoff/balix.toml), and `--skip-op1db` leaves the sweep out.
+The levels rise 3 dB apart from 10 mV (10, 14, 20, 28 and 40 mV, the `im3_levels` entry of [vars] in signoff/balix.toml), and floor runs are made at the lowest and highest of them. The floor of each product is the higher of its two floor runs. OIP3 is read on the 3:1 asymptote: for each product, P + (P - Pim3)/2 averaged over the lowest pair of neighbouring levels whose products stand at least 10 dB above that product's floor and rise at 3 ± 0.5 dB per dB. The lower OIP3 of the two products is the figure. Where the lowest pair rises steeper than 3.5:1 and a product 9 dB lower would still clear its floor, one more level is added 3 dB under the lowest, at most twice. Where neither product gives a pair, the bench prints `oip3_resolved = 0` with its other figures and exits non-zero with the slopes of both products, and that is a miss. After the sweep one more two-tone run is made at the IF that puts each tone 10 dB under OP1dB, scaled from the small-signal run, and OIP3 is read there from its larger product. `--jobs N` runs N decks side by side, each writing its own record, and `--skip-op1db` leaves the sweep and the back-off run out.
 
 | Figure | Meaning |
 |---|---|
-| oip3_dbm, op1db_dbm, oip3_minus_op1db_db | the main figure and its parts, at the load |
-| oip3_slope | the IM3 slope of the pair that OIP3 came from |
-| tone_NNmv_dbm | the upper tone at the load for a tone peak of NN mV per side |
+| oip3_resolved | 1 where the 3:1 reading was found, 0 where it was not |
+| oip3_dbm, op1db_dbm, oip3_minus_op1db_db | the 3:1 reading of the main figure and its parts, at the load |
+| oip3_slope, oip3_level_mv | the IM3 slope of the pair that OIP3 came from, and its lower level |
+| backoff_tone_dbm, backoff_oip3_dbm, backoff_oip3_minus_op1db_db | the tone, OIP3 and the difference at 10 dB under OP1dB a tone |
+| floor_lower_dbm, floor_upper_dbm | the floor of each product |
+| tone_NNmv_dbm, oip3_NNmv_dbm | the upper tone at the load and OIP3 from the larger product for a tone peak of NN mV per side |
 | im3_quad_NNmv_dbc, im3_tia_NNmv_dbc, im3_load_NNmv_dbc | the worse product at each stage |
 
-Each run also leaves im3.json in its folder, and `python -m balix_meas.im3 record FOLDER doc/runs.rst` writes the table of every CORNER/im3.json under FOLDER into the section "Two-tone linearity (make im3)", replacing the table that is there. A corner with no summary is left blank.
+Each run also leaves im3.json in its folder, and `python -m balix_meas.im3 record FOLDER doc/runs.rst` writes the table of every CORNER/im3.json under FOLDER into the section "Two-tone linearity (make im3)", replacing the table that is there. A corner with no summary is left blank, and one without a 3:1 pair reads "not resolved".
+
+## Card range
+
+`python -m balix_meas.card` is a command bench that holds every npn13G2 against the range that the kit's model card states: a collector current under 3 mA per Nx and a Vce of 0.4 to 2.0 V. It lists the devices by walking the netlist from the deck's xdut (the first definition of a cell wins, as in ngspice, so the extracted core is the one read), and benches/card_body.sp saves `@q.PATH.qnpn13g2[ic]` and the collector and emitter voltages of each. Vce comes from the node voltages, because the device's own junction voltages leave out its series resistances. One record is taken at rest (LO on, IF off, 4 to 10 ns) and one over a whole IF period at the IF of OP1dB, found by a 10 mV run and at most five single-tone runs by the rule of the im3 sweep. It prints the highest current per Nx, the lowest and highest Vce and the number of devices outside the card in each state, and writes card.json with every device. A device outside the card is a finding and the bench still exits 0, while a failed run or an unreadable record ends it non-zero. `python -m balix_meas.card record FOLDER doc/runs.rst` writes the table of the three corners into the section "npn13G2 card range (make card)".
 
 ## Behavioural model
 
@@ -114,23 +123,24 @@ Each run also leaves im3.json in its folder, and `python -m balix_meas.im3 recor
 
 Each soft stage's output y solves g x = y + a atanh(y / Y) + c y³. The small-signal gain g / (1 + a / Y) is the AC run's, and a, Y and c are fitted to the rising tone (by its fundamental, one window of 12 periods at a time) and to the upper product of the two-tone levels, 1 dB of IM3 weighing as much as 0.5 dB of compression. The cubic is held above the value that would let the stage's slope fall under a tenth of its small-signal slope.
 
-The model runs are the conversion gain (10 mV at 20 MHz, the conversion bench's record), OP1dB (a 20 MHz tone from 10 mV, then from 40 mV up in 1 dB steps until the gain has fallen by 1 dB), two tones at 15 and 25 MHz of 5 to 56 mV each with a 25 MHz tone alone at each level for the floor, the gain at every 10 MHz from 10 to 200 MHz (100 ns windows), and each stage alone with the soft terms of the others removed.
+The model runs are the conversion gain (10 mV at 20 MHz, the conversion bench's record), OP1dB (a 20 MHz tone from 10 mV, then from 40 mV up in 1 dB steps until the gain has fallen by 1 dB), two tones at 15 and 25 MHz of 5 to 56 mV each with a 25 MHz tone alone at each level for the floor, two tones 10 dB under OP1dB a tone, the gain at every 10 MHz from 10 to 200 MHz (100 ns windows), and each stage alone with the soft terms of the others removed.
 
 | Figure | Meaning |
 |---|---|
 | gain_error_db | \|model gain - transistor gain\| at 20 MHz, never negative, with model_gain_db and transistor_gain_db beside it |
-| oip3_minus_op1db_db, oip3_dbm, op1db_dbm | OIP3 from the upper product at the lowest pair of levels that rise at 3 ± 0.75 dB per dB with both products 10 dB above the highest floor of the sweep (im3_floor_dbm), with oip3_level_mv the lower level of that pair |
+| oip3_minus_op1db_db, oip3_dbm, op1db_dbm | the im3 bench's 3:1 reading: the worse product at the lowest pair of levels that rise at 3 ± 0.5 dB per dB with both products 10 dB above that product's highest floor of the sweep (im3_floor_dbm the highest of all), with oip3_level_mv the lower level of that pair |
+| backoff_tone_dbm, backoff_oip3_dbm, backoff_oip3_minus_op1db_db | as the im3 bench, at 10 dB under OP1dB a tone |
 | flatness_db | highest less lowest gain from 10 to 200 MHz |
 | im3_NNmv_dbc | the worse product at each two-tone level (NpN for fractions of a mV) |
 | tca_oip3_dbm, tia_oip3_dbm, followers_oip3_dbm | OIP3 at the load with only that stage's soft terms left, from 20 mV tones |
 | tca_compression_db, tia_compression_db, followers_compression_db | the gain lost by that stage alone at the IF level of OP1dB |
 | tia_block_im3_N_dbc, load_block_im3_N_dbc | the block's two-tone IM3 at the TIA output and at the load for its two levels |
 
-`python -m balix_meas.model check MODEL_FOLDER IM3_FOLDER doc/runs.rst` reruns the model at the levels of the im3 bench's records with the card of each corner and writes the table of both into the section "Model against transistors (make model-check)".
+`python -m balix_meas.model check MODEL_FOLDER IM3_FOLDER doc/runs.rst` reruns the model at the levels of the im3 bench's records (its back-off level too) with the card of each corner, marks the levels of the transistors' 3:1 pair, and writes the table of both into the section "Model against transistors (make model-check)".
 
 ## Plots
 
-`python -m balix_meas.plot spectrum FOLDER OUT.png` draws the spectrum of v(rfp) - v(rfn) in FOLDER/function.txt (or in a record named directly) over the same 50 ns window, in dBm into 100 ohm, with the wanted, image and LO levels marked. `linearity MODEL_FOLDER IM3_FOLDER OUT.png [--corner tt]`, `if-response MODEL_FOLDER OUT.png` and `match FOLDER OUT.png` draw the model's output power and IM3 against IF level with the transistor points of one corner, the model's conversion gain against IF frequency, and \|Sdd22\| of the output_match records against frequency.
+`python -m balix_meas.plot spectrum FOLDER OUT.png` draws the spectrum of v(rfp) - v(rfn) in FOLDER/function.txt (or in a record named directly) over the same 50 ns window, in dBm into 100 ohm, with the wanted, image and LO levels marked. `linearity MODEL_FOLDER IM3_FOLDER OUT.png [--corner tt]`, `if-response MODEL_FOLDER OUT.png` and `match FOLDER OUT.png` draw the model's output power and larger IM3 product against IF level with the transistor points of one corner, the model's conversion gain against IF frequency, and \|Sdd22\| of the output_match records against frequency.
 
 ## Tests
 
