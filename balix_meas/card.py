@@ -537,17 +537,11 @@ def record(folder, corners, document, heading):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m balix_meas.card")
     sub = parser.add_subparsers(dest="action")
-    parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--header", help="models and corner (default $SIGNOFF_HEADER)")
-    parser.add_argument("--netlist", help="cells (default $SIGNOFF_NETLIST)")
+    compression.bench_arguments(parser)
     parser.add_argument("--body", default=str(BODY))
     parser.add_argument("--single-tone-body", default=str(SINGLE_TONE_BODY))
     parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at a time, at most 2")
-    recorder = sub.add_parser("record", help="write the recorded table into a document")
-    recorder.add_argument("folder", help="folder with one CORNER/card.json for each corner")
-    recorder.add_argument("document")
-    recorder.add_argument("--corners", default="tt,ss_3v0_m40,ff_3v6_85")
-    recorder.add_argument("--heading", default="npn13G2 card range (make card)")
+    compression.record_parser(sub, "card.json", "npn13G2 card range (make card)")
     options = parser.parse_args(argv)
 
     try:
@@ -555,8 +549,7 @@ def main(argv=None):
             record(options.folder, options.corners.split(","), options.document, options.heading)
             return 0
 
-        folder, header, netlist = (compression.given(value, name) for value, name in
-                                   ((options.dir, "SIGNOFF_DIR"), (options.header, "SIGNOFF_HEADER"), (options.netlist, "SIGNOFF_NETLIST")))
+        folder, header, netlist = compression.bench_paths(options)
         summary = measure(folder, header, netlist, Path.cwd(), options.body, options.single_tone_body, options.jobs)
         (folder / SUMMARY).write_text(json.dumps(summary, indent=1))
         values = figures(summary)

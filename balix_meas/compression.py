@@ -121,15 +121,12 @@ def simulate(folder, index, text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m balix_meas.compression")
-    parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--header", help="models and corner (default $SIGNOFF_HEADER)")
-    parser.add_argument("--netlist", help="cells (default $SIGNOFF_NETLIST)")
+    bench_arguments(parser)
     parser.add_argument("--body", default=str(BODY), help=f"bench body (default {BODY})")
     options = parser.parse_args(argv)
 
     try:
-        folder, header, netlist = (given(value, name) for value, name in
-                                   ((options.dir, "SIGNOFF_DIR"), (options.header, "SIGNOFF_HEADER"), (options.netlist, "SIGNOFF_NETLIST")))
+        folder, header, netlist = bench_paths(options)
         try:
             body = Path(options.body).read_text()
         except OSError as error:
@@ -157,6 +154,28 @@ def main(argv=None):
         print(f"compression failed: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def bench_arguments(parser):
+    parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--header", help="models and corner (default $SIGNOFF_HEADER)")
+    parser.add_argument("--netlist", help="cells (default $SIGNOFF_NETLIST)")
+
+
+def bench_paths(options):
+    """(run folder, header, netlist) from the options or signoff's environment."""
+    return tuple(given(value, name) for value, name in
+                 ((options.dir, "SIGNOFF_DIR"), (options.header, "SIGNOFF_HEADER"), (options.netlist, "SIGNOFF_NETLIST")))
+
+
+def record_parser(sub, summary, heading):
+    """The record subcommand that writes the table of every CORNER/summary into a document."""
+    recorder = sub.add_parser("record", help="write the recorded table into a document")
+    recorder.add_argument("folder", help=f"folder with one CORNER/{summary} for each corner")
+    recorder.add_argument("document")
+    recorder.add_argument("--corners", default="tt,ss_3v0_m40,ff_3v6_85")
+    recorder.add_argument("--heading", default=heading)
+    return recorder
 
 
 def given(value, variable):

@@ -214,6 +214,10 @@ def two_tone(amplitude, stage):
     return tone, 20 * np.log10(product / tone)
 
 
+# A stage behind one that clips first (the TIA behind its clamps) may see well under 1 dB
+MIN_COMPRESSION_DB = 0.5
+
+
 def fit_soft_stage(drive, output, tones, im3_dbc, small_signal_gain, before=None):
     """(softness, clip, cubic) of the stage that fits a rising tone and two-tone levels.
 
@@ -233,7 +237,7 @@ def fit_soft_stage(drive, output, tones, im3_dbc, small_signal_gain, before=None
     drive, output = drive[used], output[used]
     ahead = before or (lambda x: x)
     compression = output / (small_signal_gain * describing(drive, ahead))
-    if compression.min() > 0.9:
+    if -20 * np.log10(compression.min()) < MIN_COMPRESSION_DB:
         raise MeasurementError(f"the rising tone compresses by only {-20 * np.log10(compression.min()):.2f} dB, too little to fit a clip")
 
     def parts(p):

@@ -470,20 +470,14 @@ def replace_table(document, heading, new_table):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m balix_meas.im3")
     sub = parser.add_subparsers(dest="action")
-    parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--header", help="models and corner (default $SIGNOFF_HEADER)")
-    parser.add_argument("--netlist", help="cells (default $SIGNOFF_NETLIST)")
+    compression.bench_arguments(parser)
     parser.add_argument("--levels", default=",".join(f"{level:g}" for level in TONE_LEVELS_V),
                         help="tone peaks per side in volts, with commas between them")
     parser.add_argument("--skip-op1db", action="store_true", help="two-tone and floor runs only")
     parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at a time")
     parser.add_argument("--two-tone-body", default=str(TWO_TONE_BODY))
     parser.add_argument("--single-tone-body", default=str(SINGLE_TONE_BODY))
-    recorder = sub.add_parser("record", help="write the recorded table into a document")
-    recorder.add_argument("folder", help="folder with one CORNER/im3.json for each corner")
-    recorder.add_argument("document")
-    recorder.add_argument("--corners", default="tt,ss_3v0_m40,ff_3v6_85")
-    recorder.add_argument("--heading", default="Two-tone linearity (make im3)")
+    compression.record_parser(sub, "im3.json", "Two-tone linearity (make im3)")
     options = parser.parse_args(argv)
 
     try:
@@ -491,8 +485,7 @@ def main(argv=None):
             record(options.folder, options.corners.split(","), options.document, options.heading)
             return 0
 
-        folder, header, netlist = (compression.given(value, name) for value, name in
-                                   ((options.dir, "SIGNOFF_DIR"), (options.header, "SIGNOFF_HEADER"), (options.netlist, "SIGNOFF_NETLIST")))
+        folder, header, netlist = compression.bench_paths(options)
         try:
             levels = [records.spice_number(level) for level in options.levels.split(",")]
         except MeasurementError as error:

@@ -509,9 +509,7 @@ def check_table(rows):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m balix_meas.model")
     sub = parser.add_subparsers(dest="action")
-    parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--header", help="models and corner (default $SIGNOFF_HEADER)")
-    parser.add_argument("--netlist", help="cells (default $SIGNOFF_NETLIST)")
+    compression.bench_arguments(parser)
     checker = sub.add_parser("check", help="the model against the im3 bench, written into a document")
     checker.add_argument("model_folder", help="folder with CORNER/model.json and the model's card for each corner")
     checker.add_argument("im3_folder", help="folder with CORNER/im3.json for each corner")
@@ -533,8 +531,7 @@ def main(argv=None):
             im3.replace_table(options.document, options.heading, table)
             print(table)
             return 0
-        folder, header, netlist = (compression.given(value, name) for value, name in
-                                   ((options.dir, "SIGNOFF_DIR"), (options.header, "SIGNOFF_HEADER"), (options.netlist, "SIGNOFF_NETLIST")))
+        folder, header, netlist = compression.bench_paths(options)
         summary = measure(folder, header, netlist, Path.cwd())
         (folder / SUMMARY).write_text(json.dumps(summary, indent=1))
         post.print_figures(summary["figures"])

@@ -8,7 +8,8 @@ load. The IF is turned into current by a bias-offset MOS transconductor: two
 cross-coupled hv NMOS pairs whose second pair takes the IF shifted down by the
 gate-source drop VB of a level-shift follower, so that its transconductance stays near
 2kVB over a wide swing. An npn13G2 quad commutates that current, a shunt-feedback TIA of
-npn13G2 common-emitter stages turns it back into voltage, and emitter followers with
+npn13G2 common-emitter stages, each collector clamped to the tail by a Vbe multiplier,
+turns it back into voltage, and emitter followers with
 28 ohm back-termination drive the load. A beta-multiplier bias block with a replica of
 the transconductor sets every current. The output holds both sidebands with equal
 weight, and the image at LO - IF is left to the filter that follows.
@@ -50,6 +51,7 @@ supply                          3.0 to 3.6 V
 temperature                     -40 to 85 C
 LO                              2.42 GHz, 0 dBm per side from 50 ohm, in antiphase
 IF                              10 to 200 MHz, from 100 ohm differential
+maximum IF                      310 mV peak per side (620 mV differential), every corner
 load                            100 ohm differential, 0.2 pF a side to ground
 ==============================  ====================================================
 
@@ -62,55 +64,60 @@ ff_3v6_85 (fast, 3.6 V, 85 C, best case), and typical is tt. The source column s
 whether a figure comes from the transistors with the drawn core extracted (extracted),
 from the behavioural model (model), and which run made it:
 
-- S1: ``signoff run signoff/balix.toml`` on commit 0b94881, the circuit of this release.
-- S2: ``make model-check`` on commit 9dcfc98: the model bench and the im3 bench with
-  60 mV tones at each corner, recorded in doc/runs.rst.
-- S3: scratch runs of the im3 bench on commit 998bf68 (tones of 40 and 60 mV per side).
+- A: ``signoff sim`` of each bench at the three corners on commit de7a91b, the circuit of
+  this release, recorded in doc/runs.rst.
+- B: ``signoff run signoff/balix.toml`` on commit 0b94881, the same circuit without the
+  TIA's collector clamps, for the rows that were not run again with them.
+- C: ``make im3`` on commit de7a91b, recorded in doc/runs.rst.
+- D: the model bench of ``make model-check`` on commit de7a91b, recorded in doc/runs.rst.
+- E: ``make card`` on the netlists of commit dde8b91, before the clamps.
 
 Conversion gain is the wanted sideband on the load over the differential IF voltage at
-ifp and ifn.
+ifp and ifn. Figures marked "card" are computed with an npn13G2 outside the range that
+its model card states (the TIA pair saturates to about 0.31 V of Vce at the OP1dB peak,
+E).
 
-====================================  ==============================  ======  ======  ======  =====  =============
-Parameter                             Conditions                      Min     Typ     Max     Unit   Source
-====================================  ==============================  ======  ======  ======  =====  =============
-conversion gain                       20 MHz IF, 10 mV peak           -2.32   0.70    3.25    dB     extracted, S1
-conversion gain from power-up         supply ramp, then 50 mV IF      -2.37   0.66    3.23    dB     extracted, S1
-gain change                           IF for -12 dBm wanted           0.01    0.03    0.05    dB     extracted, S1
-output 1 dB compression (OP1dB)       20 MHz IF                       -3.70   -2.60   -1.24   dBm    model, S2
-OP1dB                                 20 MHz IF                       -3.99   -3.02   -1.77   dBm    extracted, S2
-OIP3                                  tones at 15 and 25 MHz          9.77    11.16   13.12   dBm    model, S2
-OIP3 - OP1dB                          lowest levels on the 3:1 slope  13.48   13.77   14.36   dB     model, S2
-OIP3 - OP1dB                          from 40 and 60 mV tones         13.33   13.43           dB     extracted, S3
-upper IM3                             60 mV tones per side            -46.33  -42.34  -39.12  dBc    extracted, S2
-upper IM3                             60 mV tones per side            -45.96  -41.90  -39.45  dBc    model, S2
-LO leakage below the wanted sideband  -22 dBm wanted, 16 samples, tt  31.52                   dB     extracted, S1
-output return loss                    2.44 GHz, 100 ohm               15.32   16.24   17.16   dB     extracted, S1
-highest npn13G2 Vce                   3.6 V, 100 mV IF per side       1.17    1.22    1.39    V      extracted, S1
-supply power                          tt                                      88.8            mW     extracted, S1
-TIA loop phase margin                 lower of differential and CM    73.0    73.1    74.9    deg    extracted, S1
-replica loop phase margin                                             65.7    69.7    73.6    deg    extracted, S1
-bias start-up                         10 ns supply ramp               2.3     3.5     5.3     us     extracted, S1
-gain flatness                         10 to 200 MHz IF                0.84    1.02    1.30    dB     model, S2
-model gain against transistors        20 MHz IF                       0.004   0.004   0.036   dB     model, S2
-====================================  ==============================  ======  ======  ======  =====  =============
+======================================  ================================  ======  ======  ======  =====  ==================
+Parameter                               Conditions                        Min     Typ     Max     Unit   Source
+======================================  ================================  ======  ======  ======  =====  ==================
+conversion gain                         20 MHz IF, 10 mV peak             -2.28   0.75    3.32    dB     extracted, A
+conversion gain from power-up           supply ramp, then 50 mV IF        -2.37   0.66    3.23    dB     extracted, B
+gain change                             IF for -12 dBm wanted             0.01    0.03    0.05    dB     extracted, B
+output 1 dB compression (OP1dB)         20 MHz IF                         -4.02   -3.22   -2.90   dBm    extracted, C, card
+OP1dB                                   20 MHz IF                         -3.88   -3.07   -2.61   dBm    model, D
+OIP3                                    3:1 reading, 15 and 25 MHz tones  9.88    11.28   14.34   dBm    extracted, C
+OIP3 - OP1dB                            3:1 reading                       13.90   14.51   17.24   dB     extracted, C, card
+OIP3 - OP1dB                            tones 10 dB under OP1dB           12.55   13.48   14.82   dB     extracted, dde8b91
+OIP3 - OP1dB                            3:1 reading                       13.36   13.93   15.92   dB     model, D
+OIP3 - OP1dB                            tones 10 dB under OP1dB           11.95   12.70   13.50   dB     model, D
+LO leakage below the wanted sideband    -22 dBm wanted, 16 samples, tt    31.52                   dB     extracted, B
+output return loss                      2.44 GHz, 100 ohm                 15.33   16.25   17.17   dB     extracted, A
+highest npn13G2 Vce                     3.6 V, 310 mV IF per side         1.386   1.423   1.452   V      extracted, A
+supply power                            tt                                        88.8            mW     extracted, A
+TIA loop phase margin                   lower of differential and CM      71.7    71.7    73.4    deg    extracted, A
+replica loop phase margin                                                 65.7    69.7    73.6    deg    extracted, B
+bias start-up                           10 ns supply ramp                 2.3     3.5     5.3     us     extracted, B
+gain flatness                           10 to 200 MHz IF                  0.83    1.01    1.30    dB     model, D
+model gain against transistors          20 MHz IF                         0.008   0.008   0.039   dB     model, D
+======================================  ================================  ======  ======  ======  =====  ==================
 
-OIP3 - OP1dB on transistors from 40 and 60 mV tones has no ss_3v0_m40 figure, because
-there the products rise at 4.3 dB per dB, off the 3:1 slope, so its maximum is left
-blank. The LO leakage is the worst of the 16 samples at tt, and supply power is stated
-at tt alone. The IM3 at the lowest
-levels lies under the simulator's numerical floor on transistors, which is why the
-main figure is read on the model. With a 1 ms supply ramp the bias has settled before
-the ramp ends, and start-up reads 0 us.
+The LO leakage is the worst of the 16 samples at tt, and supply power is stated at tt
+alone. With a 1 ms supply ramp the bias has settled before the ramp ends, and start-up
+reads 0 us. OIP3 depends on the tone level, because the followers and the TIA are soft
+class-A stages: doc/runs.rst gives OIP3 from each level, and the linearity curve below
+shows the IM3 product against IF level.
 
 Limits met and missed
 ---------------------
 
 Every transistor row of the specification is met at the three corners with the core
-extracted (S1). The model meets its agreement with the transistors within 0.5 dB at
-every corner (S2). OIP3 - OP1dB, which the specification asks to be at least 14 dB on
-the model, reads 13.77 dB at tt, 14.36 dB at ss_3v0_m40 and 13.48 dB at ff_3v6_85, so
-it is missed at tt and ff_3v6_85 and stays open. The stretch rows (18 dB of OIP3 - OP1dB and 1 dB of flatness) are printed and gate
-nothing.
+extracted, the rows of A with the clamps and those of B before them. The model meets its agreement with the transistors within 0.5 dB
+at every corner (D). OIP3 - OP1dB, which the specification asks to be at least 14 dB on
+the model, reads 13.93 dB at tt, 15.92 dB at ss_3v0_m40 and 13.36 dB at ff_3v6_85 (D),
+so it is missed at tt and ff_3v6_85 and stays open. On transistors the 3:1 reading gives 14.51, 17.24 and 13.90 dB (C), so it is missed at
+ff_3v6_85 by 0.10 dB. The reading at 10 dB under OP1dB a tone was recorded only before
+the clamps (12.55 to 14.82 dB). The stretch
+rows (18 dB of OIP3 - OP1dB and 1 dB of flatness) are printed and gate nothing.
 
 Not characterised
 -----------------
@@ -118,25 +125,24 @@ Not characterised
 - Noise. ngspice has no periodic noise analysis and its devices are silent in a
   transient, so the noise of this switching circuit could only be estimated from
   ``.noise`` at a frozen LO phase. No such estimate has been made.
-- A maximum IF input. The breakdown figure above is taken at 100 mV of IF per side,
-  2 to 6 dB under OP1dB. Driven harder, the TIA pair's off collector rises toward vcc,
-  and at ss_3v0_m40 and 3.6 V its Vce passes 1.5 V near 150 mV per side. Until a maximum
-  IF is stated and met, the IF must stay at or under 100 mV per side.
+- Breakdown with the LO held still. The clamps hold the TIA pair under 1.5 V at the
+  maximum IF with the LO running, partly through their capacitor at 2.44 GHz. A slow
+  excursion with the LO stopped has not been run.
 - The TIA loop's phase margin at the ff_3v0_85 crossing, whose operating point did not
   converge on the extracted core.
 
 Curves
 ------
 
-The curves are drawn by ``make curves`` from the runs of ``make model-check`` (S2) and an
-``output_match`` run at the three corners on the same source. ``make lo-leakage`` drew
-the leakage histogram from its 16 samples on that source too (worst 31.52 dB, sample
-14, as in S1), and ``make layout-png`` draws the layout.
+The curves are drawn by ``make curves`` from the runs of ``make im3`` (C) and ``make
+model-check`` (D) and an ``output_match`` run at the three corners on the same commit.
+``make lo-leakage`` drew the leakage histogram from its 16 samples before the clamps
+(worst 31.52 dB, sample 14, as in B), and ``make layout-png`` draws the layout.
 
 .. figure:: linearity.png
 
-   Wanted output and IM3 against IF level, model at the three corners, with the
-   transistor points at tt.
+   Wanted output and the larger IM3 product against IF level, model at the three
+   corners, with the transistor points at tt.
 
 .. figure:: if_response.png
 

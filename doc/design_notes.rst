@@ -1089,3 +1089,48 @@ Planted fault for the model
     ss_3v0_m40. That slip is the planted fault (tests/faults/followers_single_emitter.patch).
     With the TIA tail at a third, the TIA block's rising tone grew faster than linear and the
     bench stopped, which signoff would count as a crash, not a catch.
+
+TIA and followers, fourth cut
+-----------------------------
+
+A fixed floor in the im3 bench
+    The im3 bench read OIP3 from the lowest pair of levels whose products stood above a
+    fixed -90 dBm, with a slope of 3 +- 0.75. At ff_3v6_85 the 20 mV products fell under
+    that floor and the bench gave no figure, and at the other corners the figure moved
+    with the levels chosen. The bench now measures its floor with the 25 MHz tone alone,
+    for each product, and reads the worse product on the 3:1 asymptote from levels
+    starting at 10 mV (balix_meas/README.md). Its floors, near -117 dBm for the lower
+    product and -133 dBm for the upper, are set by the IF coupling's start-up and not by
+    the simulator's tolerance (doc/runs.rst, floor of the im3 bench).
+
+TIA pair past 1.5 V at full drive
+    Past OP1dB the TIA pair steers, and the off collector rises toward vcc by nearly its
+    whole 1.24 V load drop, because at rest Rf holds each pair device at Vce = Vbe. At
+    3.6 V with 310 mV of IF per side the pair read 1.674, 1.821 and 1.445 V at tt,
+    ss_3v0_m40 and ff_3v6_85. At ss_3v0_m40 it already read 1.576 V at its own OP1dB
+    drive. An hv NMOS cascode would share about one Vbe of room with the pair, and a DC
+    level shift to make more room needs current that the power row does not leave. A
+    shared resistive drop small enough to help costs 2 to 3 dB of gain against 0.68 dB of
+    margin at ff_3v6_85. Each collector now has a Vbe-multiplier clamp to the tail (Q3
+    and Q4, Nx=2), with an rppd over rhigh divider (8.3 and 10 kohm) and 20 fF across the
+    upper resistor. rhigh falls with temperature, so the ratio rises when hot as Vbe
+    falls, and the clamp level stays near 1.45 V at tt and ss. The pair now reads 1.423,
+    1.452 and 1.386 V at 310 mV.
+
+IM3 cost of the clamps
+    With the clamps, two tones of 40 mV at tt read -50.43 dBc at the load against -51.20
+    dBc without them. The divider and its capacitor alone (no Q3 and Q4) read -50.84 dBc,
+    a clamp of Nx=1 with 10 fF -50.44 dBc and a sharper one with 80 fF -50.48 dBc, so the
+    loss does not follow the clamp's sharpness. About half of it comes from the divider
+    network and half from the clamp device. Its cause was not found. The reviewer's runs
+    of the clamp alone show it carrying 0.6 to 1.3 mA at 1.47 V of Vce at tt and ss, -40
+    C (design review DR31).
+
+Cross-coupled follower sinks
+    Each follower sink driven from the opposite emitter through a capacitor (gate fed
+    from nbias through 20 kohm) was read in the TIA block run of the model bench at tt,
+    two tones at 2.44 and 2.48 GHz. With 1 pF the load IM3 rose from -60.0 to -57.7 dBc
+    at 0.15 V tones and from -46.0 to -43.1 dBc at 0.30 V, while the level of 1 dB
+    compression at the load rose by 1.0 dB. With 3 pF the IM3 read -52.7 and -36.1 dBc.
+    The sink's gm modulates the load current at the wrong phase at 2.44 GHz, so the
+    class-AB pull-down stays dropped.

@@ -8,7 +8,10 @@ review. DR9 to DR11 come from a second reading of the plan, and each of them hel
 to DR18 come from a reading of the first circuit's netlists and runs. DR19 to DR23 come
 from a review of the changed plan (grounded-source TCA, cascoded Nx=1 quad, AC-coupled
 TIA with a common-mode loop) by a reviewer given only the specification and that plan,
-who checked numbers by hand and with short runs on the kit's models.
+who checked numbers by hand and with short runs on the kit's models. DR24 to DR30 come
+from a review of the drawn and extracted core's records (commit 998bf68), and DR31 on
+from a reviewer given only the specification and the plan of the TIA's collector
+clamps, read while the clamps were being drawn.
 
 .. list-table::
    :header-rows: 1
@@ -251,3 +254,110 @@ who checked numbers by hand and with short runs on the kit's models.
      - the model's flatness sweep.
      - run: 1.02, 1.30 and 0.84 dB at tt, ss_3v0_m40 and ff_3v6_85 (model, ``make
        model-check`` on commit 9dcfc98)
+
+   * - DR24
+     - The im3 bench read OIP3 above a fixed -90 dBm floor and a slope of 3 +- 0.75, so at
+       ff_3v6_85 its 20 mV products (-90.4 dBm) fell under the floor and it printed no
+       figure, and the figure moved with the levels chosen.
+     - the main figure not stated on transistors
+     - The bench measures its own floor with the 25 MHz tone alone at the lowest and
+       highest level, for each product. OIP3 is read on the 3:1 asymptote from the lowest
+       pair of levels 3 dB apart from 10 mV whose products stand 10 dB over that floor and
+       rise at 3 +- 0.5, the worse of the two products. A corner without such a pair
+       prints ``oip3_resolved = 0`` and fails. The model bench uses the same rule.
+     - ``make im3`` at the three corners; ``make model-check``.
+     - run: resolved at every corner, floors -116 to -117 dBm (lower product) and -132
+       to -134 dBm (upper), at least 10 dB under the products used (runs, commits dde8b91
+       and de7a91b)
+   * - DR25
+     - OP1dB is the followers' soft compression, so OIP3 - OP1dB read near OP1dB stays
+       near that of a soft class-A stage whatever its size.
+     - the main figure at high levels
+     - The bench prints the difference at 10 dB under OP1dB a tone beside the 3:1
+       reading, and the datasheet shows IM3 against tone level. Changes are decided by
+       runs and recorded as attempts.
+     - ``make im3``; the attempts in doc/runs.rst.
+     - run: 3:1 reading 13.90 to 17.24 dB with the clamps (commit de7a91b), 13.74 to
+       16.40 dB and 12.55 to 14.82 dB at 10 dB back-off before them, missed at ff_3v6_85
+       (runs); attempts recorded, none reached 16 dB at every corner
+   * - DR26
+     - Past OP1dB the TIA pair steers and its off collector rises toward vcc, 1.82 V at
+       ss_3v0_m40 and 3.6 V with 300 mV of IF per side.
+     - breakdown at full drive
+     - A Vbe-multiplier clamp from each TIA collector to the tail (DR31). The datasheet
+       states a maximum IF of 310 mV peak per side, the highest OP1dB drive of the three
+       corners plus 3 dB, and the breakdown bench drives it.
+     - breakdown at every corner at 310 mV; Vce against IF level in doc/runs.rst.
+     - run: 1.423, 1.452 and 1.386 V at tt, ss_3v0_m40 and ff_3v6_85 (extracted core,
+       commit de7a91b)
+   * - DR27
+     - At ss_3v0_m40 each Nx=1 cascode unit carries 2.8 mA at rest, near the card's
+       3 mA per Nx, and more at signal peaks.
+     - figures computed outside the model card
+     - The card bench holds every npn13G2 against the card's current per Nx and Vce range
+       at rest and at the OP1dB peak. Figures that depend on a device outside the card
+       are marked so in the datasheet.
+     - ``make card`` at the three corners.
+     - run before the clamps: every device inside at rest; at the OP1dB peak the TIA pair
+       (Vce 0.31 V) at every corner, and the cascode (3.56 mA), followers and quad at
+       ss_3v0_m40, are outside; OP1dB and the figures built on it are marked
+   * - DR28
+     - The start-up bench judges the supply current and the beta multiplier alone, so a
+       replica or vifcm left in its all-off state would still read met.
+     - bias_startup blind to a partial latch
+     - Each bias line judged against a settled power-up at the same corner, with a planted
+       latch fault.
+     - bias_startup with the planted fault, at every corner.
+     - not yet run
+   * - DR29
+     - At ff_3v6_85 an AC bench's operating point, stepped from a ramped transient, landed
+       in a second solution (return loss 0.5 dB, no TIA loop crossing).
+     - a state the circuit may hold
+     - A transient started from that solution at ff_3v6_85 shows whether it stays.
+     - the transient from a nodeset of that solution.
+     - not yet run
+   * - DR30
+     - The OTA loop that holds the quad collectors' common mode is opened by no sign-off
+       bench.
+     - tia_stability judged without one of the TIA's loops
+     - tia_loop opens the OTA loop too and reports the lowest margin.
+     - tia_loop at every corner and crossing.
+     - not yet run
+   * - DR31
+     - The Vbe-multiplier clamp conducts inside the normal swing. On the clamp alone it
+       carries 0.61 mA at 1.47 V of Vce at tt and 1.29 mA at ss, -40 C, its IM3 rises
+       about 7:1 with level, and its divider's MIM cap gives the base more of the swing at
+       2.44 GHz than at DC, so the clamp bites earlier at RF. Near OP1dB its own intercept
+       stands only 9.4 to 12.4 dB above the swing.
+     - im3_margin, mostly in the reading near OP1dB; compression at cold corners
+     - The reviewer proposes an sg13_hv NMOS cascode on each collector instead. Runs on
+       the TIA found only about one Vbe of room to share with the pair without more
+       current, so the clamp was kept, and its cost is measured at both readings.
+     - ``make im3`` at every corner with the clamps; the attempts in doc/runs.rst.
+     - run: IM3 at the load 0.77 dB worse at 40 mV tones at tt; 3:1 reading and back-off
+       reading in doc/runs.rst (commit de7a91b); the cascode not built
+   * - DR32
+     - The clamp level spreads 0.27 V over corners, because rppd and rhigh do not track
+       in process (rhigh moves 25 %, rppd 10 %), and rhigh's 5 % mismatch gives about
+       30 mV between the two sides.
+     - breakdown at the crossings; even-order products from unequal clamping
+     - None yet beyond the corner runs.
+     - breakdown at every corner and at the crossings, at 310 mV.
+     - run at the three corners (1.386 to 1.452 V); the crossings not yet run with the
+       clamps
+   * - DR33
+     - The 1.5 V hold at ff, 85 C relies on the MIM cap at 2.44 GHz. With a slow
+       excursion, as when the IF passes the quad with the LO held still, the clamp alone
+       lets Vce reach about 1.59 V.
+     - breakdown in a state no bench drives
+     - A breakdown run at 310 mV with the LO held still.
+     - breakdown with a static LO at ff_3v6_85.
+     - not yet run
+   * - DR34
+     - The clamps add 10 to 12 fF and 45 to 86 uS on each output at rest, which may cost
+       the TIA loop 2 to 4 degrees.
+     - tia_stability
+     - None needed if the loop keeps its margin.
+     - tia_loop at the three corners with the clamps.
+     - run: 71.7, 73.4 and 72.0 deg at tt, ss_3v0_m40 and ff_3v6_85, against 73.1, 74.9
+       and 73.0 deg before (extracted core, commit de7a91b)

@@ -12,41 +12,46 @@ sections after them were made on the source of commit e1bd755, the first circuit
 Behavioural model (make model-check)
 ------------------------------------
 
-``make model-check`` on commit 9dcfc98 ran the model bench at the three corners, with
-the extracted core in every block run. Each corner took about 8 minutes of one core
-(six ngspice runs side by side). The block figures are the transistors' own, the rest
-the model's. The target's last step stopped on two relative paths (the run folder and
-ngspice's start-up folder), which the next commit makes absolute. The two tables below
-were then written by the same commands by hand, from the records of that run.
+The model bench ran on commit de7a91b (the TIA with its collector clamps) at the three
+corners side by side, with the extracted core in every block run, as the first step of
+``make model-check``. At ss_3v0_m40 its fit stopped, because the followers behind the
+clamped TIA compress by only 0.73 dB along the rising tone, under the 0.92 dB that the
+soft-stage fit then asked for. The fit now asks for 0.5 dB, and the bench was run again
+at ss_3v0_m40 alone. tt and ff_3v6_85 never reach that test, so their records stand.
+Each corner took about 12 minutes of wall time. The block figures are the transistors'
+own, the rest the model's. OIP3 is the 3:1 reading of the im3 bench's rule.
 
 =======================================  ========  ==========  =========
 Figure                                   tt        ss_3v0_m40  ff_3v6_85
 =======================================  ========  ==========  =========
-transistor gain, 20 MHz (dB)             0.695     3.246       -2.319
-model gain, 20 MHz (dB)                  0.691     3.210       -2.306
-gain error (dB)                          0.004     0.036       0.013
-OP1dB (dBm)                              -2.604    -1.244      -3.703
-OIP3 (dBm)                               11.162    13.119      9.774
-OIP3 - OP1dB (dB)                        13.766    14.363      13.477
-IM3 slope (dB/dB)                        2.968     3.175       3.011
-lower level of the OIP3 pair (mV)        10.000    10.000      10.000
-highest floor (dBm)                      -116.903  -114.681    -121.707
-IM3 at 20 mV (dBc)                       -64.172   -62.416     -67.022
-IM3 at 40 mV (dBc)                       -50.976   -49.063     -54.141
-flatness, 10 to 200 MHz (dB)             1.022     1.302       0.840
-gain at 10 MHz (dB)                      0.565     2.989       -2.367
-gain at 200 MHz (dB)                     1.587     4.290       -1.527
-TCA alone, OIP3 (dBm)                    23.555    27.440      21.211
-TIA alone, OIP3 (dBm)                    14.097    15.583      12.752
-followers alone, OIP3 (dBm)              13.874    15.992      12.016
-TCA share of compression at OP1dB (dB)   0.018     0.010       0.036
-TIA share (dB)                           0.323     0.297       0.321
-followers share (dB)                     0.845     0.885       0.835
-block: TIA IM3, 0.15 V tones (dBc)       -66.753   -69.774     -63.666
-block: TIA IM3, 0.30 V tones (dBc)       -52.982   -56.991     -50.096
-block: load IM3, 0.15 V tones (dBc)      -60.016   -63.910     -56.186
-block: load IM3, 0.30 V tones (dBc)      -45.971   -50.764     -41.835
-block: transimpedance at 2.44 GHz (ohm)  558.927   497.362     566.399
+transistor gain, 20 MHz (dB)             0.754     3.317       -2.283
+model gain, 20 MHz (dB)                  0.746     3.278       -2.275
+gain error (dB)                          0.008     0.039       0.008
+OP1dB (dBm)                              -3.074    -2.606      -3.881
+OIP3 (dBm)                               10.852    13.313      9.475
+OIP3 - OP1dB (dB)                        13.926    15.919      13.356
+IM3 slope (dB/dB)                        2.868     3.095       3.122
+lower level of the OIP3 pair (mV)        10.000    7.000       10.000
+highest floor (dBm)                      -114.413  -110.985    -112.470
+tone 10 dB under OP1dB (dBm)             -13.126   -12.676     -13.931
+OIP3 there (dBm)                         9.630     10.895      8.072
+OIP3 - OP1dB there (dB)                  12.704    13.501      11.954
+IM3 at 20 mV (dBc)                       -63.469   -61.777     -66.327
+IM3 at 40 mV (dBc)                       -50.115   -46.126     -53.516
+flatness, 10 to 200 MHz (dB)             1.013     1.295       0.830
+gain at 10 MHz (dB)                      0.620     3.057       -2.335
+gain at 200 MHz (dB)                     1.633     4.351       -1.505
+TCA alone, OIP3 (dBm)                    23.751    29.376      21.311
+TIA alone, OIP3 (dBm)                    13.605    15.238      12.178
+followers alone, OIP3 (dBm)              13.590    15.925      11.990
+TCA share of compression at OP1dB (dB)   0.015     0.007       0.034
+TIA share (dB)                           0.488     0.696       0.383
+followers share (dB)                     0.787     0.677       0.803
+block: TIA IM3, 0.15 V tones (dBc)       -65.484   -68.786     -62.317
+block: TIA IM3, 0.30 V tones (dBc)       -50.873   -52.522     -48.575
+block: load IM3, 0.15 V tones (dBc)      -59.474   -63.428     -55.669
+block: load IM3, 0.30 V tones (dBc)      -44.993   -48.162     -41.322
+block: transimpedance at 2.44 GHz (ohm)  562.491   501.306     568.473
 block: quad transconductance (mS)        4.408     6.599       3.115
 =======================================  ========  ==========  =========
 
@@ -373,6 +378,149 @@ section below is the second cut, kept as it was recorded.
 Two-tone linearity (make im3)
 -----------------------------
 
+``make im3 IM3_CORNERS=3 IM3_JOBS=2`` ran the im3 bench on commit de7a91b (the TIA with
+its collector clamps) with the extracted core, the three corners side by side. Each
+corner made two-tone runs at 10, 14, 20, 28 and 40 mV per tone per side, floor runs with
+the 25 MHz tone alone at 10 and 40 mV, the OP1dB sweep and one two-tone run 10 dB under
+OP1dB a tone. OIP3 is read on the 3:1 asymptote from the worse product, against each
+product's own floor (balix_meas/README.md), and IM3 is the worse product at each stage.
+``python -m balix_meas.im3 record`` wrote the table below.
+
+signoff stopped every corner at the bench's 60-minute limit while its back-off run (10
+dB under OP1dB a tone) was under way, so the bench printed no figure. Every other run had
+finished, and the summaries below were written from their records with the bench's own
+functions (level_entry, floor_levels, resolve and op1db of balix_meas.im3). The back-off
+reading of the clamped circuit is therefore not recorded, and the limit is now 120
+minutes. The 3:1 reading is resolved at every corner, from the upper product on 10 and
+14 mV: 14.51 dB at tt, 17.24 dB at ss_3v0_m40 and 13.90 dB at ff_3v6_85, which misses
+14 dB by 0.10 dB there. Against the circuit without the clamps (next section) OP1dB falls
+0.20, 1.13 and 0.03 dB and OIP3 0.25, 0.29 and 0.13 dB at tt, ss_3v0_m40 and ff_3v6_85.
+
+====================================  =================  =================  =================
+Figure                                tt                 ss_3v0_m40         ff_3v6_85
+====================================  =================  =================  =================
+OP1dB (dBm)                           -3.2               -2.9               -4.0
+OIP3, 3:1 reading (dBm)               11.3               14.3               9.9
+OIP3 - OP1dB, 3:1 reading (dB)        14.5               17.2               13.9
+product and slope of the 3:1 reading  upper, 3.05        upper, 3.09        upper, 3.12
+levels of the 3:1 reading (mV)        10 and 14          10 and 14          10 and 14
+floor, lower and upper product (dBm)  -116.3 and -133.6  -116.5 and -132.6  -116.9 and -133.8
+tone 10 dB under OP1dB (dBm)
+IM3 at the load there (dBc)
+OIP3 there (dBm)
+OIP3 - OP1dB there (dB)
+tone at the load, 10 mV (dBm)         -26.6              -24.2              -29.5
+IM3 quad current, 10 mV (dBc)         -88.9              -87.3              -86.9
+IM3 TIA output, 10 mV (dBc)           -81.0              -83.0              -85.1
+IM3 load, 10 mV (dBc)                 -75.9              -77.1              -79.0
+OIP3 from 10 mV (dBm)                 11.3               14.4               10.0
+tone at the load, 14 mV (dBm)         -23.7              -21.2              -26.6
+IM3 quad current, 14 mV (dBc)         -82.5              -85.0              -86.4
+IM3 TIA output, 14 mV (dBc)           -74.9              -77.0              -78.6
+IM3 load, 14 mV (dBc)                 -69.9              -71.0              -72.8
+OIP3 from 14 mV (dBm)                 11.2               14.3               9.8
+tone at the load, 20 mV (dBm)         -20.6              -18.1              -23.5
+IM3 quad current, 20 mV (dBc)         -76.1              -81.6              -79.4
+IM3 TIA output, 20 mV (dBc)           -68.5              -70.2              -72.0
+IM3 load, 20 mV (dBc)                 -63.5              -64.3              -66.3
+OIP3 from 20 mV (dBm)                 11.1               14.0               9.7
+tone at the load, 28 mV (dBm)         -17.7              -15.2              -20.6
+IM3 quad current, 28 mV (dBc)         -70.0              -75.5              -73.2
+IM3 TIA output, 28 mV (dBc)           -62.4              -62.9              -65.9
+IM3 load, 28 mV (dBc)                 -57.4              -57.3              -60.3
+OIP3 from 28 mV (dBm)                 11.0               13.4               9.3
+tone at the load, 40 mV (dBm)         -14.6              -12.2              -17.5
+IM3 quad current, 40 mV (dBc)         -63.4              -62.5              -66.8
+IM3 TIA output, 40 mV (dBc)           -55.6              -50.1              -59.5
+IM3 load, 40 mV (dBc)                 -50.4              -46.5              -53.7
+OIP3 from 40 mV (dBm)                 10.5               11.1               9.0
+====================================  =================  =================  =================
+
+Two-tone linearity before the clamps
+------------------------------------
+
+The same bench, with the same levels, on the netlists of commit dde8b91 (the circuit
+without the clamps), one corner at a time with four runs side by side, each corner in
+about 35 minutes of wall time. tt ran first, then ff_3v6_85, then ss_3v0_m40.
+
+====================================  =================  =================  =================
+Figure                                tt                 ss_3v0_m40         ff_3v6_85
+====================================  =================  =================  =================
+OP1dB (dBm)                           -3.0               -1.8               -4.0
+OIP3, 3:1 reading (dBm)               11.5               14.6               9.7
+OIP3 - OP1dB, 3:1 reading (dB)        14.6               16.4               13.7
+product and slope of the 3:1 reading  upper, 3.06        upper, 3.07        lower, 3.28
+levels of the 3:1 reading (mV)        10 and 14          10 and 14          20 and 28
+floor, lower and upper product (dBm)  -116.4 and -133.7  -116.5 and -132.4  -117.0 and -133.8
+tone 10 dB under OP1dB (dBm)          -13.0              -11.8              -13.8
+IM3 at the load there (dBc)           -47.0              -49.7              -45.6
+OIP3 there (dBm)                      10.5               13.1               8.6
+OIP3 - OP1dB there (dB)               13.5               14.8               12.6
+tone at the load, 10 mV (dBm)         -26.7              -24.2              -29.5
+IM3 quad current, 10 mV (dBc)         -89.7              -86.9              -86.7
+IM3 TIA output, 10 mV (dBc)           -82.1              -84.4              -86.0
+IM3 load, 10 mV (dBc)                 -76.5              -77.8              -79.5
+OIP3 from 10 mV (dBm)                 11.6               14.7               10.2
+tone at the load, 14 mV (dBm)         -23.8              -21.3              -26.6
+IM3 quad current, 14 mV (dBc)         -83.2              -84.3              -87.1
+IM3 TIA output, 14 mV (dBc)           -76.0              -78.5              -79.8
+IM3 load, 14 mV (dBc)                 -70.5              -71.8              -73.3
+OIP3 from 14 mV (dBm)                 11.5               14.6               10.0
+tone at the load, 20 mV (dBm)         -20.7              -18.2              -23.5
+IM3 quad current, 20 mV (dBc)         -76.8              -80.2              -80.1
+IM3 TIA output, 20 mV (dBc)           -69.6              -71.9              -73.2
+IM3 load, 20 mV (dBc)                 -64.1              -65.1              -66.9
+OIP3 from 20 mV (dBm)                 11.4               14.4               9.9
+tone at the load, 28 mV (dBm)         -17.8              -15.3              -20.6
+IM3 quad current, 28 mV (dBc)         -70.7              -75.9              -73.8
+IM3 TIA output, 28 mV (dBc)           -63.6              -65.4              -67.1
+IM3 load, 28 mV (dBc)                 -58.0              -58.6              -60.8
+OIP3 from 28 mV (dBm)                 11.2               14.0               9.5
+tone at the load, 40 mV (dBm)         -14.7              -12.2              -17.5
+IM3 quad current, 40 mV (dBc)         -64.3              -69.3              -67.4
+IM3 TIA output, 40 mV (dBc)           -57.1              -58.1              -60.7
+IM3 load, 40 mV (dBc)                 -51.2              -50.9              -54.3
+OIP3 from 40 mV (dBm)                 10.8               13.2               9.2
+====================================  =================  =================  =================
+
+At ff_3v6_85 the lower product stands within 10 dB of its floor at 10 mV and rises
+3.53 dB per dB from 14 to 20 mV, so its 3:1 pair is 20 and 28 mV (OIP3 +9.75 dBm),
+while the upper product gives +10.13 dBm from 10 and 14 mV. The worse one is the
+figure, 13.74 dB.
+
+Floor of the im3 bench
+    At tt with 20 mV tones (scratch copies of the bench's decks on commit dde8b91), the
+    25 MHz tone alone leaves -122.4 dBm at the lower product and -139.1 dBm at the upper
+    at the load, while the two tones give -85.8 and -84.8 dBm there. With reltol 1e-5 in
+    place of 1e-4 the single-tone record reads -122.4 and -139.2 dBm, so the floor is not
+    the simulator's tolerance and a tighter tolerance would buy nothing. A third copy with
+    a 2 ps step limit was stopped unfinished after 24 minutes. The lower product's floor is
+    what the IF coupling's start-up leaves 5 MHz from the LO. The 20 mV upper product
+    reads -64.1 dBc in these runs and in the im3 bench, not the -72.6 dBc that an earlier
+    reading of commit 998bf68 gave. The model reads -64.2 dBc there.
+
+Attempts at OIP3 - OP1dB, fourth cut
+    OIP3 - OP1dB on transistors, extracted core, 3:1 reading and at 10 dB under OP1dB a
+    tone, from the im3 bench unless a block run is named.
+
+    ===========================================================  =======  ========  ========
+    Circuit                                                      tt       ss        ff
+    ===========================================================  =======  ========  ========
+    dde8b91, 3:1 reading                                         14.55    16.40     13.74
+    dde8b91, 10 dB under OP1dB                                   13.48    14.82     12.55
+    de7a91b (TIA collector clamps), 3:1 reading                  14.51    17.24     13.90
+    de7a91b, 10 dB under OP1dB                                   not run  not run   not run
+    ===========================================================  =======  ========  ========
+
+    The cross-coupled follower sinks were read in the TIA block run alone (design notes,
+    cross-coupled follower sinks) and made the load's IM3 2.3 to 16.7 dB worse, so they
+    were not run in the im3 bench. Earlier attempts are in the design notes (third cut)
+    and in the planted-fault table of the model. No attempt reached the 16 dB aim at
+    every corner, and ff_3v6_85 stays under 14 dB on both circuits.
+
+Two-tone linearity, second cut
+------------------------------
+
 ``make im3`` runs the im3 bench at the three corners, two at a time. Each corner runs the
 OP1dB sweep and two-tone runs at 20, 28 and 40 mV per tone per side, on the second cut,
 schematic, with self-heating as above. OIP3 comes from the upper product at the load, on
@@ -512,22 +660,95 @@ tia_loop                3     0.5      ss_3v0_m40 (0.3)
 all                           53.9
 ======================  ====  =======  ==============================
 
-Breakdown per device
---------------------
+Breakdown against IF level
+--------------------------
 
-Highest Vce over the breakdown record at 3.6 V, LO on and 0.2 V peak differential IF:
+Highest Vce at 3.6 V, LO on, against the IF peak per side, before the clamps (netlists
+of commit dde8b91) and with them (commit de7a91b), extracted core. The 310 mV rows are
+``signoff sim`` runs of the breakdown bench, the others scratch copies of its deck with
+the IF scaled, which agree with the bench to 0.1 mV at 310 mV. The quad stays at or under
+0.86 V, the cascode at or under 0.72 V and the TIA's reference device at 0.92, 1.06 and
+0.79 V at tt, ss_3v0_m40 and ff_3v6_85. The clamps' own Vce is the pair's.
 
-==================  =====  ==========  =========
-Device              tt     ss_3v0_m40  ff_3v6_85
-==================  =====  ==========  =========
-quad Q1, Q2         0.939  0.980       0.798
-quad Q3, Q4         0.942  0.989       0.802
-TIA Q1, Q2          1.356  1.344       1.334
-follower Q1, Q2     1.404  1.364       1.286
-==================  =====  ==========  =========
+==========  ===============  ============  ===========  =================  ==================
+Corner      IF per side      TIA pair      TIA pair     followers          level follower Q5
+                             before (V)    after (V)    before/after (V)   before/after (V)
+==========  ===============  ============  ===========  =================  ==================
+tt          100 mV           1.203         1.204        1.216 / 1.218      1.200 / 1.200
+tt          171 mV (OP1dB)   1.420         1.363        1.283 / 1.284      1.207 / 1.207
+tt          310 mV           1.674         1.423        1.284 / 1.285      1.233 / 1.233
+ss_3v0_m40  100 mV           1.388         1.350        1.318 / 1.310      1.231 / 1.231
+ss_3v0_m40  146 mV (OP1dB)   1.576         1.428        1.398 / 1.392      1.235 / 1.235
+ss_3v0_m40  310 mV           1.821         1.452        1.397 / 1.429      1.260 / 1.260
+ff_3v6_85   100 mV           1.041         1.042        1.101 / 1.102      1.168 / 1.168
+ff_3v6_85   217 mV (OP1dB)   1.290         1.278        1.195 / 1.194      1.185 / 1.185
+ff_3v6_85   310 mV           1.445         1.386        1.197 / 1.196      1.208 / 1.208
+==========  ===============  ============  ===========  =================  ==================
 
-The TIA and followers are under the 1.5 V limit but above the 1.35 V that the plan aimed
-at.
+Other rows of the clamped circuit, from ``signoff sim`` of each bench on the netlists of
+commit de7a91b: conversion gain 0.754, 3.317 and -2.283 dB, TIA loop margin 71.7, 73.4
+and 72.0 deg and output return loss 16.25, 17.17 and 15.33 dB at tt, ss_3v0_m40 and
+ff_3v6_85, supply power 88.81 mW at tt. A scratch single-tone run at ss_3v0_m40 with the
+IF at 146 mV gives -2.19 dBm of wanted sideband against -1.50 dBm without the clamps.
+
+npn13G2 card range (make card)
+------------------------------
+
+``signoff sim`` of the card bench at each corner, one after another, on the netlists of
+commit dde8b91, before the TIA's clamps, extracted core. The card's range is a collector
+current under 3 mA per Nx and a Vce of 0.4 to 2.0 V. The OP1dB state covers one IF
+period at the IF of OP1dB that the bench found (174.6, 150.0 and 220.4 mV per side). The
+bench has not been run with the clamps, which hold the steered side under 1.5 V but do
+not lift the saturated side's Vce.
+
+======================================================  ==============  ==================  ==============
+Figure                                                  tt              ss_3v0_m40          ff_3v6_85
+======================================================  ==============  ==================  ==============
+OP1dB (dBm)                                             -3.20           -2.83               -4.01
+IF peak per side at OP1dB (mV)                          169.3           131.4               218.9
+wanted in the OP1dB run (dBm)                           -3.18           -2.82               -4.00
+quad, highest ic per Nx at rest (mA)                    0.149           0.246               0.092
+quad, Vce at rest (V)                                   0.504 to 0.626  0.468 to 0.587      0.543 to 0.660
+quad, highest ic per Nx at OP1dB (mA)                   0.190           0.298               0.129
+quad, Vce at OP1dB (V)                                  0.436 to 0.672  0.398 to 0.646      0.464 to 0.715
+cascode, highest ic per Nx at rest (mA)                 1.671           2.824               0.992
+cascode, Vce at rest (V)                                0.493 to 0.587  0.494 to 0.582      0.529 to 0.621
+cascode, highest ic per Nx at OP1dB (mA)                2.173           3.462               1.455
+cascode, Vce at OP1dB (V)                               0.478 to 0.600  0.473 to 0.605      0.519 to 0.631
+level-shift followers, highest ic per Nx at rest (mA)   0.231           0.181               0.322
+level-shift followers, Vce at rest (V)                  0.714 to 1.128  0.573 to 1.092      0.750 to 1.164
+level-shift followers, highest ic per Nx at OP1dB (mA)  0.239           0.184               0.340
+level-shift followers, Vce at OP1dB (V)                 0.712 to 1.136  0.570 to 1.097      0.751 to 1.178
+bias diodes, highest ic per Nx at rest (mA)             0.222           0.150               0.302
+bias diodes, Vce at rest (V)                            0.797 to 0.808  0.850 to 0.860      0.747 to 0.758
+bias diodes, highest ic per Nx at OP1dB (mA)            0.224           0.151               0.305
+bias diodes, Vce at OP1dB (V)                           0.796 to 0.810  0.850 to 0.864      0.745 to 0.760
+TIA pair, highest ic per Nx at rest (mA)                0.911           1.074               0.841
+TIA pair, Vce at rest (V)                               0.851 to 0.894  0.922 to 0.970      0.788 to 0.826
+TIA pair, highest ic per Nx at OP1dB (mA)               1.488           1.698               1.369
+TIA pair, Vce at OP1dB (V)                              0.336 to 1.360  0.406 to 1.411      0.314 to 1.281
+TIA reference, highest ic per Nx at rest (mA)           0.100           0.072               0.140
+TIA reference, Vce at rest (V)                          0.929 to 0.929  1.079 to 1.079      0.788 to 0.788
+TIA reference, highest ic per Nx at OP1dB (mA)          0.100           0.072               0.141
+TIA reference, Vce at OP1dB (V)                         0.929 to 0.929  1.078 to 1.079      0.787 to 0.788
+followers, highest ic per Nx at rest (mA)               0.642           0.796               0.575
+followers, Vce at rest (V)                              0.929 to 0.957  0.936 to 0.968      0.894 to 0.920
+followers, highest ic per Nx at OP1dB (mA)              1.292           1.456               1.183
+followers, Vce at OP1dB (V)                             0.483 to 1.284  0.544 to 1.394      0.471 to 1.194
+devices outside the card at rest                        0               0                   0
+devices outside the card at OP1dB                       4               52                  4
+quad outside at OP1dB                                   none            48, Vce -2 mV       none
+cascode outside at OP1dB                                none            4, ic +0.462 mA/Nx  none
+TIA pair outside at OP1dB                               4, Vce -64 mV   none                4, Vce -86 mV
+======================================================  ==============  ==================  ==============
+
+At rest every npn13G2 is inside the card at every corner. At the OP1dB peak the TIA pair
+saturates to 0.31 V of Vce at every corner while carrying 5.4 to 7.3 mA, and at
+ss_3v0_m40 the cascode units reach 3.56 mA (1.19 times the card's current), the
+followers 0.37 V and the quad units 3 to 8 mV under 0.4 V while switched off. OP1dB and
+every figure built on it are therefore computed with devices outside the card, and the
+datasheet marks them so. Small-signal gain, LO leakage and the other rows taken at rest
+have every device inside.
 
 Transconductor DC sweep (make tca-dc)
 -------------------------------------

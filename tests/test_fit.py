@@ -189,6 +189,25 @@ def test_soft_stage_fit_refuses_a_sweep_that_never_compresses():
         fit.fit_soft_stage(drive, 0.61 * drive, [0.05], [-80.0], 0.61)
 
 
+def test_soft_stage_fit_of_a_stage_compressing_under_one_db():
+    # a stage of the model's own form, driven to about 0.7 dB of compression
+    def known(x):
+        return fit.cubic_stage(x, 1.2, 0.2 * 0.8, 0.8, 0.0)
+
+    drive = np.linspace(0.02, 0.85, 30)
+    output = fit.describing(drive, known)
+    assert 0.5 < -20 * np.log10(output[-1] / (drive[-1])) < 1.0
+    tones = [0.15, 0.3]
+    im3 = [fit.two_tone(tone, known)[1] for tone in tones]
+    softness, clip, cubic = fit.fit_soft_stage(drive, output, tones, im3, 1.0)
+
+    def fitted(x):
+        return fit.cubic_stage(x, 1 + softness, softness * clip, clip, cubic)
+
+    assert fit.describing([0.85], fitted)[0] == pytest.approx(output[-1], rel=0.01)
+    assert fit.two_tone(0.3, fitted)[1] == pytest.approx(im3[1], abs=0.5)
+
+
 def test_lowest_cubic_keeps_the_stage_rising():
     softness, clip = 0.48, 0.78
     y = np.linspace(-2 * clip, 2 * clip, 2001)

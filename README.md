@@ -22,40 +22,49 @@ OP1dB. A beta-multiplier bias generator with a TCA replica feeds every block.
 
 ## Results
 
-The transistor rows are from `signoff run signoff/balix.toml` on commit 0b94881, the
-circuit of this release, with the drawn core (balix_core, extracted by Magic through
-signoff, capacitance only) simulated in place of its schematic and the other blocks on
-the schematic. signoff labels them "met on the schematic" because the blocks around the
-core are schematics. The schematic column is from the sign-off run of commit cd38169,
-before the third cut of the TIA and followers. The model rows are from `make
-model-check` on commit 9dcfc98, whose model bench fits model/balix.va to block runs
-with the extracted core at each corner. The margin is the distance of the worst corner
-from the limit. doc/datasheet.rst gives the same figures as a datasheet, with its curves.
+The extracted column has the drawn core (balix_core, extracted by Magic through signoff,
+capacitance only) simulated in place of its schematic and the other blocks on the
+schematic, which is why signoff labels such rows "met on the schematic". The runs are:
 
-| Row | Limit | Schematic tt / ss / ff | Extracted tt / ss / ff | Model tt / ss / ff | Margin | Status |
+- A: `signoff sim` of each bench at the three corners on commit de7a91b, the circuit of
+  this release with the TIA's collector clamps (doc/runs.rst, breakdown against IF level).
+- B: `signoff run signoff/balix.toml` on commit 0b94881, the same circuit without the
+  clamps, for the rows that were not run again with them.
+- C: `make im3` on commit de7a91b, OIP3 read on the 3:1 asymptote (doc/runs.rst).
+- D: the model bench of `make model-check` on commit de7a91b, with its fit relaxed for
+  ss_3v0_m40 (doc/runs.rst).
+- E: the sign-off run of commit cd38169, before the third cut of the TIA and followers
+  (schematic column).
+
+The margin is the distance of the worst corner from the limit.
+
+| Row | Limit | Schematic tt / ss / ff (E) | Extracted tt / ss / ff | Model tt / ss / ff (D) | Margin | Status |
 |---|---|---|---|---|---|---|
-| function, whole circuit from power-up | >= -3 dB | 1.31 / 4.42 / -1.79 dB | 0.66 / 3.23 / -2.37 dB | | 0.63 dB | met |
-| conversion gain, 20 MHz IF | >= -3 dB | 1.34 / 4.40 / -1.93 dB | 0.70 / 3.25 / -2.32 dB | 0.69 / 3.21 / -2.31 dB | 0.68 dB | met |
-| compression at -12 dBm wanted | <= 1 dB | 0.03 / 0.02 / 0.05 dB | 0.03 / 0.01 / 0.05 dB | | 0.95 dB | met |
-| OIP3 - OP1dB, tones at 15 and 25 MHz | >= 14 dB | | 13.43 / none / 13.33 dB (40 and 60 mV tones) | 13.77 / 14.36 / 13.48 dB | -0.52 dB | missed at tt and ff, pending |
-| LO leakage, worst of 16 samples at -22 dBm wanted, tt | >= 30 dB | 33.25 dB | 31.52 dB (sample 14) | | 1.52 dB | met |
-| output return loss at 2.44 GHz | >= 10 dB | 12.8 / 11.4 / 13.3 dB | 16.24 / 17.16 / 15.32 dB | | 5.32 dB | met |
-| highest npn13G2 Vce at 3.6 V, 100 mV IF a side | <= 1.5 V | 1.20 / 1.36 / 1.17 V | 1.22 / 1.39 / 1.17 V | | 0.11 V | met at this drive |
-| supply power, tt | <= 90 mW | 88.4 mW | 88.8 mW | | 1.2 mW | met |
-| TIA loop phase margin | >= 45 deg | 73.9 / 75.0 / 74.5 deg | 73.1 / 74.9 / 73.0 deg | | 28.0 deg | met |
-| replica loop phase margin | >= 45 deg | 69.7 / 73.6 / 65.7 deg | 69.7 / 73.6 / 65.7 deg | | 20.7 deg | met |
-| bias start-up, 10 ns ramp (1 ms ramp reads 0) | <= 10 us | 3.5 / 5.3 / 2.3 us | 3.5 / 5.3 / 2.3 us | | 4.7 us | met |
-| model gain against the transistors, 20 MHz | <= 0.5 dB | | | 0.004 / 0.036 / 0.013 dB | 0.46 dB | met |
-| OIP3 - OP1dB, stretch | >= 18 dB | | | 13.77 / 14.36 / 13.48 dB | | printed |
-| gain flatness 10 to 200 MHz, stretch | <= 1 dB | | | 1.02 / 1.30 / 0.84 dB | | printed |
+| function, whole circuit from power-up | >= -3 dB | 1.31 / 4.42 / -1.79 dB | 0.66 / 3.23 / -2.37 dB (B) | | 0.63 dB | met before the clamps |
+| conversion gain, 20 MHz IF | >= -3 dB | 1.34 / 4.40 / -1.93 dB | 0.754 / 3.317 / -2.283 dB (A) | 0.746 / 3.278 / -2.275 dB | 0.72 dB | met |
+| compression at -12 dBm wanted | <= 1 dB | 0.03 / 0.02 / 0.05 dB | 0.03 / 0.01 / 0.05 dB (B) | | 0.95 dB | met before the clamps |
+| OIP3 - OP1dB, tones at 15 and 25 MHz | >= 14 dB | | 14.51 / 17.24 / 13.90 dB (C) | 13.93 / 15.92 / 13.36 dB | -0.64 dB | missed at tt and ff on the model, pending |
+| LO leakage, worst of 16 samples at -22 dBm wanted, tt | >= 30 dB | 33.25 dB | 31.52 dB, sample 14 (B) | | 1.52 dB | met before the clamps |
+| output return loss at 2.44 GHz | >= 10 dB | 12.8 / 11.4 / 13.3 dB | 16.25 / 17.17 / 15.33 dB (A) | | 5.33 dB | met |
+| highest npn13G2 Vce at 3.6 V, 310 mV IF a side | <= 1.5 V | | 1.423 / 1.452 / 1.386 V (A) | | 0.048 V | met |
+| supply power, tt | <= 90 mW | 88.4 mW | 88.81 mW (A) | | 1.19 mW | met |
+| TIA loop phase margin | >= 45 deg | 73.9 / 75.0 / 74.5 deg | 71.7 / 73.4 / 72.0 deg (A) | | 26.7 deg | met |
+| replica loop phase margin | >= 45 deg | 69.7 / 73.6 / 65.7 deg | 69.7 / 73.6 / 65.7 deg (B) | | 20.7 deg | met |
+| bias start-up, 10 ns ramp (1 ms ramp reads 0) | <= 10 us | 3.5 / 5.3 / 2.3 us | 3.5 / 5.3 / 2.3 us (B) | | 4.7 us | met before the clamps |
+| model gain against the transistors, 20 MHz | <= 0.5 dB | | | 0.008 / 0.039 / 0.008 dB | 0.46 dB | met |
+| OIP3 - OP1dB, stretch | >= 18 dB | | | 13.93 / 15.92 / 13.36 dB | | printed |
+| gain flatness 10 to 200 MHz, stretch | <= 1 dB | | | 1.01 / 1.30 / 0.83 dB | | printed |
 
-The transistor OIP3 - OP1dB comes from scratch runs of the im3 bench on the netlists of
-commit 998bf68 (the same circuit) with tones of 40 and 60 mV. At ss_3v0_m40 those two
-levels rise at 4.3 dB per dB, so they give no 3:1 reading. The model reads OIP3 from
-10 and 14 mV tones, where its products rise on the 3:1 slope, and agrees with the im3
-bench within 0.43 dB of IM3 at 60 mV tones and 0.53 dB of OP1dB at every corner
-(doc/runs.rst). The breakdown row holds at the bench's 100 mV of IF per side. Driven
-harder, the TIA pair passes 1.5 V at ss_3v0_m40, and no maximum IF is stated yet.
+The specification asks for OIP3 - OP1dB on the model. The transistor figure beside it
+is the im3 bench's 3:1 reading from the lowest pair of levels 3 dB apart whose products
+stand 10 dB over the bench's measured floor, with its reading at 10 dB under OP1dB a tone
+in doc/runs.rst. The model reads its own two-tone sweep by the same rule. Past OP1dB the
+TIA pair steers, and each collector now has a Vbe-multiplier clamp to the tail, which
+holds every npn13G2 under 1.5 V up to the datasheet's maximum IF of 310 mV per side. The
+clamps cost 0.77 dB of IM3 at 40 mV tones at tt and lower OP1dB at ss_3v0_m40. At the
+OP1dB peak the TIA pair saturates to 0.31 V of Vce, under the model card's 0.4 V, at
+every corner (the card bench, `make card`), so OP1dB and the figures built on it are
+computed with a device outside its card.
 
 The drawn core passes DRC in the kit's deck and LVS, and `signoff run
 signoff/balix_core.toml` ends SIGNOFF PASS with its core_conversion_gain row and the
@@ -64,12 +73,12 @@ planted layout fault (M3 and M4 drains left uncrossed) caught by LVS. Its area i
 layout costs 0.45, 0.32 and 0.53 dB of conversion gain at tt, ss_3v0_m40 and
 ff_3v6_85. In the extracted core self-heating is off in the npn13G2, because with it on
 the operating point fails in most mismatch samples (design notes). The crossings ran on
-commit 0b94881 and met every row they measured; the TIA loop's operating point did not
+commit 0b94881 and met every row they measured, but the TIA loop's operating point did not
 converge at ff_3v0_85 (signoff/pending). The main configuration carries two planted
 circuit faults. A start-up pull-down on the wrong node is caught by bias_startup.
 Output followers drawn with one emitter take the model's OIP3 - OP1dB at ss_3v0_m40
-from 14.36 to 5.25 dB, but signoff counts that fault as pending, because im3_margin
-already fails without it at tt and ff_3v6_85.
+from 14.36 to 5.25 dB (before the clamps), but signoff counts that fault as pending,
+because im3_margin already fails without it at tt and ff_3v6_85.
 Everything that is not met or not built yet is listed in `signoff/pending`.
 
 ## Setting up and running
@@ -92,10 +101,12 @@ of the project). `make gds` draws the core in Magic into `build/gds/balix_core.g
 extracts it through signoff into the netlist that both configurations simulate, `make
 layout-png` redraws `doc/balix_core_layout.png`, and `make crossings` runs the shortest
 benches once at the crossings of `tools/crossings.toml`. `make model` compiles
-`model/balix.va` into `build/model/balix.osdi`, `make model-check` runs the model bench
-and the im3 bench with 60 mV tones at the three corners side by side (about 40 minutes)
-and writes their comparison into `doc/runs.rst`, and `make curves` then draws the
-datasheet's curves into `doc/`.
+`model/balix.va` into `build/model/balix.osdi`. `make im3` runs the two-tone bench on
+transistors at the three corners (about an hour with `IM3_CORNERS=3 IM3_JOBS=2` on 6
+cores), `make card` holds every npn13G2 against its model card at rest and at OP1dB,
+`make model-check` then runs the model bench and the model at every level of the im3
+runs, and `make curves` draws the datasheet's curves into `doc/`. Each writes its table
+into `doc/runs.rst`.
 
 The project needs these tools, which the machine image provides: ngspice, xschem,
 OpenVAF, Magic, KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with venv, and
