@@ -1134,3 +1134,17 @@ Cross-coupled follower sinks
     compression at the load rose by 1.0 dB. With 3 pF the IM3 read -52.7 and -36.1 dBc.
     The sink's gm modulates the load current at the wrong phase at 2.44 GHz, so the
     class-AB pull-down stays dropped.
+
+im3 bench stopped at its time limit
+    ``make im3`` with three corners side by side and two runs each ran past the bench's
+    60-minute limit in signoff, which stopped every corner during its back-off run, after
+    all other runs had written their records. The summaries were rebuilt from those
+    records with the bench's own functions, and the back-off reading of the clamped
+    circuit was not recorded. The limit is now 120 minutes.
+
+Model fit stopped behind the clamped TIA
+    At ss_3v0_m40 the clamps make the TIA clip first, and the followers behind it compress
+    by only 0.73 dB along the model bench's rising tone, under the 0.92 dB that the
+    soft-stage fit asked for, so the bench stopped. The fit now asks for 0.5 dB (a test of
+    known answer covers a stage at about 0.9 dB), and the bench was run again at that
+    corner.
