@@ -51,7 +51,8 @@ supply                          3.0 to 3.6 V
 temperature                     -40 to 85 C
 LO                              2.42 GHz, 0 dBm per side from 50 ohm, in antiphase
 IF                              10 to 200 MHz, from 100 ohm differential
-maximum IF                      310 mV peak per side (620 mV differential), every corner
+maximum IF                      310 mV peak per side at the three sign-off corners, 190 mV
+                                over the whole range (see below)
 load                            100 ohm differential, 0.2 pF a side to ground
 ==============================  ====================================================
 
@@ -65,40 +66,41 @@ whether a figure comes from the transistors with the drawn core extracted (extra
 from the behavioural model (model), and which run made it:
 
 - A: ``signoff sim`` of each bench at the three corners on commit de7a91b, the circuit of
-  this release, recorded in doc/runs.rst.
-- B: ``signoff run signoff/balix.toml`` on commit 0b94881, the same circuit without the
-  TIA's collector clamps, for the rows that were not run again with them.
-- C: ``make im3`` on commit de7a91b, recorded in doc/runs.rst.
-- D: the model bench of ``make model-check`` on commit de7a91b, recorded in doc/runs.rst.
-- E: ``make card`` on the netlists of commit dde8b91, before the clamps.
+  this release, and on commit 4032988, whose netlists are the same, for gain from
+  power-up, gain change, LO leakage, the replica loop and start-up.
+- B: ``make im3`` on commit 4032988.
+- C: the model bench of ``make model-check`` on commit de7a91b.
+- D: ``make card`` on commit 4032988.
+
+Each run is recorded in doc/runs.rst.
 
 Conversion gain is the wanted sideband on the load over the differential IF voltage at
 ifp and ifn. Figures marked "card" are computed with an npn13G2 outside the range that
-its model card states (the TIA pair saturates to about 0.31 V of Vce at the OP1dB peak,
-E).
+its model card states (at the OP1dB peak the TIA pair saturates to 0.31 V of Vce at
+ff_3v6_85, and the cascode carries 1.15 times the card's current at ss_3v0_m40, D).
 
 ======================================  ================================  ======  ======  ======  =====  ==================
 Parameter                               Conditions                        Min     Typ     Max     Unit   Source
 ======================================  ================================  ======  ======  ======  =====  ==================
 conversion gain                         20 MHz IF, 10 mV peak             -2.28   0.75    3.32    dB     extracted, A
-conversion gain from power-up           supply ramp, then 50 mV IF        -2.37   0.66    3.23    dB     extracted, B
-gain change                             IF for -12 dBm wanted             0.01    0.03    0.05    dB     extracted, B
-output 1 dB compression (OP1dB)         20 MHz IF                         -4.02   -3.22   -2.90   dBm    extracted, C, card
-OP1dB                                   20 MHz IF                         -3.88   -3.07   -2.61   dBm    model, D
-OIP3                                    3:1 reading, 15 and 25 MHz tones  9.88    11.28   14.34   dBm    extracted, C
-OIP3 - OP1dB                            3:1 reading                       13.90   14.51   17.24   dB     extracted, C, card
-OIP3 - OP1dB                            tones 10 dB under OP1dB           12.55   13.48   14.82   dB     extracted, dde8b91
-OIP3 - OP1dB                            3:1 reading                       13.36   13.93   15.92   dB     model, D
-OIP3 - OP1dB                            tones 10 dB under OP1dB           11.95   12.70   13.50   dB     model, D
-LO leakage below the wanted sideband    -22 dBm wanted, 16 samples, tt    31.52                   dB     extracted, B
+conversion gain from power-up           supply ramp, then 50 mV IF        -2.34   0.72    3.28    dB     extracted, A
+gain change                             IF for -12 dBm wanted             0.01    0.03    0.05    dB     extracted, A
+output 1 dB compression (OP1dB)         20 MHz IF                         -4.02   -3.22   -2.90   dBm    extracted, B, card
+OP1dB                                   20 MHz IF                         -3.88   -3.07   -2.61   dBm    model, C
+OIP3                                    3:1 reading, 15 and 25 MHz tones  9.88    11.28   14.34   dBm    extracted, B
+OIP3 - OP1dB                            3:1 reading                       13.90   14.51   17.24   dB     extracted, B, card
+OIP3 - OP1dB                            tones 10 dB under OP1dB           12.35   13.37   14.86   dB     extracted, B, card
+OIP3 - OP1dB                            3:1 reading                       13.36   13.93   15.92   dB     model, C
+OIP3 - OP1dB                            tones 10 dB under OP1dB           11.95   12.70   13.50   dB     model, C
+LO leakage below the wanted sideband    -22 dBm wanted, 16 samples, tt    31.52                   dB     extracted, A
 output return loss                      2.44 GHz, 100 ohm                 15.33   16.25   17.17   dB     extracted, A
 highest npn13G2 Vce                     3.6 V, 310 mV IF per side         1.386   1.423   1.452   V      extracted, A
 supply power                            tt                                        88.8            mW     extracted, A
 TIA loop phase margin                   lower of differential and CM      71.7    71.7    73.4    deg    extracted, A
-replica loop phase margin                                                 65.7    69.7    73.6    deg    extracted, B
-bias start-up                           10 ns supply ramp                 2.3     3.5     5.3     us     extracted, B
-gain flatness                           10 to 200 MHz IF                  0.83    1.01    1.30    dB     model, D
-model gain against transistors          20 MHz IF                         0.008   0.008   0.039   dB     model, D
+replica loop phase margin                                                 65.7    69.7    73.6    deg    extracted, A
+bias start-up                           10 ns supply ramp                 2.3     3.5     5.3     us     extracted, A
+gain flatness                           10 to 200 MHz IF                  0.83    1.01    1.30    dB     model, C
+model gain against transistors          20 MHz IF                         0.008   0.008   0.039   dB     model, C
 ======================================  ================================  ======  ======  ======  =====  ==================
 
 The LO leakage is the worst of the 16 samples at tt, and supply power is stated at tt
@@ -111,13 +113,21 @@ Limits met and missed
 ---------------------
 
 Every transistor row of the specification is met at the three corners with the core
-extracted, the rows of A with the clamps and those of B before them. The model meets its agreement with the transistors within 0.5 dB
-at every corner (D). OIP3 - OP1dB, which the specification asks to be at least 14 dB on
-the model, reads 13.93 dB at tt, 15.92 dB at ss_3v0_m40 and 13.36 dB at ff_3v6_85 (D),
-so it is missed at tt and ff_3v6_85 and stays open. On transistors the 3:1 reading gives 14.51, 17.24 and 13.90 dB (C), so it is missed at
-ff_3v6_85 by 0.10 dB. The reading at 10 dB under OP1dB a tone was recorded only before
-the clamps (12.55 to 14.82 dB). The stretch
-rows (18 dB of OIP3 - OP1dB and 1 dB of flatness) are printed and gate nothing.
+extracted (A). The model's gain agrees with the transistors' within 0.5 dB at every
+corner (C). OIP3 - OP1dB, which the specification asks to be at least 14 dB on the model,
+reads 13.93 dB at tt, 15.92 dB at ss_3v0_m40 and 13.36 dB at ff_3v6_85 (C), so it is
+missed at tt and ff_3v6_85 and stays open. On transistors the 3:1 reading gives 14.51,
+17.24 and 13.90 dB (B), so it is missed at ff_3v6_85 by 0.10 dB, and 10 dB under OP1dB a
+tone the difference is 13.37, 14.86 and 12.35 dB. The model's IM3 agrees with the
+transistors' within 0.61 dB at tt and ff_3v6_85, but reads 2.0 to 3.3 dB high at
+ss_3v0_m40, so there the model understates the figure. The stretch rows (18 dB of OIP3 -
+OP1dB and 1 dB of flatness) are printed and gate nothing.
+
+The highest Vce holds under 1.5 V at the maximum IF of 310 mV per side at the three
+sign-off corners. At the crossings of the ranges, cold with best-case resistors, the
+clamps' level rises, and the TIA pair passes 1.5 V from about 200 mV per side (1.590 V at
+310 mV at ss_3v0_m40_rc_bcs, doc/runs.rst). Over the whole range the IF must therefore
+stay under about 190 mV per side, under the IF of OP1dB at ff_3v6_85 (217 mV).
 
 Not characterised
 -----------------
@@ -125,19 +135,16 @@ Not characterised
 - Noise. ngspice has no periodic noise analysis and its devices are silent in a
   transient, so the noise of this switching circuit could only be estimated from
   ``.noise`` at a frozen LO phase. No such estimate has been made.
-- Breakdown with the LO held still. The clamps hold the TIA pair under 1.5 V at the
-  maximum IF with the LO running, partly through their capacitor at 2.44 GHz. A slow
-  excursion with the LO stopped has not been run.
 - The TIA loop's phase margin at the ff_3v0_85 crossing, whose operating point did not
   converge on the extracted core.
 
 Curves
 ------
 
-The curves are drawn by ``make curves`` from the runs of ``make im3`` (C) and ``make
-model-check`` (D) and an ``output_match`` run at the three corners on the same commit.
-``make lo-leakage`` drew the leakage histogram from its 16 samples before the clamps
-(worst 31.52 dB, sample 14, as in B), and ``make layout-png`` draws the layout.
+The curves are drawn by ``make curves`` from the runs of ``make im3`` (B) and ``make
+model-check`` (C) and an ``output_match`` run at the three corners on commit 4032988.
+``make lo-leakage`` drew the leakage histogram from its 16 samples on commit 4032988
+(worst 31.52 dB, sample 14, as in A), and ``make layout-png`` draws the layout.
 
 .. figure:: linearity.png
 

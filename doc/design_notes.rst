@@ -1126,6 +1126,29 @@ IM3 cost of the clamps
     of the clamp alone show it carrying 0.6 to 1.3 mA at 1.47 V of Vce at tt and ss, -40
     C (design review DR31).
 
+Clamp level over the crossings
+    The breakdown bench at the five crossings put the TIA pair at 1.541 V at ff_3v6_m40
+    and 1.590 V at ss_3v0_m40_rc_bcs with 310 mV of IF, and the followers at 1.508 V at
+    the second. Cold, the clamp's Vbe rises, and with best-case resistors rhigh moves
+    further than rppd, so the divider ratio rises too. Over the crossings the clamp level
+    spreads from 1.28 to 1.59 V, wider than the 80 mV between the pair's swing at OP1dB
+    (1.42 V at ss_3v0_m40) and 1.5 V, so no ratio of the same divider fits. Not fixed. The
+    maximum IF holds at the three sign-off corners, and over the whole range the pair
+    stays under 1.5 V up to about 190 mV per side. A clamp that tracks, or the hv cascode
+    of design review DR31, is the way on.
+
+Model IM3 high at ss_3v0_m40
+    Against the im3 bench at its own levels, the model reads the IM3 at ss_3v0_m40 2.0 to
+    2.4 dB high in the upper product and 3.3 dB in the lower at 10 and 14 mV, while tt and
+    ff_3v6_85 agree within 0.61 dB. So the model puts the main figure at 15.92 dB there,
+    where the transistors give 17.24 dB. The soft stages are fitted to two-tone levels of
+    0.15 and 0.30 V at the TIA output, where the cold clamps add to the products. A third
+    level of 0.075 V (with a 50 ns window, because the LO's leakage into a 25 ns window's
+    bin reaches a product that small) was tried in the model bench at ss_3v0_m40. The
+    block then rose only 2.1:1 between 0.075 and 0.15 V, and the model still read 2.7 dB
+    high at 10 and 14 mV and 15.77 dB for the figure, so the change was dropped. Not fixed.
+    The cause was not found.
+
 Cross-coupled follower sinks
     Each follower sink driven from the opposite emitter through a capacitor (gate fed
     from nbias through 20 kohm) was read in the TIA block run of the model bench at tt,

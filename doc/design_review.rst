@@ -107,13 +107,14 @@ clamps, read while the clamps were being drawn.
        transistor runs near 2.44 GHz at each corner, and the model's IM3 and OP1dB are
        checked against transistor transients.
      - the model bench, and ``make model-check``, the model against the im3 bench at
-       60 mV tones at each corner.
+       every level of its runs at each corner.
      - run: each soft stage is fitted to a rising 2.44 GHz tone and to two-tone runs at
        two levels of the TIA and followers with the core attached. ``make model-check``
-       on commit 9dcfc98: at 60 mV tones the model's upper IM3 is within 0.43 dB and its
-       OP1dB within 0.53 dB of the transistors at every corner. Scratch runs at 40 mV
-       agree within 0.4 dB at tt and ff_3v6_85, but the model reads 1.8 dB more IM3 at
-       ss_3v0_m40 (design notes)
+       on commit 4032988 (the clamped circuit): at tt and ff_3v6_85 the model's IM3 is
+       within 0.61 dB of the transistors at every level from 10 to 62 mV, and OP1dB
+       within 0.15 dB. At ss_3v0_m40 the model reads 2.0 to 3.3 dB more IM3 at the
+       levels of the 3:1 reading, so the check is missed there and listed in
+       signoff/pending; one attempt to mend it is in the design notes
    * - DR10
      - One nbias line carried both the replica's tail bias and the sink bias. The tail
        moves from about 4 mA to 10 mA over the corners, so the follower and TIA currents
@@ -298,9 +299,10 @@ clamps, read while the clamps were being drawn.
        at rest and at the OP1dB peak. Figures that depend on a device outside the card
        are marked so in the datasheet.
      - ``make card`` at the three corners.
-     - run before the clamps: every device inside at rest; at the OP1dB peak the TIA pair
-       (Vce 0.31 V) at every corner, and the cascode (3.56 mA), followers and quad at
-       ss_3v0_m40, are outside; OP1dB and the figures built on it are marked
+     - run with the clamps: every device inside at rest; at the OP1dB peak the TIA pair
+       (Vce 0.31 V) at every corner, and the cascode (3.46 mA), followers and quad at
+       ss_3v0_m40, are outside; OP1dB and the figures built on it are marked (extracted
+       core, commit 4032988)
    * - DR28
      - The start-up bench judges the supply current and the beta multiplier alone, so a
        replica or vifcm left in its all-off state would still read met.
@@ -341,10 +343,17 @@ clamps, read while the clamps were being drawn.
        in process (rhigh moves 25 %, rppd 10 %), and rhigh's 5 % mismatch gives about
        30 mV between the two sides.
      - breakdown at the crossings; even-order products from unequal clamping
-     - None yet beyond the corner runs.
+     - None yet. Between the pair's swing at OP1dB (up to 1.42 V) and 1.5 V there is
+       less room than the clamp's spread, so no divider ratio fits every crossing. A
+       clamp level that tracks in process and temperature, or the hv cascode of DR31,
+       is a new topology and has not been reviewed or built.
      - breakdown at every corner and at the crossings, at 310 mV.
-     - run at the three corners (1.386 to 1.452 V); the crossings not yet run with the
-       clamps
+     - run: 1.386 to 1.452 V at the three corners, and at the five crossings 1.386 V
+       (ff_3v0_85), 1.541 V (ff_3v6_m40), 1.329 V (ss_3v6_85), 1.590 V
+       (ss_3v0_m40_rc_bcs) and 1.280 V (ff_3v6_85_rc_wcs), so missed cold with
+       best-case resistors. There 1.5 V is crossed from about 200 mV of IF per side
+       (breakdown bench, extracted core, commit 4032988, doc/runs.rst); listed in
+       signoff/pending
    * - DR33
      - The 1.5 V hold at ff, 85 C relies on the MIM cap at 2.44 GHz. With a slow
        excursion, as when the IF passes the quad with the LO held still, the clamp alone
@@ -352,7 +361,12 @@ clamps, read while the clamps were being drawn.
      - breakdown in a state no bench drives
      - A breakdown run at 310 mV with the LO held still.
      - breakdown with a static LO at ff_3v6_85.
-     - not yet run
+     - run: the LO reaches the quad's bases through series capacitors, so an LO held at
+       its peak (0.632 V DC a side) does not steer the quad, the IF splits evenly and
+       the TIA pair stays at 0.834 V (highest Vce 1.207 V, on Q5). The slowest LO that
+       steers, 1 GHz and 500 MHz, gives 1.445 and 1.444 V against 1.386 V at 2.42 GHz
+       (ff_3v6_85, 310 mV, scratch copies of the breakdown deck, extracted core, commit
+       4032988)
    * - DR34
      - The clamps add 10 to 12 fF and 45 to 86 uS on each output at rest, which may cost
        the TIA loop 2 to 4 degrees.

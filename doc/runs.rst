@@ -58,23 +58,76 @@ block: quad transconductance (mS)        4.408     6.599       3.115
 Model against transistors (make model-check)
 --------------------------------------------
 
-The same target ran the im3 bench with 60 mV tones per side, its OP1dB sweep included,
-at the three corners, and then the model at the same levels with the card of each
-corner. The upper product is the one that OIP3 is read from.
+The check step of the same target ran the model at every level of the ``make im3`` runs
+on commit 4032988, with the card that the model bench fitted at each corner (commit
+de7a91b, the same netlists), and set the two side by side. The levels of the 3:1 reading
+are marked. At tt and ff_3v6_85 the model's IM3 agrees with the transistors' within
+0.61 dB at every level, those of the 3:1 reading included. At ss_3v0_m40 it reads 2.0 to
+2.4 dB high in the upper product and 3.3 dB in the lower at the levels of the 3:1
+reading, so the model misses the 1 dB of design review DR9 there and reads the main
+figure 1.3 dB low (15.92 against 17.24 dB). The design notes give the attempt to mend it.
 
-==========  ======================  ===========  =======  ==========
-Corner      Figure                  Transistors  Model    Difference
-==========  ======================  ===========  =======  ==========
-tt          OP1dB (dBm)             -3.02        -2.60    0.42
-tt          60 mV, tone (dBm)       -11.26       -11.57   -0.30
-tt          60 mV, upper IM3 (dBc)  -42.34       -41.90   0.43
-ss_3v0_m40  OP1dB (dBm)             -1.77        -1.24    0.53
-ss_3v0_m40  60 mV, tone (dBm)       -8.85        -9.05    -0.20
-ss_3v0_m40  60 mV, upper IM3 (dBc)  -39.12       -39.45   -0.33
-ff_3v6_85   OP1dB (dBm)             -3.99        -3.70    0.29
-ff_3v6_85   60 mV, tone (dBm)       -14.08       -14.53   -0.45
-ff_3v6_85   60 mV, upper IM3 (dBc)  -46.33       -45.96   0.37
-==========  ======================  ===========  =======  ==========
+==========  ================================  ===========  =======  ==========
+Corner      Figure                            Transistors  Model    Difference
+==========  ================================  ===========  =======  ==========
+tt          OP1dB (dBm)                       -3.22        -3.07    0.15
+tt          10 mV, 3:1 pair, tone (dBm)       -26.63       -26.89   -0.26
+tt          10 mV, 3:1 pair, lower IM3 (dBc)  -78.37       -78.56   -0.19
+tt          10 mV, 3:1 pair, upper IM3 (dBc)  -75.90       -75.29   0.61
+tt          14 mV, 3:1 pair, tone (dBm)       -23.71       -23.97   -0.26
+tt          14 mV, 3:1 pair, lower IM3 (dBc)  -71.17       -71.35   -0.18
+tt          14 mV, 3:1 pair, upper IM3 (dBc)  -69.90       -69.84   0.07
+tt          20 mV, tone (dBm)                 -20.61       -20.88   -0.27
+tt          20 mV, lower IM3 (dBc)            -64.24       -64.16   0.08
+tt          20 mV, upper IM3 (dBc)            -63.53       -63.47   0.06
+tt          28 mV, tone (dBm)                 -17.70       -17.98   -0.27
+tt          28 mV, lower IM3 (dBc)            -57.84       -57.55   0.29
+tt          28 mV, upper IM3 (dBc)            -57.36       -57.28   0.09
+tt          40 mV, tone (dBm)                 -14.64       -14.92   -0.28
+tt          40 mV, lower IM3 (dBc)            -50.84       -50.31   0.52
+tt          40 mV, upper IM3 (dBc)            -50.43       -50.11   0.32
+tt          47.6 mV, tone (dBm)               -13.15       -13.45   -0.30
+tt          47.6 mV, lower IM3 (dBc)          -47.12       -46.60   0.53
+tt          47.6 mV, upper IM3 (dBc)          -46.68       -46.27   0.41
+ss_3v0_m40  OP1dB (dBm)                       -2.90        -2.61    0.29
+ss_3v0_m40  10 mV, 3:1 pair, tone (dBm)       -24.15       -24.30   -0.15
+ss_3v0_m40  10 mV, 3:1 pair, lower IM3 (dBc)  -79.63       -76.38   3.25
+ss_3v0_m40  10 mV, 3:1 pair, upper IM3 (dBc)  -77.12       -75.08   2.03
+ss_3v0_m40  14 mV, 3:1 pair, tone (dBm)       -21.23       -21.38   -0.15
+ss_3v0_m40  14 mV, 3:1 pair, lower IM3 (dBc)  -72.60       -69.31   3.29
+ss_3v0_m40  14 mV, 3:1 pair, upper IM3 (dBc)  -71.02       -68.67   2.36
+ss_3v0_m40  20 mV, tone (dBm)                 -18.14       -18.30   -0.16
+ss_3v0_m40  20 mV, lower IM3 (dBc)            -65.43       -62.10   3.33
+ss_3v0_m40  20 mV, upper IM3 (dBc)            -64.30       -61.78   2.53
+ss_3v0_m40  28 mV, tone (dBm)                 -15.23       -15.40   -0.17
+ss_3v0_m40  28 mV, lower IM3 (dBc)            -58.35       -55.03   3.32
+ss_3v0_m40  28 mV, upper IM3 (dBc)            -57.34       -54.69   2.65
+ss_3v0_m40  40 mV, tone (dBm)                 -12.18       -12.37   -0.19
+ss_3v0_m40  40 mV, lower IM3 (dBc)            -47.91       -46.59   1.31
+ss_3v0_m40  40 mV, upper IM3 (dBc)            -46.47       -46.13   0.34
+ss_3v0_m40  36.77 mV, tone (dBm)              -12.89       -13.08   -0.19
+ss_3v0_m40  36.77 mV, lower IM3 (dBc)         -51.00       -48.70   2.30
+ss_3v0_m40  36.77 mV, upper IM3 (dBc)         -49.71       -48.29   1.42
+ff_3v6_85   OP1dB (dBm)                       -4.02        -3.88    0.13
+ff_3v6_85   10 mV, 3:1 pair, tone (dBm)       -29.51       -29.94   -0.43
+ff_3v6_85   10 mV, 3:1 pair, lower IM3 (dBc)  -84.21       -84.78   -0.57
+ff_3v6_85   10 mV, 3:1 pair, upper IM3 (dBc)  -78.96       -79.01   -0.05
+ff_3v6_85   14 mV, 3:1 pair, tone (dBm)       -26.59       -27.02   -0.43
+ff_3v6_85   14 mV, 3:1 pair, lower IM3 (dBc)  -75.17       -75.07   0.10
+ff_3v6_85   14 mV, 3:1 pair, upper IM3 (dBc)  -72.77       -72.81   -0.05
+ff_3v6_85   20 mV, tone (dBm)                 -23.50       -23.93   -0.44
+ff_3v6_85   20 mV, lower IM3 (dBc)            -67.47       -67.29   0.18
+ff_3v6_85   20 mV, upper IM3 (dBc)            -66.34       -66.33   0.01
+ff_3v6_85   28 mV, tone (dBm)                 -20.58       -21.02   -0.44
+ff_3v6_85   28 mV, lower IM3 (dBc)            -60.87       -60.64   0.23
+ff_3v6_85   28 mV, upper IM3 (dBc)            -60.27       -60.20   0.07
+ff_3v6_85   40 mV, tone (dBm)                 -17.51       -17.95   -0.44
+ff_3v6_85   40 mV, lower IM3 (dBc)            -54.06       -53.73   0.33
+ff_3v6_85   40 mV, upper IM3 (dBc)            -53.71       -53.52   0.20
+ff_3v6_85   61.67 mV, tone (dBm)              -13.81       -14.28   -0.46
+ff_3v6_85   61.67 mV, lower IM3 (dBc)         -45.42       -44.99   0.43
+ff_3v6_85   61.67 mV, upper IM3 (dBc)         -45.17       -44.79   0.38
+==========  ================================  ===========  =======  ==========
 
 Extracted core
 --------------
@@ -378,23 +431,25 @@ section below is the second cut, kept as it was recorded.
 Two-tone linearity (make im3)
 -----------------------------
 
-``make im3 IM3_CORNERS=3 IM3_JOBS=2`` ran the im3 bench on commit de7a91b (the TIA with
-its collector clamps) with the extracted core, the three corners side by side. Each
-corner made two-tone runs at 10, 14, 20, 28 and 40 mV per tone per side, floor runs with
-the 25 MHz tone alone at 10 and 40 mV, the OP1dB sweep and one two-tone run 10 dB under
-OP1dB a tone. OIP3 is read on the 3:1 asymptote from the worse product, against each
-product's own floor (balix_meas/README.md), and IM3 is the worse product at each stage.
-``python -m balix_meas.im3 record`` wrote the table below.
+``make im3 IM3_CORNERS=1 IM3_JOBS=6`` ran the im3 bench on commit 4032988 (the clamped
+circuit of de7a91b) with the extracted core. It ran ss_3v0_m40 and then tt, in 42 and 48
+minutes of wall time. ff_3v6_85 ran beside them as a separate ``signoff sim
+signoff/balix.toml im3 --corner ff_3v6_85 -D im3_options=--jobs=3`` in 62 minutes, the
+target was stopped once tt was done, and ``python -m balix_meas.im3 record`` wrote the
+table below from the three summaries. Each corner made two-tone runs at 10, 14, 20, 28
+and 40 mV per tone per side, floor runs with the 25 MHz tone alone at 10 and 40 mV, the
+OP1dB sweep and one two-tone run 10 dB under OP1dB a tone. OIP3 is read on the 3:1
+asymptote from the worse product, against each product's own floor
+(balix_meas/README.md), and IM3 is the worse product at each stage.
 
-signoff stopped every corner at the bench's 60-minute limit while its back-off run (10
-dB under OP1dB a tone) was under way, so the bench printed no figure. Every other run had
-finished, and the summaries below were written from their records with the bench's own
-functions (level_entry, floor_levels, resolve and op1db of balix_meas.im3). The back-off
-reading of the clamped circuit is therefore not recorded, and the limit is now 120
-minutes. The 3:1 reading is resolved at every corner, from the upper product on 10 and
-14 mV: 14.51 dB at tt, 17.24 dB at ss_3v0_m40 and 13.90 dB at ff_3v6_85, which misses
-14 dB by 0.10 dB there. Against the circuit without the clamps (next section) OP1dB falls
-0.20, 1.13 and 0.03 dB and OIP3 0.25, 0.29 and 0.13 dB at tt, ss_3v0_m40 and ff_3v6_85.
+The 3:1 reading is resolved at every corner, from the upper product on 10 and 14 mV:
+14.51 dB at tt, 17.24 dB at ss_3v0_m40 and 13.90 dB at ff_3v6_85, which misses 14 dB by
+0.10 dB there. 10 dB under OP1dB a tone the difference is 13.37, 14.86 and 12.35 dB. An
+earlier run of the same netlists, stopped by the bench's former 60-minute limit during
+its back-off run, gave the same 3:1 figures from its finished records. Against the
+circuit without the clamps (next section) OP1dB falls 0.20, 1.13 and 0.03 dB, OIP3 0.25,
+0.29 and 0.13 dB, and the back-off reading moves by -0.11, +0.04 and -0.20 dB at tt,
+ss_3v0_m40 and ff_3v6_85.
 
 ====================================  =================  =================  =================
 Figure                                tt                 ss_3v0_m40         ff_3v6_85
@@ -405,10 +460,10 @@ OIP3 - OP1dB, 3:1 reading (dB)        14.5               17.2               13.9
 product and slope of the 3:1 reading  upper, 3.05        upper, 3.09        upper, 3.12
 levels of the 3:1 reading (mV)        10 and 14          10 and 14          10 and 14
 floor, lower and upper product (dBm)  -116.3 and -133.6  -116.5 and -132.6  -116.9 and -133.8
-tone 10 dB under OP1dB (dBm)
-IM3 at the load there (dBc)
-OIP3 there (dBm)
-OIP3 - OP1dB there (dB)
+tone 10 dB under OP1dB (dBm)          -13.2              -12.9              -13.8
+IM3 at the load there (dBc)           -46.7              -49.7              -45.2
+OIP3 there (dBm)                      10.1               12.0               8.3
+OIP3 - OP1dB there (dB)               13.4               14.9               12.4
 tone at the load, 10 mV (dBm)         -26.6              -24.2              -29.5
 IM3 quad current, 10 mV (dBc)         -88.9              -87.3              -86.9
 IM3 TIA output, 10 mV (dBc)           -81.0              -83.0              -85.1
@@ -509,7 +564,7 @@ Attempts at OIP3 - OP1dB, fourth cut
     dde8b91, 3:1 reading                                         14.55    16.40     13.74
     dde8b91, 10 dB under OP1dB                                   13.48    14.82     12.55
     de7a91b (TIA collector clamps), 3:1 reading                  14.51    17.24     13.90
-    de7a91b, 10 dB under OP1dB                                   not run  not run   not run
+    de7a91b, 10 dB under OP1dB (run on 4032988)                  13.37    14.86     12.35
     ===========================================================  =======  ========  ========
 
     The cross-coupled follower sinks were read in the TIA block run alone (design notes,
@@ -691,15 +746,63 @@ and 72.0 deg and output return loss 16.25, 17.17 and 15.33 dB at tt, ss_3v0_m40 
 ff_3v6_85, supply power 88.81 mW at tt. A scratch single-tone run at ss_3v0_m40 with the
 IF at 146 mV gives -2.19 dBm of wanted sideband against -1.50 dBm without the clamps.
 
+The remaining rows ran with ``signoff sim`` on commit 4032988, whose netlists are those of
+de7a91b: gain from power-up (function) 0.722, 3.284 and -2.336 dB, gain change at -12 dBm
+wanted 0.033, 0.014 and 0.054 dB, replica loop margin 69.7, 73.6 and 65.7 deg and
+start-up with the 10 ns ramp 3.49, 5.31 and 2.30 us (0 with the 1 ms ramp) at tt,
+ss_3v0_m40 and ff_3v6_85. ``make lo-leakage`` read the 16 samples at tt as 36.9, 40.4,
+36.3, 38.7, 36.8, 34.4, 41.4, 48.9, 41.8, 48.1, 36.5, 48.4, 36.4, 31.5, 37.7 and 34.6 dB,
+worst 31.52 dB at sample 14, and redrew the histogram.
+
+Breakdown at the crossings
+--------------------------
+
+``signoff sim tools/crossings.toml breakdown`` at the five crossings, one after another,
+on the netlists of commit 4032988 (the clamped circuit of de7a91b), extracted core, 3.6 V
+and 310 mV of IF per side. The bench runs every crossing at 3.6 V, so ff_3v0_85 repeats
+ff_3v6_85. The IF scan at the two cold crossings is from scratch copies of the same
+decks with the IF scaled.
+
+==================  ===========  ========  =========  ==================
+Crossing            IF per side  TIA pair  followers  level follower Q5
+                                 (V)       (V)        (V)
+==================  ===========  ========  =========  ==================
+ff_3v0_85           310 mV       1.386     1.196      1.208
+ff_3v6_m40          310 mV       1.541     1.481      1.263
+ss_3v6_85           310 mV       1.329     1.161      1.218
+ss_3v0_m40_rc_bcs   310 mV       1.590     1.508      1.263
+ff_3v6_85_rc_wcs    310 mV       1.280     1.119      1.204
+ff_3v6_m40          100 mV       1.253     1.208      1.224
+ff_3v6_m40          150 mV       1.392     1.345      1.230
+ff_3v6_m40          200 mV       1.502     1.448      1.238
+ff_3v6_m40          250 mV       1.533     1.468      1.248
+ss_3v0_m40_rc_bcs   100 mV       1.277     1.240      1.232
+ss_3v0_m40_rc_bcs   150 mV       1.418     1.370      1.237
+ss_3v0_m40_rc_bcs   200 mV       1.521     1.462      1.243
+ss_3v0_m40_rc_bcs   250 mV       1.573     1.491      1.251
+==================  ===========  ========  =========  ==================
+
+Cold with best-case resistors, the clamp's divider ratio and Vbe are both high, so the
+TIA pair passes 1.5 V from about 200 mV of IF per side, and at 310 mV the followers
+pass it too (1.508 V). The breakdown row is met at the three sign-off corners only.
+
+Breakdown with the LO held still
+    Scratch copies of the breakdown deck at ff_3v6_85 and 310 mV, extracted core. With
+    the LO sources held at their peak (0.632 V DC a side, both signs) the quad's LO
+    coupling capacitors pass nothing, the quad splits the IF evenly, and the TIA pair
+    stays at 0.834 V. The highest Vce is then 1.207 V, on the level follower Q5. With the
+    LO slowed to 1 GHz and to 500 MHz, still steering through the coupling, the TIA pair
+    reaches 1.445 and 1.444 V, against 1.386 V at 2.42 GHz.
+
 npn13G2 card range (make card)
 ------------------------------
 
 ``signoff sim`` of the card bench at each corner, one after another, on the netlists of
-commit dde8b91, before the TIA's clamps, extracted core. The card's range is a collector
-current under 3 mA per Nx and a Vce of 0.4 to 2.0 V. The OP1dB state covers one IF
-period at the IF of OP1dB that the bench found (174.6, 150.0 and 220.4 mV per side). The
-bench has not been run with the clamps, which hold the steered side under 1.5 V but do
-not lift the saturated side's Vce.
+commit 4032988 (the clamped circuit of de7a91b), extracted core. The card's range is a
+collector current under 3 mA per Nx and a Vce of 0.4 to 2.0 V. The OP1dB state covers
+one IF period at the IF of OP1dB that the bench found. An earlier run of this table was
+labelled as the circuit before the clamps, but its netlists already held them (its
+cells.spice has Q3 and Q4), and this run repeats its figures to the last digit.
 
 ======================================================  ==============  ==================  ==============
 Figure                                                  tt              ss_3v0_m40          ff_3v6_85
@@ -743,9 +846,9 @@ TIA pair outside at OP1dB                               4, Vce -64 mV   none    
 ======================================================  ==============  ==================  ==============
 
 At rest every npn13G2 is inside the card at every corner. At the OP1dB peak the TIA pair
-saturates to 0.31 V of Vce at every corner while carrying 5.4 to 7.3 mA, and at
-ss_3v0_m40 the cascode units reach 3.56 mA (1.19 times the card's current), the
-followers 0.37 V and the quad units 3 to 8 mV under 0.4 V while switched off. OP1dB and
+saturates to 0.336 and 0.314 V of Vce at tt and ff_3v6_85, 64 and 86 mV under the card's
+0.4 V, and at ss_3v0_m40 the four cascode units reach 3.46 mA per Nx (1.15 times the
+card's current) and 48 quad units fall 2 mV under 0.4 V while switched off. OP1dB and
 every figure built on it are therefore computed with devices outside the card, and the
 datasheet marks them so. Small-signal gain, LO leakage and the other rows taken at rest
 have every device inside.

@@ -27,30 +27,30 @@ capacitance only) simulated in place of its schematic and the other blocks on th
 schematic, which is why signoff labels such rows "met on the schematic". The runs are:
 
 - A: `signoff sim` of each bench at the three corners on commit de7a91b, the circuit of
-  this release with the TIA's collector clamps (doc/runs.rst, breakdown against IF level).
-- B: `signoff run signoff/balix.toml` on commit 0b94881, the same circuit without the
-  clamps, for the rows that were not run again with them.
-- C: `make im3` on commit de7a91b, OIP3 read on the 3:1 asymptote (doc/runs.rst).
-- D: the model bench of `make model-check` on commit de7a91b, with its fit relaxed for
+  this release with the TIA's collector clamps, and on commit 4032988, whose netlists are
+  the same, for gain from power-up, gain change, LO leakage, the replica loop and
+  start-up (doc/runs.rst, breakdown against IF level).
+- B: `make im3` on commit 4032988, OIP3 read on the 3:1 asymptote (doc/runs.rst).
+- C: the model bench of `make model-check` on commit de7a91b, with its fit relaxed for
   ss_3v0_m40 (doc/runs.rst).
-- E: the sign-off run of commit cd38169, before the third cut of the TIA and followers
+- D: the sign-off run of commit cd38169, before the third cut of the TIA and followers
   (schematic column).
 
 The margin is the distance of the worst corner from the limit.
 
-| Row | Limit | Schematic tt / ss / ff (E) | Extracted tt / ss / ff | Model tt / ss / ff (D) | Margin | Status |
+| Row | Limit | Schematic tt / ss / ff (D) | Extracted tt / ss / ff | Model tt / ss / ff (C) | Margin | Status |
 |---|---|---|---|---|---|---|
-| function, whole circuit from power-up | >= -3 dB | 1.31 / 4.42 / -1.79 dB | 0.66 / 3.23 / -2.37 dB (B) | | 0.63 dB | met before the clamps |
+| function, whole circuit from power-up | >= -3 dB | 1.31 / 4.42 / -1.79 dB | 0.72 / 3.28 / -2.34 dB (A) | | 0.66 dB | met |
 | conversion gain, 20 MHz IF | >= -3 dB | 1.34 / 4.40 / -1.93 dB | 0.754 / 3.317 / -2.283 dB (A) | 0.746 / 3.278 / -2.275 dB | 0.72 dB | met |
-| compression at -12 dBm wanted | <= 1 dB | 0.03 / 0.02 / 0.05 dB | 0.03 / 0.01 / 0.05 dB (B) | | 0.95 dB | met before the clamps |
-| OIP3 - OP1dB, tones at 15 and 25 MHz | >= 14 dB | | 14.51 / 17.24 / 13.90 dB (C) | 13.93 / 15.92 / 13.36 dB | -0.64 dB | missed at tt and ff on the model, pending |
-| LO leakage, worst of 16 samples at -22 dBm wanted, tt | >= 30 dB | 33.25 dB | 31.52 dB, sample 14 (B) | | 1.52 dB | met before the clamps |
+| compression at -12 dBm wanted | <= 1 dB | 0.03 / 0.02 / 0.05 dB | 0.03 / 0.01 / 0.05 dB (A) | | 0.95 dB | met |
+| OIP3 - OP1dB, tones at 15 and 25 MHz | >= 14 dB | | 14.51 / 17.24 / 13.90 dB (B) | 13.93 / 15.92 / 13.36 dB | -0.64 dB | missed at tt and ff on the model, pending |
+| LO leakage, worst of 16 samples at -22 dBm wanted, tt | >= 30 dB | 33.25 dB | 31.52 dB, sample 14 (A) | | 1.52 dB | met |
 | output return loss at 2.44 GHz | >= 10 dB | 12.8 / 11.4 / 13.3 dB | 16.25 / 17.17 / 15.33 dB (A) | | 5.33 dB | met |
-| highest npn13G2 Vce at 3.6 V, 310 mV IF a side | <= 1.5 V | | 1.423 / 1.452 / 1.386 V (A) | | 0.048 V | met |
+| highest npn13G2 Vce at 3.6 V, 310 mV IF a side | <= 1.5 V | | 1.423 / 1.452 / 1.386 V (A) | | 0.048 V | met at the three corners; 1.590 V at the ss_3v0_m40_rc_bcs crossing, pending |
 | supply power, tt | <= 90 mW | 88.4 mW | 88.81 mW (A) | | 1.19 mW | met |
 | TIA loop phase margin | >= 45 deg | 73.9 / 75.0 / 74.5 deg | 71.7 / 73.4 / 72.0 deg (A) | | 26.7 deg | met |
-| replica loop phase margin | >= 45 deg | 69.7 / 73.6 / 65.7 deg | 69.7 / 73.6 / 65.7 deg (B) | | 20.7 deg | met |
-| bias start-up, 10 ns ramp (1 ms ramp reads 0) | <= 10 us | 3.5 / 5.3 / 2.3 us | 3.5 / 5.3 / 2.3 us (B) | | 4.7 us | met before the clamps |
+| replica loop phase margin | >= 45 deg | 69.7 / 73.6 / 65.7 deg | 69.7 / 73.6 / 65.7 deg (A) | | 20.7 deg | met |
+| bias start-up, 10 ns ramp (1 ms ramp reads 0) | <= 10 us | 3.5 / 5.3 / 2.3 us | 3.5 / 5.3 / 2.3 us (A) | | 4.7 us | met |
 | model gain against the transistors, 20 MHz | <= 0.5 dB | | | 0.008 / 0.039 / 0.008 dB | 0.46 dB | met |
 | OIP3 - OP1dB, stretch | >= 18 dB | | | 13.93 / 15.92 / 13.36 dB | | printed |
 | gain flatness 10 to 200 MHz, stretch | <= 1 dB | | | 1.01 / 1.30 / 0.83 dB | | printed |
@@ -58,12 +58,15 @@ The margin is the distance of the worst corner from the limit.
 The specification asks for OIP3 - OP1dB on the model. The transistor figure beside it
 is the im3 bench's 3:1 reading from the lowest pair of levels 3 dB apart whose products
 stand 10 dB over the bench's measured floor, with its reading at 10 dB under OP1dB a tone
-in doc/runs.rst. The model reads its own two-tone sweep by the same rule. Past OP1dB the
+in doc/runs.rst. The model reads its own two-tone sweep by the same rule. Its IM3 agrees
+with the transistors' within 0.61 dB at tt and ff_3v6_85 at every level of the im3 runs,
+but reads 2.0 to 3.3 dB high at ss_3v0_m40 (`make model-check`, signoff/pending). Past OP1dB the
 TIA pair steers, and each collector now has a Vbe-multiplier clamp to the tail, which
 holds every npn13G2 under 1.5 V up to the datasheet's maximum IF of 310 mV per side. The
 clamps cost 0.77 dB of IM3 at 40 mV tones at tt and lower OP1dB at ss_3v0_m40. At the
-OP1dB peak the TIA pair saturates to 0.31 V of Vce, under the model card's 0.4 V, at
-every corner (the card bench, `make card`), so OP1dB and the figures built on it are
+OP1dB peak the TIA pair saturates to 0.31 V of Vce, under the model card's 0.4 V, at tt
+and ff_3v6_85, and the cascode carries 1.15 times the card's current at ss_3v0_m40 (the
+card bench, `make card`, commit 4032988), so OP1dB and the figures built on it are
 computed with a device outside its card.
 
 The drawn core passes DRC in the kit's deck and LVS, and `signoff run
@@ -74,7 +77,10 @@ layout costs 0.45, 0.32 and 0.53 dB of conversion gain at tt, ss_3v0_m40 and
 ff_3v6_85. In the extracted core self-heating is off in the npn13G2, because with it on
 the operating point fails in most mismatch samples (design notes). The crossings ran on
 commit 0b94881 and met every row they measured, but the TIA loop's operating point did not
-converge at ff_3v0_85 (signoff/pending). The main configuration carries two planted
+converge at ff_3v0_85. With the clamps, the breakdown bench at the crossings reads 1.541 V
+at ff_3v6_m40 and 1.590 V at ss_3v0_m40_rc_bcs at 310 mV of IF, because the clamp level
+spreads with temperature and resistor corner, so the maximum IF holds over the whole
+range only up to about 190 mV per side (signoff/pending). The main configuration carries two planted
 circuit faults. A start-up pull-down on the wrong node is caught by bias_startup.
 Output followers drawn with one emitter take the model's OIP3 - OP1dB at ss_3v0_m40
 from 14.36 to 5.25 dB (before the clamps), but signoff counts that fault as pending,
