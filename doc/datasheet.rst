@@ -126,7 +126,7 @@ OP1dB and 1 dB of flatness) are printed and gate nothing.
 The highest Vce holds under 1.5 V at the maximum IF of 310 mV per side at the three
 sign-off corners. At the crossings of the ranges, cold with best-case resistors, the
 clamps' level rises, and the TIA pair passes 1.5 V from about 200 mV per side (1.590 V at
-310 mV at ss_3v0_m40_rc_bcs, doc/runs.rst). Over the whole range the IF must therefore
+310 mV at ss_3v0_m40_rc_bcs, extracted core, breakdown bench on commit 4032988, doc/runs.rst). Over the whole range the IF must therefore
 stay under about 190 mV per side, under the IF of OP1dB at ff_3v6_85 (217 mV).
 
 Not characterised

@@ -1149,6 +1149,13 @@ Model IM3 high at ss_3v0_m40
     high at 10 and 14 mV and 15.77 dB for the figure, so the change was dropped. Not fixed.
     The cause was not found.
 
+Card record of the wrong circuit
+    The first ``make card`` table was labelled as the circuit before the clamps, but it
+    ran on build/netlist after the clamped TIA had been netlisted there, and its
+    cells.spice holds Q3 and Q4. A rerun on commit 4032988 gave the same figures to the
+    last digit. The table now names the commit whose netlists it ran, and the card figures
+    quoted before the clamps were corrected.
+
 Cross-coupled follower sinks
     Each follower sink driven from the opposite emitter through a capacitor (gate fed
     from nbias through 20 kohm) was read in the TIA block run of the model bench at tt,

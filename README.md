@@ -77,7 +77,8 @@ layout costs 0.45, 0.32 and 0.53 dB of conversion gain at tt, ss_3v0_m40 and
 ff_3v6_85. In the extracted core self-heating is off in the npn13G2, because with it on
 the operating point fails in most mismatch samples (design notes). The crossings ran on
 commit 0b94881 and met every row they measured, but the TIA loop's operating point did not
-converge at ff_3v0_85. With the clamps, the breakdown bench at the crossings reads 1.541 V
+converge at ff_3v0_85. With the clamps, the breakdown bench at the crossings (extracted core,
+commit 4032988) reads 1.541 V
 at ff_3v6_m40 and 1.590 V at ss_3v0_m40_rc_bcs at 310 mV of IF, because the clamp level
 spreads with temperature and resistor corner, so the maximum IF holds over the whole
 range only up to about 190 mV per side (signoff/pending). The main configuration carries two planted
