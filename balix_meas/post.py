@@ -19,6 +19,9 @@ LOAD_OHM = 100.0
 # STARTUP
 FLOOR = "_floor"
 
+# POWER-UP
+VCE = "vce_"
+
 # OUTPUT MATCH
 MATCH_HZ = 2.44e9
 DRIVE_CURRENT_A = 1.0  # AC into rfp and out of rfn, so Zdd = (v(rfp) - v(rfn)) / DRIVE_CURRENT_A
@@ -66,8 +69,37 @@ def breakdown(path):
     if not record.names:
         raise MeasurementError(f"{path} holds no device column")
     peaks = {name: float(np.max(_real(record, name))) for name in record.names}
-    device, highest = worst.highest(peaks)
+    return _highest_vce(peaks)
 
+
+def powerup(path, ramp_s):
+    record = records.read(path)
+    devices = [name for name in record.names if name.startswith(VCE)]
+    if not devices:
+        raise MeasurementError(f"{path} holds no {VCE} column")
+    after = record.scale >= ramp_s
+    if np.count_nonzero(after) < 2:
+        raise MeasurementError(f"{path} ends at {record.scale[-1]:.4g} s, before the ramp does at {ramp_s:.4g} s")
+
+    # A device still moving at the end of the record may not have reached its highest Vce.
+    peaks, times = {}, {}
+    for name in devices:
+        vce = _real(record, name)
+        try:
+            settle.settled_value(record.scale, vce, ramp_s)
+        except MeasurementError as error:
+            raise MeasurementError(f"{name}: {error}") from None
+        k = int(np.argmax(vce[after]))
+        peaks[name] = float(vce[after][k])
+        times[name] = float(record.scale[after][k] - ramp_s)
+
+    figures, notes = _highest_vce(peaks)
+    figures["peak_after_ramp_ns"] = times[worst.highest(peaks)[0]] * 1e9
+    return figures, notes
+
+
+def _highest_vce(peaks):
+    device, highest = worst.highest(peaks)
     figures = {"vce_max_v": highest}
     notes = []
     for index, (name, peak) in enumerate(peaks.items(), start=1):
@@ -197,6 +229,7 @@ BENCHES = {
     "tia_loop": lambda directory, options: tia_loop(directory, options.allow_no_crossing),
     "replica_loop": lambda directory, options: replica_loop(directory, options.allow_no_crossing),
     "startup": lambda directory, options: startup(directory / "startup.txt", _environment("RAMP")),
+    "powerup": lambda directory, options: powerup(directory / "powerup.txt", _environment("RAMP")),
 }
 
 

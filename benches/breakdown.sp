@@ -28,30 +28,17 @@ cloadn rfn 0 0.2p
 .control
 save xdut.xopen.xcore.xquad.vlob xdut.xopen.tinp xdut.xopen.tinn xdut.xopen.xcore.qep xdut.xopen.xcore.qen
 + xdut.xopen.xcore.xquad.ep xdut.xopen.xcore.xquad.en xdut.xopen.xcore.xquad.c5 xdut.xopen.xcore.xquad.fl
-+ xdut.xopen.xcore.xquad.c8 xdut.xopen.xcore.xquad.fc
++ xdut.xopen.xcore.xquad.c8 xdut.xopen.xcore.xquad.fc xdut.xopen.xcore.xquad.dl xdut.xopen.xcore.xquad.dc
++ xdut.xopen.xcore.xquad.c8a xdut.xopen.xcore.xquad.vcasb vcc
 + xdut.outp xdut.outn xdut.xopen.xtia.tail xdut.xopen.xtia.rq
 + xdut.xopen.xbuf.coll xdut.xopen.xbuf.emitp xdut.xopen.xbuf.emitn
 tran 5p 60n
 if (v(xdut.xopen.xcore.xquad.vlob)[0] < 1)
   echo "error: operating point did not converge to a biased circuit"
 end
-let vce_quad_q1 = v(xdut.xopen.tinp) - v(xdut.xopen.xcore.xquad.ep)
-let vce_quad_q2 = v(xdut.xopen.tinn) - v(xdut.xopen.xcore.xquad.ep)
-let vce_quad_q3 = v(xdut.xopen.tinp) - v(xdut.xopen.xcore.xquad.en)
-let vce_quad_q4 = v(xdut.xopen.tinn) - v(xdut.xopen.xcore.xquad.en)
-let vce_cascode_qc1 = v(xdut.xopen.xcore.xquad.ep) - v(xdut.xopen.xcore.qep)
-let vce_cascode_qc2 = v(xdut.xopen.xcore.xquad.en) - v(xdut.xopen.xcore.qen)
-let vce_level_q5 = v(xdut.xopen.xcore.xquad.c5) - v(xdut.xopen.xcore.xquad.fl)
-let vce_level_q8 = v(xdut.xopen.xcore.xquad.c8) - v(xdut.xopen.xcore.xquad.fc)
-let vce_tia_q1 = v(xdut.outp) - v(xdut.xopen.xtia.tail)
-let vce_tia_q2 = v(xdut.outn) - v(xdut.xopen.xtia.tail)
-let vce_tia_q3 = v(xdut.outp) - v(xdut.xopen.xtia.tail)
-let vce_tia_q4 = v(xdut.outn) - v(xdut.xopen.xtia.tail)
-let vce_tia_qr = v(xdut.xopen.xtia.rq)
-let vce_buf_q1 = v(xdut.xopen.xbuf.coll) - v(xdut.xopen.xbuf.emitp)
-let vce_buf_q2 = v(xdut.xopen.xbuf.coll) - v(xdut.xopen.xbuf.emitn)
+.include $ROOT/benches/npn_vce.inc
 set wr_singlescale
 set wr_vecnames
-wrdata breakdown.txt vce_quad_q1 vce_quad_q2 vce_quad_q3 vce_quad_q4 vce_cascode_qc1 vce_cascode_qc2 vce_level_q5 vce_level_q8 vce_tia_q1 vce_tia_q2 vce_tia_q3 vce_tia_q4 vce_tia_qr vce_buf_q1 vce_buf_q2
+wrdata breakdown.txt $npn_vce
 .endc
 .end

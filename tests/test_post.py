@@ -103,6 +103,58 @@ def test_breakdown_names_the_highest(tmp_path, order):
     assert "on v(xdut.x1.c,xdut.x1.e)" in done.stderr
 
 
+# POWER-UP
+
+RAMP = np.arange(0, 2e-6 + 1e-15, 1e-9)
+
+
+def bump(rest, height, at, width=5e-9):
+    return rest + height * np.exp(-((RAMP - at) / width) ** 2)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_powerup_reads_from_the_ramp_end(tmp_path, order):
+    # the quad's 2.0 V lies inside the 100 ns ramp and is left out
+    devices = {
+        "vce_quad_q1": bump(0.65, 1.35, 60e-9) + bump(0, 0.4, 150e-9),
+        "vce_level_q5": bump(1.2, 0.25, 400e-9),
+    }
+    names = [list(devices)[k] for k in order]
+    records.write(tmp_path / "powerup.txt", "time", RAMP, {name: devices[name] for name in names} | {"v(vcc)": np.full_like(RAMP, 3.6)})
+    done = run("powerup", tmp_path, SIGNOFF_RAMP="100n")
+    assert done.returncode == 0, done.stderr
+    figures = printed(done)
+    assert figures["vce_max_v"] == pytest.approx(1.45, abs=1e-3)
+    assert figures["peak_after_ramp_ns"] == pytest.approx(300, abs=1)
+    assert [figures["vce_1"], figures["vce_2"]] == pytest.approx([[1.05, 1.45][k] for k in order], abs=1e-3)
+    assert "on vce_level_q5" in done.stderr
+
+
+def test_powerup_peak_at_the_ramp_end(tmp_path):
+    records.write(tmp_path / "powerup.txt", "time", RAMP, {"vce_quad_q1": np.where(RAMP < 10e-9, RAMP / 10e-9 * 2.7, bump(0.65, 2.05, 10e-9))})
+    figures, _ = post.powerup(tmp_path / "powerup.txt", 10e-9)
+    assert figures["vce_max_v"] == pytest.approx(2.7, abs=1e-3)
+    assert figures["peak_after_ramp_ns"] == pytest.approx(0, abs=0.5)
+
+
+def test_powerup_unsettled_record_fails(tmp_path):
+    records.write(tmp_path / "powerup.txt", "time", RAMP, {"vce_quad_q1": np.full_like(RAMP, 0.65), "vce_tia_q1": 0.8 + 0.1 * RAMP / RAMP[-1]})
+    with pytest.raises(MeasurementError, match="vce_tia_q1: the record has not settled"):
+        post.powerup(tmp_path / "powerup.txt", 10e-9)
+
+
+def test_powerup_record_ending_in_the_ramp_fails(tmp_path):
+    records.write(tmp_path / "powerup.txt", "time", RAMP, {"vce_quad_q1": np.full_like(RAMP, 0.65)})
+    with pytest.raises(MeasurementError, match="before the ramp does"):
+        post.powerup(tmp_path / "powerup.txt", 1e-3)
+
+
+def test_powerup_needs_a_device(tmp_path):
+    records.write(tmp_path / "powerup.txt", "time", RAMP, {"v(vcc)": np.full_like(RAMP, 3.6)})
+    with pytest.raises(MeasurementError, match="no vce_ column"):
+        post.powerup(tmp_path / "powerup.txt", 10e-9)
+
+
 # POWER
 
 def test_power(tmp_path):
@@ -175,6 +227,7 @@ FIRST_RECORD = {
     "tia_loop": "loop_dm_v.txt",
     "replica_loop": "loop_v.txt",
     "startup": "startup.txt",
+    "powerup": "powerup.txt",
 }
 CORNER = {"SIGNOFF_VDD": "3.3", "SIGNOFF_RAMP": "10n"}
 

@@ -16,6 +16,7 @@ ngspice 45 names a complex AC vector over both of its columns (`vx vx`), while o
 | conversion | conversion.txt | v(rfp) v(rfn) v(ifp) v(ifn) |
 | lo_leakage | lo_a.txt, lo_b.txt (IF, inverted IF) | v(rfp) v(rfn) |
 | breakdown | breakdown.txt | one Vce per npn13G2, any names |
+| powerup | powerup.txt | one Vce per npn13G2, each named vce_* (other columns are left out) |
 | power | power.txt | i(vvcc) |
 | output_match | match.txt (AC) | v(rfp) v(rfn) |
 | tia_loop | loop_dm_v.txt, loop_dm_i.txt, loop_cm_v.txt, loop_cm_i.txt (AC) | vx ix |
@@ -37,6 +38,9 @@ ngspice 45 names a complex AC vector over both of its columns (`vx vx`), while o
 | | wanted_dbm | that mean wanted magnitude into 100 ohm |
 | breakdown | vce_max_v | highest value of any column over the whole record |
 | | vce_1, vce_2, ... | each device's highest value, in column order |
+| powerup | vce_max_v | highest value of any vce_* column from the end of the supply ramp (SIGNOFF_RAMP) to the end of the record |
+| | peak_after_ramp_ns | time of that highest value after the end of the ramp |
+| | vce_1, vce_2, ... | each device's highest value after the ramp, in column order |
 | power | supply_mw | -mean(i(vvcc)) × SIGNOFF_VDD |
 | output_match | return_loss_db | -20 log10 \|Sdd22\| at 2.44 GHz, 100 ohm reference |
 | tia_loop | phase_margin_deg | lower of dm_phase_margin_deg and cm_phase_margin_deg |
@@ -44,7 +48,7 @@ ngspice 45 names a complex AC vector over both of its columns (`vx vx`), while o
 | replica_loop | phase_margin_deg, unity_gain_ghz | the one loop |
 | startup | settle_us | slowest of settle_1_us, settle_2_us, ... |
 
-The scripts also name on stderr the device behind each vce line, the signal behind each settle line and the loop with the lower margin.
+The scripts also name on stderr the device behind each vce line, the signal behind each settle line and the loop with the lower margin. A powerup record whose vce_* columns still move by more than 0.5 % over their last quarter after the ramp has not settled, so a later peak can't be ruled out, and the script fails.
 
 ## Transient records
 
