@@ -41,14 +41,35 @@ C {sg13g2_pr/npn13G2.sym} 1740 -160 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=
 C {sg13g2_pr/npn13G2.sym} 1740 -20 0 0 {name=Q10 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/rppd.sym} 1760 -360 0 0 {name=R8 model=rppd spiceprefix=X w=2u l=22.7u m=1 b=0 body=gnd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1540 200 0 0 {name=M2 model=sg13_hv_nmos spiceprefix=X w=10u l=2u ng=2 m=4}
-C {sg13g2_pr/cap_cmim.sym} 1320 -210 0 0 {name=C3 model=cap_cmim spiceprefix=X w=52u l=52u m=1}
-C {sg13g2_pr/cap_cmim.sym} 1400 -210 0 0 {name=C4 model=cap_cmim spiceprefix=X w=52u l=52u m=1}
-C {sg13g2_pr/cap_cmim.sym} 1880 80 0 0 {name=C5 model=cap_cmim spiceprefix=X w=37u l=37u m=1}
+C {sg13g2_pr/cap_cmim.sym} 1320 -365 2 0 {name=C3[2:0] model=cap_cmim spiceprefix=X w=75u l=75u m=1}
+C {sg13g2_pr/cap_cmim.sym} 1400 -365 2 0 {name=C4[2:0] model=cap_cmim spiceprefix=X w=75u l=75u m=1}
+C {sg13g2_pr/cap_cmim.sym} 1880 -365 2 0 {name=C5 model=cap_cmim spiceprefix=X w=52u l=52u m=1}
 C {sg13g2_pr/cap_cmim.sym} 660 120 0 0 {name=C6 model=cap_cmim spiceprefix=X w=20u l=20u m=1}
 C {sg13g2_pr/cap_cmim.sym} 660 280 0 0 {name=C7 model=cap_cmim spiceprefix=X w=20u l=20u m=1}
 C {sg13g2_pr/npn13G2.sym} 1000 -330 0 0 {name=Q11 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 1540 -360 0 0 {name=Q12 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 1540 -240 0 0 {name=Q13 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rhigh.sym} 900 -370 0 0 {name=R13 model=rhigh spiceprefix=X w=1u l=8.1u m=1 b=0 body=gnd}
+C {sg13g2_pr/rhigh.sym} 900 -270 0 0 {name=R14 model=rhigh spiceprefix=X w=1u l=20.2u m=1 b=0 body=gnd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 860 -150 0 0 {name=Mb5 model=sg13_hv_nmos spiceprefix=X w=5u l=2u ng=1 m=1}
+C {gnd.sym} 880 -120 0 0 {name=l105 lab=gnd global=false}
+C {lab_pin.sym} 840 -150 0 0 {name=l106 lab=nbias}
+C {lab_wire.sym} 940 -330 0 0 {name=l107 lab=b11}
+N 900 -400 900 -480 {}
+N 900 -480 1020 -480 {}
+N 900 -340 900 -330 {}
+N 900 -330 900 -300 {}
+N 900 -330 980 -330 {}
+N 900 -240 1020 -240 {}
+N 880 -180 880 -240 {}
+N 880 -240 900 -240 {}
+N 880 -150 880 -120 {}
+N 1320 -395 1320 -480 {}
+N 1320 -335 1320 -250 {}
+N 1400 -395 1400 -480 {}
+N 1400 -335 1400 -250 {}
+N 1880 -395 1880 -480 {}
+N 1880 -335 1880 -250 {}
 N -440 0 -410 0 {}
 C {gnd.sym} -410 0 0 0 {name=l58 lab=gnd global=false}
 N -220 0 -250 0 {}
@@ -79,11 +100,8 @@ N 1760 -160 1790 -160 {}
 C {gnd.sym} 1790 -160 0 0 {name=l84 lab=gnd global=false}
 N 1760 -20 1790 -20 {}
 C {gnd.sym} 1790 -20 0 0 {name=l86 lab=gnd global=false}
-C {gnd.sym} 1320 -180 0 0 {name=l87 lab=gnd global=false}
-C {gnd.sym} 1400 -180 0 0 {name=l88 lab=gnd global=false}
-C {gnd.sym} 1880 110 0 0 {name=l89 lab=gnd global=false}
-C {gnd.sym} 660 150 0 0 {name=l90 lab=gnd global=false}
-C {gnd.sym} 660 310 0 0 {name=l91 lab=gnd global=false}
+C {vdd.sym} 660 150 2 0 {name=l90 lab=vcc global=false}
+C {vdd.sym} 660 310 2 0 {name=l91 lab=vcc global=false}
 N 1020 200 1020 230 {}
 C {gnd.sym} 1020 230 0 0 {name=l99 lab=gnd global=false}
 N 1560 200 1560 230 {}
@@ -166,8 +184,6 @@ N 1220 -330 1220 -250 {}
 N 1220 -250 1220 -190 {}
 N 1220 -250 1320 -250 {}
 N 1320 -250 1400 -250 {}
-N 1320 -240 1320 -250 {}
-N 1400 -240 1400 -250 {}
 N 1180 -160 1180 -190 {}
 N 1180 -190 1220 -190 {}
 N 1180 -20 1180 -50 {}
@@ -192,14 +208,16 @@ N 880 240 880 380 {}
 N 880 380 1440 380 {}
 N 1440 380 1440 -100 {}
 N 1440 -100 1520 -100 {}
-N 1960 -480 1760 -480 {}
+N 1960 -480 1880 -480 {}
+N 1880 -480 1760 -480 {}
 N 1760 -480 1560 -480 {}
-N 1560 -480 1220 -480 {}
+N 1560 -480 1400 -480 {}
+N 1400 -480 1320 -480 {}
+N 1320 -480 1220 -480 {}
 N 1220 -480 1020 -480 {}
 N 1020 -360 1020 -480 {}
-N 980 -330 980 -360 {}
-N 980 -360 1020 -360 {}
-N 1020 -300 1020 -190 {}
+N 1020 -300 1020 -240 {}
+N 1020 -240 1020 -190 {}
 N 1020 -130 1020 60 {}
 N 1020 60 1020 170 {}
 N 1220 10 1220 60 {}
@@ -226,7 +244,6 @@ N 1760 -330 1760 -250 {}
 N 1760 -250 1760 -190 {}
 N 1760 -250 1820 -250 {}
 N 1820 -250 1880 -250 {}
-N 1880 -250 1880 50 {}
 N 1820 -250 1820 440 {}
 N 1820 440 0 440 {}
 N 0 440 0 300 {}
@@ -258,20 +275,24 @@ of tin: quad emitters} 850 95 0 0 0.25 0.25 {}
 T {R6: 52k, tap2 at 0.645
 of tin: TCA drains} 700 345 0 0 0.25 0.25 {}
 T {C6, C7:
-0.6 pF, 2LO
-off the taps} 560 160 0 0 0.25 0.25 {}
+0.6 pF to vcc,
+2LO off the taps} 540 160 0 0 0.25 0.25 {}
 T {Q5: follower,
 one Vbe
 under tap1} 870 -230 0 0 0.25 0.25 {}
-T {Q11: collector diode,
-Q5 Vce 0.22 vcc + 0.39 V} 860 -420 0 0 0.25 0.25 {}
+T {Q11, R13, R14: 1.4 Vbe drop,
+Q5 Vce 0.6 to 0.8 V, Q11 1.4 Vbe} 620 -460 0 0 0.25 0.25 {}
+T {Mb5: half an nbias unit
+keeps the drop with Q5 off} 620 -200 0 0 0.25 0.25 {}
 T {Q6, Q7: vlob is
 tap1 plus a Vbe} 1230 -110 0 0 0.25 0.25 {}
 T {R7: 2k feed} 1240 -400 0 0 0.25 0.25 {}
 T {M1: 4 nbias units,
 follower sink} 1050 240 0 0 0.25 0.25 {}
-T {C3, C4: 2 x 4 pF,
-LO return} 1290 -160 0 0 0.25 0.25 {}
+T {C3, C4: 3 x 8.3 pF each
+to vcc (the largest MIM the
+kit allows), LO return;
+vlob rises with the supply} 1290 -230 0 0 0.25 0.25 {}
 T {Q8: follower,
 one Vbe
 under tap2} 1400 -60 0 0 0.25 0.25 {}
@@ -282,9 +303,9 @@ T {Q9, Q10: cascode
 emitters at tap2} 1600 80 0 0 0.25 0.25 {}
 T {R8: 3k feed} 1780 -400 0 0 0.25 0.25 {}
 T {M2: as M1} 1590 240 0 0 0.25 0.25 {}
-T {C5: 2 pF,
-cascode
-base return} 1890 130 0 0 0.25 0.25 {}
+T {C5: 4 pF to vcc,
+cascode base
+return} 1890 -330 0 0 0.25 0.25 {}
 T {Switching quad, npn cascode, LO attenuator, and the vlob and cascode base levels made from the quad collector level} -1560 -720 0 0 0.35 0.35 {}
 C {lab_wire.sym} -1290 100 0 0 {name=l282 lab=ltp}
 C {lab_wire.sym} -1290 -200 0 0 {name=l283 lab=ltn}

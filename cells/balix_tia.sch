@@ -47,7 +47,8 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 780 320 0 1 {name=Mb model=sg13_hv_nmos spicepref
 C {sg13g2_pr/sg13_hv_pmos.sym} 480 100 0 1 {name=Mla model=sg13_hv_pmos spiceprefix=X w=4u l=2u ng=1 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 740 100 0 0 {name=Mlb model=sg13_hv_pmos spiceprefix=X w=4u l=2u ng=1 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 590 520 0 0 {name=Ms model=sg13_hv_nmos spiceprefix=X w=2u l=2u ng=1 m=1}
-C {sg13g2_pr/cap_cmim.sym} 960 150 2 0 {name=Cc model=cap_cmim spiceprefix=X w=36u l=36u m=1}
+C {sg13g2_pr/cap_cmim.sym} 1100 250 0 0 {name=Cc model=cap_cmim spiceprefix=X w=36u l=36u m=1}
+C {gnd.sym} 1100 280 0 0 {name=l90 lab=gnd global=false}
 C {sg13g2_pr/npn13G2.sym} -100 -400 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=2 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=1"}
 C {sg13g2_pr/npn13G2.sym} 100 -400 0 1 {name=Q4 model=npn13G2 spiceprefix=X Nx=2 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=1"}
 C {sg13g2_pr/rppd.sym} -180 -430 0 1 {name=R5 model=rppd spiceprefix=X w=1u l=32u m=1 b=0 body=gnd}
@@ -194,9 +195,7 @@ N 460 130 460 220 {}
 N 460 220 460 290 {}
 N 760 130 760 220 {}
 N 760 220 760 290 {}
-N 760 220 960 220 {}
-N 960 180 960 220 {}
-N 960 0 960 120 {}
+N 760 220 1100 220 {}
 N 460 350 460 440 {}
 N 460 440 610 440 {}
 N 610 440 760 440 {}
@@ -329,8 +328,10 @@ for a slow loop} 470 365 0 0 0.25 0.25 {}
 T {reference side} 750 365 0 1 0.25 0.25 {}
 T {tail, a tenth of
 an nbias unit} 700 490 0 0 0.25 0.25 {}
-T {2 pF: dominant pole of
-the common-mode loop} 975 150 0 0 0.25 0.25 {}
+T {2 pF to gnd: dominant pole
+of the common-mode loop; the
+gate starts low, so the sources
+hold tin up through power-up} 960 100 0 0 0.25 0.25 {}
 T {2.7k: vref = vcc - 0.5 V,
 a ratio of Vbe(Qr)} 1400 20 0 0 0.25 0.25 {}
 T {2 nref units: Iref} 1410 350 0 0 0.25 0.25 {}

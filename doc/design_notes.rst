@@ -1178,3 +1178,75 @@ Model fit stopped behind the clamped TIA
     soft-stage fit asked for, so the bench stopped. The fit now asks for 0.5 dB (a test of
     known answer covers a stage at about 0.9 dB), and the bench was run again at that
     corner.
+
+Power-up
+--------
+
+Vce past 1.5 V after a supply ramp
+    The breakdown bench starts from the operating point and the start-up bench reads
+    only currents, so no bench looked at a device voltage while the supply came up. The
+    powerup bench (a linear ramp to 3.6 V, LO and IF idle, every npn13G2 read from the
+    end of the ramp until the circuit settles) failed at every corner on the netlists of
+    commit d5ce6b3 with the extracted core: after a 10 ns ramp the quad reached 2.73,
+    2.88 and 2.57 V at tt, ss_3v0_m40 and ff_3v6_85 (2.65 V at ff, -40 C), and after
+    100 ns and 300 ns ramps the level follower Q5 reached 1.85 to 2.15 V. Ramps of 1 us
+    and 1 ms stayed at or under 1.31 V. Two causes:
+
+    - At a fast ramp the TIA input (tin) follows vcc through the PMOS sources'
+      junctions, while vlob charges through R7 into C3, C4 and the LO coupling caps, so
+      the quad's bases and emitters lag by more than a volt for 10 to 25 ns.
+    - pgate follows vcc through the PMOS gate capacitance, so the sources are off when
+      the bias comes up. The TIA's tail then pulls its collectors down by about 1.2 V,
+      which reaches tin through Rf and C7, C8, and tin stays 1 to 1.5 V low for 100 to
+      250 ns until the OTA has slewed pgate down. tap1 and fl fall with it, and Q5,
+      whose collector sat one diode under vcc, carried vcc less fl.
+
+    Fix, in three parts:
+
+    - C3, C4, C5, C6 and C7 return to vcc instead of gnd, and C3 and C4 grow to 25 pF
+      each, so vlob, vcasb and the taps start with vcc and the quad's bases stay within
+      a diode of tin. At these nodes vcc and gnd are the same AC ground, because the LO
+      reaches vlob only as common mode. C3 and C4 are three 75 um MIM units each: a
+      single 130 um cap was drawn first and the kit's rule MIM.g refused it, because a
+      MIM device may cover at most 5625 um2.
+    - The OTA's compensation cap Cc moves from pgate to gnd. pgate then starts near two
+      thirds of vcc, the sources are on when the bias comes up, and tin is held near vcc
+      until the OTA takes over. The loop sees the same capacitance at AC, so its margin
+      does not move: 76.4, 79.1 and 73.1 deg at tt, ss_3v0_m40 and ff_3v6_85 against
+      76.4, 79.3 and 73.0 deg before (probe between tcm and Ma's gate in scratch copies
+      of the netlists, core on the schematic).
+    - Q11 becomes a 1.4 Vbe multiplier (R13, R14), with half an nbias unit (Mb5) as a
+      bleed so that the drop holds when Q5's current collapses. At rest Q5 now carries
+      0.71 to 0.87 V of Vce instead of 1.02 to 1.23 V, and Q11 carries 1.4 Vbe, 1.08 to
+      1.24 V (schematic operating points at 3.0 and 3.6 V at the three corners' process
+      and temperature).
+
+Attempts at the power-up fault
+    Scratch copies of the netlists at tt, ss_3v0_m40 and ff_3v6_85 at 3.6 V and at ff,
+    -40 C, core on the schematic, 100 ns ramp unless a ramp is named:
+
+    - Every level cap to vcc at its old size, with Cc to gnd: 1.93 V on the quad after
+      10 ns at tt, so the caps must outweigh the LO coupling caps on vlob. With Cc on
+      vcc, C3 and C4 of 74 and 90 um read 1.47 and 1.18 V after 10 ns at tt. With Cc on
+      gnd, which lets tin reach vcc sooner, 110 um caps read 1.30 V at tt and 1.40 V at
+      ss_3v0_m40 after 10 ns and 1.44 V at ss_3v0_m40 after 3 ns, and 130 um caps 1.26
+      V at ss_3v0_m40 after 10 ns.
+    - Cc to gnd with Q11 left a diode: the OTA slews pgate past its final value while
+      tin is held at vcc, so tin dropped 0.3 to 0.4 V under vref when the sources let
+      go, and Q5 read 1.45 V at tt.
+    - An OTA with three times the tail, loads and pair held Q5 to 1.38 V at tt but 1.44
+      and 1.45 V at ss_3v0_m40 and at ff, -40 C, and five times to 1.33 V at tt. They
+      cut the common-mode loop's margin from 76.4 to 60.8 and 49.7 deg at tt (probe
+      between tcm and Ma's gate). Three times the tail and loads with the pair kept
+      kept 70.0 deg and read 1.47 to 1.48 V cold, and six times the tail 1.46 to 1.47
+      V. The OTA was left as it was.
+    - An sg13_hv NMOS cascode in Q5's and Q8's collectors, gate on vlob and vcasb, held
+      every device under 1.39 V through power-up, but its body effect puts Vgs near
+      1.35 V, so Q5 rested at 0.14 to 0.29 V of Vce. Dropped.
+    - Q5's collector fed from tinp and tinn through 20 kohm each, and Q8's collector on
+      fl: Q8's collector current adds to Q5's, so Q5 rested saturated (0.02 V at
+      ss_3v0_m40) and still reached 1.68 V when it was cut off during the recovery.
+      Dropped.
+    - A Vbe multiplier on Q11 without a bleed: when Q5 turns off, R13 and R14 carry no
+      current and c5 rises to vcc, so Q5 read 2.0 to 2.2 V cold. The bleed keeps the
+      multiplier's own current.

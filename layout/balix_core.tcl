@@ -16,13 +16,14 @@ set size_m12 {34 15.6 2}
 set size_m34 {24 11 2}
 set size_follower {25 1 8}
 set size_sink {5 2 2}
+set size_bleed {5 2 1}
 
 set ports {vcc gnd gp gn lop lon nbias tinp tinn}
 
 # Labels of inner nets carry the flat name of the extracted netlist (xtca/g3p is
 # xtca_g3p), which is what a bench probe turns into under a layout fault.
 array set label_text {g3p xtca_g3p g3n xtca_g3n}
-foreach net {ep en vcasb vlob tap1 tap2 dl dc fl fc c5 c8 c8a ltp ltn basep basen} {
+foreach net {ep en vcasb vlob tap1 tap2 dl dc fl fc c5 c8 c8a b11 ltp ltn basep basen} {
     set label_text($net) xquad_$net
 }
 proc label_for {net} {
@@ -180,6 +181,7 @@ set unit_m34 [mos_unit unit_m34 $size_m34]
 set unit_follower [mos_unit unit_follower $size_follower]
 set unit_sink [mos_unit unit_sink $size_sink]
 set unit_qsink [mos_unit unit_qsink $size_sink botc 0]
+set unit_bleed [mos_unit unit_bleed $size_bleed botc 0]
 
 # TCA ARRAY
 # Devices A to D are M1 to M4. Each row runs A B C D D C B A and odd rows swap the
@@ -606,10 +608,11 @@ proc drop {x y net} {
 set bias_devices {
     {res R1 rsil 2 18.4 {ltp vlob}} {res R9 rsil 2 35.9 {ltp basep}}
     {res R11 rsil 2 19.3 {vlob basep}} {res R7 rppd 2 15 {vcc vlob}}
-    {res R3 rhigh 1 23.6 {tap1 tinp}} {npn Q11 {vcc vcc c5}} {npn Q5 {c5 tap1 fl}}
-    {npn Q6 {vlob vlob dl}} {npn Q7 {dl dl fl}} {mos M1 {fl nbias gnd}}
+    {res R3 rhigh 1 23.6 {tap1 tinp}} {res R13 rhigh 1 8.1 {vcc b11}}
+    {npn Q11 {vcc b11 c5}} {res R14 rhigh 1 20.2 {c5 b11}} {mos Mb5 bleed {c5 nbias gnd}}
+    {npn Q5 {c5 tap1 fl}} {npn Q6 {vlob vlob dl}} {npn Q7 {dl dl fl}} {mos M1 sink {fl nbias gnd}}
     {res R5 rhigh 1 7.3 {tap1 tap2}} {res R6 rhigh 1 34.6 {tap2 gnd}}
-    {mos M2 {fc nbias gnd}} {npn Q10 {dc dc fc}} {npn Q9 {vcasb vcasb dc}}
+    {mos M2 sink {fc nbias gnd}} {npn Q10 {dc dc fc}} {npn Q9 {vcasb vcasb dc}}
     {npn Q8 {c8 tap2 fc}} {npn Q13 {c8a c8a c8}} {npn Q12 {vcc vcc c8a}}
     {res R4 rhigh 1 23.6 {tap1 tinn}} {res R8 rppd 2 22.7 {vcc vcasb}}
     {res R12 rsil 2 19.3 {vlob basen}}
@@ -617,15 +620,22 @@ set bias_devices {
 }
 # Shields flank the bases, so each side of a pair sees the same neighbours and no LO
 # reaches the level generator's taps.
-set low_nets {- basep basen - tap1 fl vlob dl tap2 fc vcasb dc gnd vcc c5 c8 c8a}
+set low_nets {- basep basen - tap1 fl vlob dl tap2 fc vcasb dc gnd vcc c5 c8 c8a b11}
 set high_nets {vcc vlob dl dc vcasb c5 c8 c8a tap1 tap2 - ltp|ltn nbias}
 
+# Units of the mos entries: cell, size and count
+array set bias_unit [list sink [list $unit_qsink $size_sink $sink_units] \
+    bleed [list $unit_bleed $size_bleed 1]]
+
 proc device_width {device} {
-    global sink_units
+    global bias_unit
     switch [lindex $device 0] {
         npn {return 8.2}
         res {return [expr {[lindex $device 3] + 3.1}]}
-        mos {return [expr {$sink_units * 5.6 + 1.5}]}
+        mos {
+            lassign $bias_unit([lindex $device 2]) cell size count
+            return [expr {$count * [unit_pitch $size] + 1.5}]
+        }
     }
 }
 
@@ -674,18 +684,23 @@ foreach device $bias_devices {
             }
         }
         mos {
-            lassign $device kind name nets
+            lassign $device kind name unit nets
             lassign $nets drain gate source
-            set x [expr {$x + 2.8}]
+            lassign $bias_unit($unit) cell size count
+            lassign $size w l nf
+            set pitch [unit_pitch $size]
+            set x [expr {$x + $pitch / 2.0}]
             set y [expr {$bias_bottom + 3.0}]
-            lassign [strips 2 2] left middle right
-            for {set n 0} {$n < $sink_units} {incr n} {
-                place $unit_qsink $x $y
-                stub $x 0.3 [expr {$y + 2.65}] high $gate
-                stub [expr {$x + $left}] 0.1 [expr {$y - 2.0}] low $source
-                stub [expr {$x + $middle}] 0.1 [expr {$y - 2.0}] low $drain
-                stub [expr {$x + $right}] 0.1 [expr {$y - 2.0}] low $source
-                set x [expr {$x + 5.6}]
+            for {set n 0} {$n < $count} {incr n} {
+                place $cell $x $y
+                stub $x 0.3 [expr {$y + $w / 2.0 + 0.15}] high $gate
+                set index 0
+                foreach strip [strips $l $nf] {
+                    set net [expr {$index % 2 ? $drain : $source}]
+                    stub [expr {$x + $strip}] 0.1 [expr {$y - $w / 2.0 + 0.5}] low $net
+                    incr index
+                }
+                set x [expr {$x + $pitch}]
             }
         }
     }
@@ -694,8 +709,9 @@ foreach device $bias_devices {
 set bias_right $x
 tie_row [expr {$bias_left - 0.5}] $bias_right [expr {$bias_bottom - 1.5}]
 
-# Tracks of spine nets run the whole row, the others span their own stubs. The LO
-# ports sit at the outer ends, lop on the left and lon on the right.
+# Tracks of spine nets run the whole row, or on to their last stub where that lies
+# beyond it, and the others span their own stubs. The LO ports sit at the outer ends,
+# lop on the left and lon on the right.
 proc channel_tracks {name nets left right} {
     global channel_track channel_reach channel_shields spine_left
     foreach y1 $channel_shields($name) {
@@ -706,7 +722,11 @@ proc channel_tracks {name nets left right} {
         foreach net [split $band |] {
             lassign $channel_track($name,$net) y1 y2
             if {[info exists spine_left($net)]} {
-                m3_track $net 0 $right $y1 $y2
+                set x2 $right
+                if {[info exists channel_reach($name,$net)]} {
+                    set x2 [expr {max($right, [tcl::mathfunc::max {*}$channel_reach($name,$net)] + 1.0)}]
+                }
+                m3_track $net 0 $x2 $y1 $y2
                 continue
             }
             set reach $channel_reach($name,$net)
@@ -725,19 +745,23 @@ proc channel_tracks {name nets left right} {
 }
 
 # CAPACITORS
-# Both plates leave upwards to the channel above: the bottom plate on metal5, the
-# top plate on TopMetal1 with its TopVia1 above the track. The LO caps' bottom plates
-# drop instead to the attenuator's ltp and ltn band just below.
-set cap_devices {{C1 52 {lop ltp}} {C3 52 {vlob gnd}} {C6 20 {tap1 gnd}}
-    {C5 37 {vcasb gnd}} {C7 20 {tap2 gnd}} {C4 52 {vlob gnd}} {C2 52 {lon ltn}}}
-set cap_nets {lop|lon vlob vcasb tap1 tap2 gnd}
-set cap_size 0
-set cap_width 0
-foreach device $cap_devices {
-    set size [lindex $device 1]
-    set cap_size [expr {max($cap_size, $size)}]
-    set cap_width [expr {$cap_width + $size + 4.2}]
+# The lower row takes both plates up to the channel above it and the upper rows take
+# them down to the same channel: the bottom plate on metal5, the top plate on
+# TopMetal1 with its TopVia1 beyond the track. The LO caps' bottom plates drop instead
+# to the attenuator's ltp and ltn band just below.
+set cap_devices {{C1 52 {lop ltp}} {C6 20 {tap1 vcc}} {C5 52 {vcasb vcc}}
+    {C7 20 {tap2 vcc}} {C2 52 {lon ltn}}}
+set cap_nets {lop|lon vlob vcasb tap1 tap2 vcc}
+
+proc row_width {devices} {
+    set width 0
+    foreach device $devices {
+        set width [expr {$width + [lindex $device 1] + 4.2}]
+    }
+    return $width
 }
+
+set cap_size [tcl::mathfunc::max {*}[lmap device $cap_devices {lindex $device 1}]]
 set cap_channel [expr {$caps_bottom + $cap_size + 1.2 + 2.0}]
 set cap_top [channel caps $cap_channel $cap_nets 3.0]
 
@@ -747,16 +771,43 @@ proc cap_landing {x y1 y2} {
     rect via3 [expr {$x - 0.6}] [expr {$y1 + 0.55}] [expr {$x + 0.6}] [expr {$y1 + 0.85}]
 }
 
-set caps_left [expr {$centre_x - $cap_width / 2.0}]
+proc cap_cell {name size} {
+    return [generate cap_cmim $name w $size l $size wmax $size lmax $size doports 0]
+}
+
+# Plate tabs into the caps channel from the cap edge that faces it; toward is 1 for a
+# cap under the channel and -1 for one above it.
+proc bottom_tab {x y half net toward} {
+    global channel_track channel_reach
+    lassign $channel_track(caps,$net) y1 y2
+    set far [expr {$toward > 0 ? $y2 : $y1}]
+    cap_landing $x $y1 $y2
+    rect metal5 [expr {$x - 1.0}] [expr {$y + $toward * $half}] [expr {$x + 1.0}] [expr {$far - $toward * 0.1}]
+    lappend channel_reach(caps,$net) $x
+}
+
+proc top_tab {x y half net toward} {
+    global channel_track channel_reach
+    lassign $channel_track(caps,$net) y1 y2
+    set near [expr {$toward > 0 ? $y1 : $y2}]
+    set far [expr {$toward > 0 ? $y2 : $y1}]
+    cap_landing $x $y1 $y2
+    lappend channel_reach(caps,$net) $x
+    rect metal5 [expr {$x - 1.0}] [expr {$near + $toward * 0.1}] [expr {$x + 1.0}] [expr {$far + $toward * 1.0}]
+    rect via5 [expr {$x - 0.4}] [expr {$far + $toward * 0.1}] [expr {$x + 0.4}] [expr {$far + $toward * 0.9}]
+    rect metal6 [expr {$x - 1.0}] [expr {$y + $toward * ($half - 0.5)}] \
+        [expr {$x + 1.0}] [expr {$far + $toward * 1.3}]
+}
+
+set caps_left [expr {$centre_x - [row_width $cap_devices] / 2.0}]
 set x $caps_left
 foreach device $cap_devices {
     lassign $device name size nets
     lassign $nets top_net bottom_net
-    set cell [generate cap_cmim $name w $size l $size wmax 100 lmax 100 doports 0]
     set half [expr {$size / 2.0}]
     set x [expr {$x + $half + 0.6}]
     set y [expr {$caps_bottom + $half + 0.6}]
-    place $cell $x $y
+    place [cap_cell $name $size] $x $y
 
     set tab [expr {$x - $size / 4.0}]
     if {$bottom_net in {ltp ltn}} {
@@ -767,22 +818,45 @@ foreach device $cap_devices {
         lappend channel_reach(high,$bottom_net) $tab
         set tab [expr {2 * $x - $tab}]
     } else {
-        lassign $channel_track(caps,$bottom_net) y1 y2
-        cap_landing $tab $y1 $y2
-        rect metal5 [expr {$tab - 1.0}] [expr {$y + $half}] [expr {$tab + 1.0}] [expr {$y2 - 0.1}]
-        lappend channel_reach(caps,$bottom_net) $tab
+        bottom_tab $tab $y $half $bottom_net 1
         set tab [expr {$x + $size / 4.0}]
     }
-
-    lassign $channel_track(caps,$top_net) y1 y2
-    cap_landing $tab $y1 $y2
-    lappend channel_reach(caps,$top_net) $tab
-    rect metal5 [expr {$tab - 1.0}] [expr {$y1 + 0.1}] [expr {$tab + 1.0}] [expr {$y2 + 1.0}]
-    rect via5 [expr {$tab - 0.4}] [expr {$y2 + 0.1}] [expr {$tab + 0.4}] [expr {$y2 + 0.9}]
-    rect metal6 [expr {$tab - 1.0}] [expr {$y + $half - 0.5}] [expr {$tab + 1.0}] [expr {$y2 + 1.3}]
+    top_tab $tab $y $half $top_net 1
     set x [expr {$x + $half + 0.6 + 3.0}]
 }
 set caps_right $x
+
+# Units of C3 and C4
+# Both are three 75 um units, the largest square MIM that MIM.g allows, C3 on the left
+# and C4 on the right. The near row holds two units a side and the far row one. A far unit
+# drops both tabs down the corridor between the near units of its side, TopMetal1 over
+# metal5, so its outer edge lies 2.4 um past the corridor's centre.
+set bypass_size 75
+set bypass_cell [cap_cell bypass $bypass_size]
+set bypass_pitch [expr {$bypass_size + 1.2}]
+set corridor 4.0
+set half [expr {$bypass_size / 2.0}]
+set near_y [expr {$cap_top + $bypass_pitch / 2.0}]
+set far_y [expr {$near_y + $bypass_pitch + 3.0}]
+set inner [expr {1.5 + $bypass_pitch / 2.0}]
+set outer [expr {$inner + $bypass_pitch + $corridor}]
+set lane [expr {$inner + ($bypass_pitch + $corridor) / 2.0}]
+set far [expr {$lane - $bypass_pitch / 2.0 + 2.4}]
+
+# The near tabs sit 16 um either side of each unit centre, bottom plates outside, to
+# stay clear of the lower row's tabs, which cross the whole channel.
+foreach side {-1 1} {
+    foreach offset [list $inner $outer] {
+        set x [expr {$centre_x + $side * $offset}]
+        place $bypass_cell $x $near_y
+        bottom_tab [expr {$x + $side * 16.0}] $near_y $half vcc -1
+        top_tab [expr {$x - $side * 16.0}] $near_y $half vlob -1
+    }
+    place $bypass_cell [expr {$centre_x + $side * $far}] $far_y
+    set x [expr {$centre_x + $side * $lane}]
+    bottom_tab $x $far_y $half vcc -1
+    top_tab $x $far_y $half vlob -1
+}
 
 # The base straps run from the bases' channel tracks down to the lowest base bus.
 set strap_top [lindex $channel_track(low,basen) 1]
