@@ -48,6 +48,7 @@ Operating conditions
 Condition                       Range
 ==============================  ====================================================
 supply                          3.0 to 3.6 V
+supply ramp                     linear from 0 V, 10 ns or longer
 temperature                     -40 to 85 C
 LO                              2.42 GHz, 0 dBm per side from 50 ohm, in antiphase
 IF                              10 to 200 MHz, from 100 ohm differential
@@ -65,12 +66,11 @@ ff_3v6_85 (fast, 3.6 V, 85 C, best case), and typical is tt. The source column s
 whether a figure comes from the transistors with the drawn core extracted (extracted),
 from the behavioural model (model), and which run made it:
 
-- A: ``signoff sim`` of each bench at the three corners on commit de7a91b, the circuit of
-  this release, and on commit 4032988, whose netlists are the same, for gain from
-  power-up, gain change, LO leakage, the replica loop and start-up.
-- B: ``make im3`` on commit 4032988.
-- C: the model bench of ``make model-check`` on commit de7a91b.
-- D: ``make card`` on commit 4032988.
+- A: ``signoff run signoff/balix.toml`` on the netlists of commit 3374f9d, the circuit of
+  this release, with its model bench.
+- B: ``make im3`` on commit 3374f9d.
+- C: ``make model-check`` on commit 3374f9d, the model at every level of B.
+- D: ``make card`` on commit 3374f9d.
 
 Each run is recorded in doc/runs.rst.
 
@@ -82,29 +82,34 @@ ff_3v6_85, and the cascode carries 1.15 times the card's current at ss_3v0_m40, 
 ======================================  ================================  ======  ======  ======  =====  ==================
 Parameter                               Conditions                        Min     Typ     Max     Unit   Source
 ======================================  ================================  ======  ======  ======  =====  ==================
-conversion gain                         20 MHz IF, 10 mV peak             -2.28   0.75    3.32    dB     extracted, A
+conversion gain                         20 MHz IF, 10 mV peak             -2.28   0.75    3.31    dB     extracted, A
 conversion gain from power-up           supply ramp, then 50 mV IF        -2.34   0.72    3.28    dB     extracted, A
 gain change                             IF for -12 dBm wanted             0.01    0.03    0.05    dB     extracted, A
 output 1 dB compression (OP1dB)         20 MHz IF                         -4.02   -3.22   -2.90   dBm    extracted, B, card
-OP1dB                                   20 MHz IF                         -3.88   -3.07   -2.61   dBm    model, C
-OIP3                                    3:1 reading, 15 and 25 MHz tones  9.88    11.28   14.34   dBm    extracted, B
-OIP3 - OP1dB                            3:1 reading                       13.90   14.51   17.24   dB     extracted, B, card
-OIP3 - OP1dB                            tones 10 dB under OP1dB           12.35   13.37   14.86   dB     extracted, B, card
-OIP3 - OP1dB                            3:1 reading                       13.36   13.93   15.92   dB     model, C
-OIP3 - OP1dB                            tones 10 dB under OP1dB           11.95   12.70   13.50   dB     model, C
-LO leakage below the wanted sideband    -22 dBm wanted, 16 samples, tt    31.52                   dB     extracted, A
+OP1dB                                   20 MHz IF                         -3.88   -3.08   -2.61   dBm    model, A
+OIP3                                    3:1 reading, 15 and 25 MHz tones  9.88    11.28   14.23   dBm    extracted, B
+OIP3 - OP1dB                            3:1 reading                       13.89   14.50   17.12   dB     extracted, B, card
+OIP3 - OP1dB                            tones 10 dB under OP1dB           12.33   13.36   14.81   dB     extracted, B, card
+OIP3 - OP1dB                            3:1 reading                       13.40   13.92   16.03   dB     model, A
+OIP3 - OP1dB                            tones 10 dB under OP1dB           11.96   12.72   13.51   dB     model, A
+LO leakage below the wanted sideband    -22 dBm wanted, 16 samples, tt    32.20                   dB     extracted, A
 output return loss                      2.44 GHz, 100 ohm                 15.33   16.25   17.17   dB     extracted, A
 highest npn13G2 Vce                     3.6 V, 310 mV IF per side         1.386   1.423   1.452   V      extracted, A
-supply power                            tt                                        88.8            mW     extracted, A
+highest npn13G2 Vce from power-up       ramp to 3.6 V, 10 ns to 1 ms      1.202   1.202   1.291   V      extracted, A
+supply power                            tt                                        89.0            mW     extracted, A
 TIA loop phase margin                   lower of differential and CM      71.7    71.7    73.4    deg    extracted, A
 replica loop phase margin                                                 65.7    69.7    73.6    deg    extracted, A
 bias start-up                           10 ns supply ramp                 2.3     3.5     5.3     us     extracted, A
-gain flatness                           10 to 200 MHz IF                  0.83    1.01    1.30    dB     model, C
-model gain against transistors          20 MHz IF                         0.008   0.008   0.039   dB     model, C
+gain flatness                           10 to 200 MHz IF                  0.83    1.01    1.29    dB     model, A
+model gain against transistors          20 MHz IF                         0.008   0.008   0.040   dB     model, A
 ======================================  ================================  ======  ======  ======  =====  ==================
 
 The LO leakage is the worst of the 16 samples at tt, and supply power is stated at tt
-alone. With a 1 ms supply ramp the bias has settled before the ramp ends, and start-up
+alone. The power-up Vce is the highest of any npn13G2 from the end of a linear supply
+ramp until the circuit has settled, with the LO and IF idle, taken at its worst over
+ramps of 10 ns, 100 ns, 300 ns, 1 us and 1 ms at each corner's process and temperature;
+it reads 1.284 V at ff, 3.6 V, -40 C and at most 1.328 V for ramps of 3 to 500 ns
+(doc/runs.rst). With a 1 ms supply ramp the bias has settled before the ramp ends, and start-up
 reads 0 us. OIP3 depends on the tone level, because the followers and the TIA are soft
 class-A stages: doc/runs.rst gives OIP3 from each level, and the linearity curve below
 shows the IM3 product against IF level.
@@ -113,14 +118,15 @@ Limits met and missed
 ---------------------
 
 Every transistor row of the specification is met at the three corners with the core
-extracted (A). The model's gain agrees with the transistors' within 0.5 dB at every
-corner (C). OIP3 - OP1dB, which the specification asks to be at least 14 dB on the model,
-reads 13.93 dB at tt, 15.92 dB at ss_3v0_m40 and 13.36 dB at ff_3v6_85 (C), so it is
-missed at tt and ff_3v6_85 and stays open. On transistors the 3:1 reading gives 14.51,
-17.24 and 13.90 dB (B), so it is missed at ff_3v6_85 by 0.10 dB, and 10 dB under OP1dB a
-tone the difference is 13.37, 14.86 and 12.35 dB. The model's IM3 agrees with the
-transistors' within 0.61 dB at tt and ff_3v6_85, but reads 2.0 to 3.3 dB high at
-ss_3v0_m40, so there the model understates the figure. The stretch rows (18 dB of OIP3 -
+extracted (A), and no npn13G2 passes 1.5 V after a supply ramp to 3.6 V. The model's gain
+agrees with the transistors' within 0.5 dB at every corner (A). OIP3 - OP1dB, which the
+specification asks to be at least 14 dB on the model, reads 13.92 dB at tt, 16.03 dB at
+ss_3v0_m40 and 13.40 dB at ff_3v6_85 (A), so it is missed at tt and ff_3v6_85 and stays
+open. On transistors the 3:1 reading gives 14.50, 17.12 and 13.89 dB (B), so it is missed
+at ff_3v6_85 by 0.11 dB, and 10 dB under OP1dB a tone the difference is 13.36, 14.81 and
+12.33 dB. The model's IM3 agrees with the transistors' within 0.51 dB at ff_3v6_85 and at
+tt, but for the lower product at 10 mV (1.18 dB low), and reads 1.8 to 2.9 dB high at
+ss_3v0_m40 (C), so there the model understates the figure. The stretch rows (18 dB of OIP3 -
 OP1dB and 1 dB of flatness) are printed and gate nothing.
 
 The highest Vce holds under 1.5 V at the maximum IF of 310 mV per side at the three
@@ -142,9 +148,9 @@ Curves
 ------
 
 The curves are drawn by ``make curves`` from the runs of ``make im3`` (B) and ``make
-model-check`` (C) and an ``output_match`` run at the three corners on commit 4032988.
-``make lo-leakage`` drew the leakage histogram from its 16 samples on commit 4032988
-(worst 31.52 dB, sample 14, as in A), and ``make layout-png`` draws the layout.
+model-check`` (C) and an ``output_match`` run at the three corners on commit 3374f9d.
+``tools/lo_hist.py`` drew the leakage histogram from the 16 samples of A (worst 32.20 dB,
+sample 6), and ``make layout-png`` draws the layout.
 
 .. figure:: linearity.png
 

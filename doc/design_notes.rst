@@ -1199,7 +1199,7 @@ Vce past 1.5 V after a supply ramp
       the bias comes up. The TIA's tail then pulls its collectors down by about 1.2 V,
       which reaches tin through Rf and C7, C8, and tin stays 1 to 1.5 V low for 100 to
       250 ns until the OTA has slewed pgate down. tap1 and fl fall with it, and Q5,
-      whose collector sat one diode under vcc, carried vcc less fl.
+      whose collector sat one diode under vcc, carried vcc less fl and that diode.
 
     Fix, in three parts:
 
@@ -1237,9 +1237,9 @@ Attempts at the power-up fault
     - An OTA with three times the tail, loads and pair held Q5 to 1.38 V at tt but 1.44
       and 1.45 V at ss_3v0_m40 and at ff, -40 C, and five times to 1.33 V at tt. They
       cut the common-mode loop's margin from 76.4 to 60.8 and 49.7 deg at tt (probe
-      between tcm and Ma's gate). Three times the tail and loads with the pair kept
-      kept 70.0 deg and read 1.47 to 1.48 V cold, and six times the tail 1.46 to 1.47
-      V. The OTA was left as it was.
+      between tcm and Ma's gate). Three times the tail and loads with the old pair held
+      70.0 deg and read 1.47 to 1.48 V cold, and six times the tail 1.46 to 1.47 V.
+      The OTA was left as it was.
     - An sg13_hv NMOS cascode in Q5's and Q8's collectors, gate on vlob and vcasb, held
       every device under 1.39 V through power-up, but its body effect puts Vgs near
       1.35 V, so Q5 rested at 0.14 to 0.29 V of Vce. Dropped.

@@ -11,7 +11,8 @@ TIA with a common-mode loop) by a reviewer given only the specification and that
 who checked numbers by hand and with short runs on the kit's models. DR24 to DR30 come
 from a review of the drawn and extracted core's records (commit 998bf68), and DR31 on
 from a reviewer given only the specification and the plan of the TIA's collector
-clamps, read while the clamps were being drawn.
+clamps, read while the clamps were being drawn. DR35 comes from a power-up run of the
+landed circuit.
 
 .. list-table::
    :header-rows: 1
@@ -375,3 +376,9 @@ clamps, read while the clamps were being drawn.
      - tia_loop at the three corners with the clamps.
      - run: 71.7, 73.4 and 72.0 deg at tt, ss_3v0_m40 and ff_3v6_85, against 73.1, 74.9
        and 73.0 deg before (extracted core, commit de7a91b)
+   * - DR35
+     - After a ramp to 3.6 V the quad reached 2.88 V and Q5 2.15 V.
+     - breakdown at power-up
+     - Level caps to vcc, Cc to gnd, a 1.4 Vbe multiplier over Q5.
+     - powerup rows, five ramps.
+     - met, 1.291 V worst (commit 3374f9d)

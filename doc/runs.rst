@@ -3,130 +3,199 @@ Recorded runs
 
 The figures in the two model sections, "Extracted core" and "Crossings" have the drawn
 core extracted in place, and the model sections also hold figures of the behavioural
-model, which their tables name. Every other figure is from the schematic: the leaf
+model, which their tables name. So do the power-up runs and the sign-off run of the
+power-up change. Every other figure is from the schematic: the leaf
 cells netlisted by xschem, with junction areas and estimated wire loads, simulated in
-ngspice 45 with the IHP SG13G2 models. The model runs were made on 2026-12-24 and the
-runs after them on 2026-12-23. The core rework runs name their commit, and the
+ngspice 45 with the IHP SG13G2 models. The power-up runs were made on 2026-12-25, the
+model runs on 2026-12-24 and the runs after them on 2026-12-23. The core rework runs name their commit, and the
 sections after them were made on the source of commit e1bd755, the first circuit.
+
+Power-up breakdown
+------------------
+
+The powerup bench ramps vcc linearly from 0 to 3.6 V with the LO and IF ports idle
+behind their 50 ohm and reads the Vce of every npn13G2 from the end of the ramp over the
+next 10 us, extracted core, at each corner's process and temperature at 3.6 V and at
+ff, 3.6 V, -40 C. Before is ``signoff sim`` of the bench (commit dc2ed8e) on the netlists
+of commit d5ce6b3, after is the sign-off run of commit 3374f9d below.
+
+======  ==============  ==============  ==============  ==============
+Ramp    tt, 27 C        ss, -40 C       ff, 85 C        ff, -40 C
+        before / after  before / after  before / after  before / after
+        (V)             (V)             (V)             (V)
+======  ==============  ==============  ==============  ==============
+10 ns   2.733 / 1.202   2.876 / 1.291   2.571 / 1.231   2.648 / 1.284
+100 ns  1.903 / 1.173   1.847 / 1.247   1.904 / 1.102   1.884 / 1.226
+300 ns  2.145 / 1.177   2.070 / 1.250   1.615 / 1.106   2.016 / 1.227
+1 us    1.272 / 1.143   1.310 / 1.223   1.242 / 1.080   1.300 / 1.201
+1 ms    1.196 / 1.140   1.228 / 1.213   1.163 / 1.077   1.220 / 1.195
+======  ==============  ==============  ==============  ==============
+
+Before, the quad set the 10 ns figures and the level follower Q5 the 100 ns and 300 ns
+ones. After, the quad sets the 10 ns figure at tt and ss_3v0_m40, Q5 at ff_3v6_85 and the
+TIA's reference device Qr at ff, -40 C, and Q11, which rests at 1.4 Vbe, sets the rest.
+Ramps between the bench's five, ``signoff sim`` of the same bench on commit 3374f9d:
+
+======  ==============  ==============
+Ramp    ss, -40 C (V)   ff, -40 C (V)
+======  ==============  ==============
+3 ns    1.328, quad     1.306, quad
+20 ns   1.258, quad     1.300, Q5
+50 ns   1.250, Q11      1.283, Qr
+200 ns  1.249, Q11      1.227, Q11
+500 ns  1.249, Q11      1.226, Q11
+======  ==============  ==============
+
+Sign-off run of the power-up change
+-----------------------------------
+
+``signoff run signoff/balix.toml`` on 6 cores on the netlists of commit 3374f9d,
+extracted core, ended SIGNOFF FAIL only because the two powerup rows were still listed
+in signoff/pending, which was then cleared. Its spec check took 17.5 minutes and its
+faults 7.6 minutes of wall time. im3_margin and the followers' one-emitter fault stay
+pending, and the start-up fault was caught.
+
+==========================  =======  ==========  =========  ==========
+Row                         tt       ss_3v0_m40  ff_3v6_85  Limit
+==========================  =======  ==========  =========  ==========
+function (dB)               0.721    3.280       -2.337     >= -3
+conversion_gain (dB)        0.754    3.314       -2.284     >= -3
+compression (dB)            0.033    0.015       0.054      <= 1
+im3_margin, model (dB)      13.92    16.03       13.40      >= 14
+lo_leakage, worst (dB)      32.20                           >= 30
+output_return_loss (dB)     16.25    17.17       15.33      >= 10
+breakdown, 3.6 V (V)        1.423    1.452       1.386      <= 1.5
+power (mW)                  88.97                           <= 90
+tia_stability (deg)         71.7     73.4        72.0       >= 45
+replica_stability (deg)     69.7     73.6        65.7       >= 45
+bias_startup, 10 ns (us)    3.49     5.31        2.30       <= 10
+bias_startup, 1 ms (us)     0        0           0          <= 10
+model_agreement (dB)        0.008    0.040       0.009      <= 0.5
+powerup_breakdown (V)       1.202    1.291       1.231      <= 1.5
+flatness, model (dB)        1.01     1.29        0.83       <= 1, stretch
+==========================  =======  ==========  =========  ==========
+
+powerup_breakdown_cold read 1.284 V. The worst LO leakage sample is 6 of 16, and the
+wanted sideband of the 16 samples lies between -22.02 and -22.36 dBm. The powerup bench
+took 11.5 CPU minutes over its 20 runs, and the whole spec check 102 CPU minutes
+(``tools/run_times.py``).
 
 Behavioural model (make model-check)
 ------------------------------------
 
-The model bench ran on commit de7a91b (the TIA with its collector clamps) at the three
-corners side by side, with the extracted core in every block run, as the first step of
-``make model-check``. At ss_3v0_m40 its fit stopped, because the followers behind the
-clamped TIA compress by only 0.73 dB along the rising tone, under the 0.92 dB that the
-soft-stage fit then asked for. The fit now asks for 0.5 dB, and the bench was run again
-at ss_3v0_m40 alone. tt and ff_3v6_85 never reach that test, so their records stand.
-Each corner took about 12 minutes of wall time. The block figures are the transistors'
-own, the rest the model's. OIP3 is the 3:1 reading of the im3 bench's rule.
+The model bench ran on commit 3374f9d at the three corners side by side, with the
+extracted core in every block run, as the first step of ``make model-check``. The whole
+step took 6 minutes of wall time, and its figures are those of the sign-off run's
+model bench to the last digit. The block figures are the transistors' own, the rest the
+model's. OIP3 is the 3:1 reading of the im3 bench's rule.
 
 =======================================  ========  ==========  =========
 Figure                                   tt        ss_3v0_m40  ff_3v6_85
 =======================================  ========  ==========  =========
-transistor gain, 20 MHz (dB)             0.754     3.317       -2.283
-model gain, 20 MHz (dB)                  0.746     3.278       -2.275
-gain error (dB)                          0.008     0.039       0.008
-OP1dB (dBm)                              -3.074    -2.606      -3.881
-OIP3 (dBm)                               10.852    13.313      9.475
-OIP3 - OP1dB (dB)                        13.926    15.919      13.356
-IM3 slope (dB/dB)                        2.868     3.095       3.122
+transistor gain, 20 MHz (dB)             0.754     3.314       -2.284
+model gain, 20 MHz (dB)                  0.746     3.274       -2.275
+gain error (dB)                          0.008     0.040       0.009
+OP1dB (dBm)                              -3.079    -2.612      -3.884
+OIP3 (dBm)                               10.844    13.421      9.512
+OIP3 - OP1dB (dB)                        13.922    16.033      13.396
+IM3 slope (dB/dB)                        2.986     3.235       3.136
 lower level of the OIP3 pair (mV)        10.000    7.000       10.000
-highest floor (dBm)                      -114.413  -110.985    -112.470
-tone 10 dB under OP1dB (dBm)             -13.126   -12.676     -13.931
-OIP3 there (dBm)                         9.630     10.895      8.072
-OIP3 - OP1dB there (dB)                  12.704    13.501      11.954
-IM3 at 20 mV (dBc)                       -63.469   -61.777     -66.327
-IM3 at 40 mV (dBc)                       -50.115   -46.126     -53.516
-flatness, 10 to 200 MHz (dB)             1.013     1.295       0.830
-gain at 10 MHz (dB)                      0.620     3.057       -2.335
-gain at 200 MHz (dB)                     1.633     4.351       -1.505
-TCA alone, OIP3 (dBm)                    23.751    29.376      21.311
-TIA alone, OIP3 (dBm)                    13.605    15.238      12.178
-followers alone, OIP3 (dBm)              13.590    15.925      11.990
+highest floor (dBm)                      -115.553  -113.805    -111.175
+tone 10 dB under OP1dB (dBm)             -13.130   -12.682     -13.933
+OIP3 there (dBm)                         9.642     10.901      8.075
+OIP3 - OP1dB there (dB)                  12.721    13.514      11.959
+IM3 at 20 mV (dBc)                       -63.459   -61.831     -66.321
+IM3 at 40 mV (dBc)                       -50.108   -46.144     -53.531
+flatness, 10 to 200 MHz (dB)             1.012     1.295       0.830
+gain at 10 MHz (dB)                      0.620     3.053       -2.335
+gain at 200 MHz (dB)                     1.632     4.347       -1.505
+TCA alone, OIP3 (dBm)                    23.861    29.201      21.640
+TIA alone, OIP3 (dBm)                    13.614    15.240      12.141
+followers alone, OIP3 (dBm)              13.894    15.901      11.993
 TCA share of compression at OP1dB (dB)   0.015     0.007       0.034
-TIA share (dB)                           0.488     0.696       0.383
-followers share (dB)                     0.787     0.677       0.803
-block: TIA IM3, 0.15 V tones (dBc)       -65.484   -68.786     -62.317
-block: TIA IM3, 0.30 V tones (dBc)       -50.873   -52.522     -48.575
-block: load IM3, 0.15 V tones (dBc)      -59.474   -63.428     -55.669
-block: load IM3, 0.30 V tones (dBc)      -44.993   -48.162     -41.322
-block: transimpedance at 2.44 GHz (ohm)  562.491   501.306     568.473
-block: quad transconductance (mS)        4.408     6.599       3.115
+TIA share (dB)                           0.488     0.696       0.382
+followers share (dB)                     0.785     0.673       0.803
+block: TIA IM3, 0.15 V tones (dBc)       -65.498   -68.854     -62.288
+block: TIA IM3, 0.30 V tones (dBc)       -50.863   -52.518     -48.566
+block: load IM3, 0.15 V tones (dBc)      -59.506   -63.494     -55.680
+block: load IM3, 0.30 V tones (dBc)      -44.990   -48.163     -41.320
+block: transimpedance at 2.44 GHz (ohm)  562.453   501.273     568.432
+block: quad transconductance (mS)        4.408     6.596       3.115
 =======================================  ========  ==========  =========
 
 Model against transistors (make model-check)
 --------------------------------------------
 
 The check step of the same target ran the model at every level of the ``make im3`` runs
-on commit 4032988, with the card that the model bench fitted at each corner (commit
-de7a91b, the same netlists), and set the two side by side. The levels of the 3:1 reading
-are marked. At tt and ff_3v6_85 the model's IM3 agrees with the transistors' within
-0.61 dB at every level, those of the 3:1 reading included. At ss_3v0_m40 it reads 2.0 to
-2.4 dB high in the upper product and 3.3 dB in the lower at the levels of the 3:1
-reading, so the model misses the 1 dB of design review DR9 there and reads the main
-figure 1.3 dB low (15.92 against 17.24 dB). The design notes give the attempt to mend it.
+on commit 3374f9d, with the card that the model bench fitted at each corner, and set the
+two side by side. The levels of the 3:1 reading are marked. At ff_3v6_85 the model's IM3
+agrees with the transistors' within 0.51 dB at every level. At tt it agrees within 0.50
+dB but for the lower product at 10 mV, which it reads 1.18 dB low, 11 dB over the
+bench's floor. At ss_3v0_m40 it reads 1.8 to 2.1 dB high in the upper product and 2.9
+dB in the lower at the levels of the 3:1 reading, so the model misses the 1 dB of design
+review DR9 there and reads the main figure 1.1 dB low (16.03 against 17.12 dB). The
+design notes give the attempt to mend it.
 
 ==========  ================================  ===========  =======  ==========
 Corner      Figure                            Transistors  Model    Difference
 ==========  ================================  ===========  =======  ==========
-tt          OP1dB (dBm)                       -3.22        -3.07    0.15
+tt          OP1dB (dBm)                       -3.22        -3.08    0.15
 tt          10 mV, 3:1 pair, tone (dBm)       -26.63       -26.89   -0.26
-tt          10 mV, 3:1 pair, lower IM3 (dBc)  -78.37       -78.56   -0.19
-tt          10 mV, 3:1 pair, upper IM3 (dBc)  -75.90       -75.29   0.61
+tt          10 mV, 3:1 pair, lower IM3 (dBc)  -78.35       -79.53   -1.18
+tt          10 mV, 3:1 pair, upper IM3 (dBc)  -75.90       -75.44   0.45
 tt          14 mV, 3:1 pair, tone (dBm)       -23.71       -23.97   -0.26
-tt          14 mV, 3:1 pair, lower IM3 (dBc)  -71.17       -71.35   -0.18
-tt          14 mV, 3:1 pair, upper IM3 (dBc)  -69.90       -69.84   0.07
+tt          14 mV, 3:1 pair, lower IM3 (dBc)  -71.15       -71.61   -0.46
+tt          14 mV, 3:1 pair, upper IM3 (dBc)  -69.89       -69.65   0.24
 tt          20 mV, tone (dBm)                 -20.61       -20.88   -0.27
-tt          20 mV, lower IM3 (dBc)            -64.24       -64.16   0.08
-tt          20 mV, upper IM3 (dBc)            -63.53       -63.47   0.06
+tt          20 mV, lower IM3 (dBc)            -64.21       -64.15   0.06
+tt          20 mV, upper IM3 (dBc)            -63.51       -63.46   0.05
 tt          28 mV, tone (dBm)                 -17.70       -17.98   -0.27
-tt          28 mV, lower IM3 (dBc)            -57.84       -57.55   0.29
-tt          28 mV, upper IM3 (dBc)            -57.36       -57.28   0.09
+tt          28 mV, lower IM3 (dBc)            -57.82       -57.65   0.17
+tt          28 mV, upper IM3 (dBc)            -57.35       -57.22   0.13
 tt          40 mV, tone (dBm)                 -14.64       -14.92   -0.28
-tt          40 mV, lower IM3 (dBc)            -50.84       -50.31   0.52
-tt          40 mV, upper IM3 (dBc)            -50.43       -50.11   0.32
-tt          47.6 mV, tone (dBm)               -13.15       -13.45   -0.30
-tt          47.6 mV, lower IM3 (dBc)          -47.12       -46.60   0.53
-tt          47.6 mV, upper IM3 (dBc)          -46.68       -46.27   0.41
-ss_3v0_m40  OP1dB (dBm)                       -2.90        -2.61    0.29
-ss_3v0_m40  10 mV, 3:1 pair, tone (dBm)       -24.15       -24.30   -0.15
-ss_3v0_m40  10 mV, 3:1 pair, lower IM3 (dBc)  -79.63       -76.38   3.25
-ss_3v0_m40  10 mV, 3:1 pair, upper IM3 (dBc)  -77.12       -75.08   2.03
-ss_3v0_m40  14 mV, 3:1 pair, tone (dBm)       -21.23       -21.38   -0.15
-ss_3v0_m40  14 mV, 3:1 pair, lower IM3 (dBc)  -72.60       -69.31   3.29
-ss_3v0_m40  14 mV, 3:1 pair, upper IM3 (dBc)  -71.02       -68.67   2.36
+tt          40 mV, lower IM3 (dBc)            -50.82       -50.37   0.45
+tt          40 mV, upper IM3 (dBc)            -50.42       -50.11   0.31
+tt          47.6 mV, tone (dBm)               -13.15       -13.45   -0.29
+tt          47.6 mV, lower IM3 (dBc)          -47.10       -46.61   0.50
+tt          47.6 mV, upper IM3 (dBc)          -46.67       -46.29   0.38
+ss_3v0_m40  OP1dB (dBm)                       -2.90        -2.61    0.28
+ss_3v0_m40  10 mV, 3:1 pair, tone (dBm)       -24.16       -24.31   -0.15
+ss_3v0_m40  10 mV, 3:1 pair, lower IM3 (dBc)  -79.30       -76.44   2.86
+ss_3v0_m40  10 mV, 3:1 pair, upper IM3 (dBc)  -76.88       -75.09   1.79
+ss_3v0_m40  14 mV, 3:1 pair, tone (dBm)       -21.24       -21.39   -0.15
+ss_3v0_m40  14 mV, 3:1 pair, lower IM3 (dBc)  -72.33       -69.48   2.85
+ss_3v0_m40  14 mV, 3:1 pair, upper IM3 (dBc)  -70.80       -68.74   2.06
 ss_3v0_m40  20 mV, tone (dBm)                 -18.14       -18.30   -0.16
-ss_3v0_m40  20 mV, lower IM3 (dBc)            -65.43       -62.10   3.33
-ss_3v0_m40  20 mV, upper IM3 (dBc)            -64.30       -61.78   2.53
+ss_3v0_m40  20 mV, lower IM3 (dBc)            -65.20       -62.20   2.99
+ss_3v0_m40  20 mV, upper IM3 (dBc)            -64.10       -61.83   2.27
 ss_3v0_m40  28 mV, tone (dBm)                 -15.23       -15.40   -0.17
-ss_3v0_m40  28 mV, lower IM3 (dBc)            -58.35       -55.03   3.32
-ss_3v0_m40  28 mV, upper IM3 (dBc)            -57.34       -54.69   2.65
+ss_3v0_m40  28 mV, lower IM3 (dBc)            -58.16       -55.08   3.07
+ss_3v0_m40  28 mV, upper IM3 (dBc)            -57.17       -54.73   2.43
 ss_3v0_m40  40 mV, tone (dBm)                 -12.18       -12.37   -0.19
-ss_3v0_m40  40 mV, lower IM3 (dBc)            -47.91       -46.59   1.31
-ss_3v0_m40  40 mV, upper IM3 (dBc)            -46.47       -46.13   0.34
-ss_3v0_m40  36.77 mV, tone (dBm)              -12.89       -13.08   -0.19
-ss_3v0_m40  36.77 mV, lower IM3 (dBc)         -51.00       -48.70   2.30
-ss_3v0_m40  36.77 mV, upper IM3 (dBc)         -49.71       -48.29   1.42
+ss_3v0_m40  40 mV, lower IM3 (dBc)            -47.82       -46.61   1.21
+ss_3v0_m40  40 mV, upper IM3 (dBc)            -46.40       -46.14   0.26
+ss_3v0_m40  36.78 mV, tone (dBm)              -12.89       -13.08   -0.19
+ss_3v0_m40  36.78 mV, lower IM3 (dBc)         -50.86       -48.72   2.14
+ss_3v0_m40  36.78 mV, upper IM3 (dBc)         -49.60       -48.31   1.29
 ff_3v6_85   OP1dB (dBm)                       -4.02        -3.88    0.13
 ff_3v6_85   10 mV, 3:1 pair, tone (dBm)       -29.51       -29.94   -0.43
-ff_3v6_85   10 mV, 3:1 pair, lower IM3 (dBc)  -84.21       -84.78   -0.57
-ff_3v6_85   10 mV, 3:1 pair, upper IM3 (dBc)  -78.96       -79.01   -0.05
+ff_3v6_85   10 mV, 3:1 pair, lower IM3 (dBc)  -84.14       -84.65   -0.51
+ff_3v6_85   10 mV, 3:1 pair, upper IM3 (dBc)  -78.94       -79.11   -0.16
 ff_3v6_85   14 mV, 3:1 pair, tone (dBm)       -26.59       -27.02   -0.43
-ff_3v6_85   14 mV, 3:1 pair, lower IM3 (dBc)  -75.17       -75.07   0.10
-ff_3v6_85   14 mV, 3:1 pair, upper IM3 (dBc)  -72.77       -72.81   -0.05
+ff_3v6_85   14 mV, 3:1 pair, lower IM3 (dBc)  -75.12       -75.16   -0.04
+ff_3v6_85   14 mV, 3:1 pair, upper IM3 (dBc)  -72.76       -72.87   -0.11
 ff_3v6_85   20 mV, tone (dBm)                 -23.50       -23.93   -0.44
-ff_3v6_85   20 mV, lower IM3 (dBc)            -67.47       -67.29   0.18
-ff_3v6_85   20 mV, upper IM3 (dBc)            -66.34       -66.33   0.01
+ff_3v6_85   20 mV, lower IM3 (dBc)            -67.43       -67.26   0.16
+ff_3v6_85   20 mV, upper IM3 (dBc)            -66.33       -66.32   0.01
 ff_3v6_85   28 mV, tone (dBm)                 -20.58       -21.02   -0.44
-ff_3v6_85   28 mV, lower IM3 (dBc)            -60.87       -60.64   0.23
-ff_3v6_85   28 mV, upper IM3 (dBc)            -60.27       -60.20   0.07
+ff_3v6_85   28 mV, lower IM3 (dBc)            -60.83       -60.62   0.21
+ff_3v6_85   28 mV, upper IM3 (dBc)            -60.26       -60.19   0.07
 ff_3v6_85   40 mV, tone (dBm)                 -17.51       -17.95   -0.44
-ff_3v6_85   40 mV, lower IM3 (dBc)            -54.06       -53.73   0.33
-ff_3v6_85   40 mV, upper IM3 (dBc)            -53.71       -53.52   0.20
-ff_3v6_85   61.67 mV, tone (dBm)              -13.81       -14.28   -0.46
-ff_3v6_85   61.67 mV, lower IM3 (dBc)         -45.42       -44.99   0.43
-ff_3v6_85   61.67 mV, upper IM3 (dBc)         -45.17       -44.79   0.38
+ff_3v6_85   40 mV, lower IM3 (dBc)            -54.02       -53.73   0.29
+ff_3v6_85   40 mV, upper IM3 (dBc)            -53.71       -53.53   0.17
+ff_3v6_85   61.67 mV, tone (dBm)              -13.82       -14.28   -0.46
+ff_3v6_85   61.67 mV, lower IM3 (dBc)         -45.39       -44.99   0.39
+ff_3v6_85   61.67 mV, upper IM3 (dBc)         -45.16       -44.79   0.37
 ==========  ================================  ===========  =======  ==========
 
 Extracted core
@@ -431,64 +500,62 @@ section below is the second cut, kept as it was recorded.
 Two-tone linearity (make im3)
 -----------------------------
 
-``make im3 IM3_CORNERS=1 IM3_JOBS=6`` ran the im3 bench on commit 4032988 (the clamped
-circuit of de7a91b) with the extracted core. It ran ss_3v0_m40 and then tt, in 42 and 48
-minutes of wall time. ff_3v6_85 ran beside them as a separate ``signoff sim
-signoff/balix.toml im3 --corner ff_3v6_85 -D im3_options=--jobs=3`` in 62 minutes, the
-target was stopped once tt was done, and ``python -m balix_meas.im3 record`` wrote the
-table below from the three summaries. Each corner made two-tone runs at 10, 14, 20, 28
-and 40 mV per tone per side, floor runs with the 25 MHz tone alone at 10 and 40 mV, the
-OP1dB sweep and one two-tone run 10 dB under OP1dB a tone. OIP3 is read on the 3:1
-asymptote from the worse product, against each product's own floor
-(balix_meas/README.md), and IM3 is the worse product at each stage.
+``make im3 IM3_CORNERS=3 IM3_JOBS=2`` ran the im3 bench on commit 3374f9d with the
+extracted core, the three corners side by side with two runs each, in 55 minutes of wall
+time, and ``python -m balix_meas.im3 record`` wrote the table below from the three
+summaries. Each corner made two-tone runs at 10, 14, 20, 28 and 40 mV per tone per side,
+floor runs with the 25 MHz tone alone at 10 and 40 mV, the OP1dB sweep and one two-tone
+run 10 dB under OP1dB a tone. OIP3 is read on the 3:1 asymptote from the worse product,
+against each product's own floor (balix_meas/README.md), and IM3 is the worse product at
+each stage.
 
 The 3:1 reading is resolved at every corner, from the upper product on 10 and 14 mV:
-14.51 dB at tt, 17.24 dB at ss_3v0_m40 and 13.90 dB at ff_3v6_85, which misses 14 dB by
-0.10 dB there. 10 dB under OP1dB a tone the difference is 13.37, 14.86 and 12.35 dB. An
-earlier run of the same netlists, stopped by the bench's former 60-minute limit during
-its back-off run, gave the same 3:1 figures from its finished records. Against the
-circuit without the clamps (next section) OP1dB falls 0.20, 1.13 and 0.03 dB, OIP3 0.25,
-0.29 and 0.13 dB, and the back-off reading moves by -0.11, +0.04 and -0.20 dB at tt,
-ss_3v0_m40 and ff_3v6_85.
+14.50 dB at tt, 17.12 dB at ss_3v0_m40 and 13.89 dB at ff_3v6_85, which misses 14 dB by
+0.11 dB there. 10 dB under OP1dB a tone the difference is 13.36, 14.81 and 12.33 dB.
+Against the run of commit 4032988, before the power-up change, the 3:1 reading moves by
+-0.01, -0.12 and -0.01 dB at tt, ss_3v0_m40 and ff_3v6_85, and the back-off reading by
+0.06 dB or less. Against the circuit without the clamps (next section), on
+commit 4032988, OP1dB fell 0.20, 1.13 and 0.03 dB, OIP3 0.25, 0.29 and 0.13 dB, and the
+back-off reading moved by -0.11, +0.04 and -0.20 dB.
 
 ====================================  =================  =================  =================
 Figure                                tt                 ss_3v0_m40         ff_3v6_85
 ====================================  =================  =================  =================
 OP1dB (dBm)                           -3.2               -2.9               -4.0
-OIP3, 3:1 reading (dBm)               11.3               14.3               9.9
-OIP3 - OP1dB, 3:1 reading (dB)        14.5               17.2               13.9
-product and slope of the 3:1 reading  upper, 3.05        upper, 3.09        upper, 3.12
+OIP3, 3:1 reading (dBm)               11.3               14.2               9.9
+OIP3 - OP1dB, 3:1 reading (dB)        14.5               17.1               13.9
+product and slope of the 3:1 reading  upper, 3.06        upper, 3.08        upper, 3.12
 levels of the 3:1 reading (mV)        10 and 14          10 and 14          10 and 14
-floor, lower and upper product (dBm)  -116.3 and -133.6  -116.5 and -132.6  -116.9 and -133.8
+floor, lower and upper product (dBm)  -116.3 and -133.6  -116.6 and -131.4  -116.9 and -133.8
 tone 10 dB under OP1dB (dBm)          -13.2              -12.9              -13.8
-IM3 at the load there (dBc)           -46.7              -49.7              -45.2
-OIP3 there (dBm)                      10.1               12.0               8.3
-OIP3 - OP1dB there (dB)               13.4               14.9               12.4
+IM3 at the load there (dBc)           -46.7              -49.6              -45.2
+OIP3 there (dBm)                      10.1               11.9               8.3
+OIP3 - OP1dB there (dB)               13.4               14.8               12.3
 tone at the load, 10 mV (dBm)         -26.6              -24.2              -29.5
-IM3 quad current, 10 mV (dBc)         -88.9              -87.3              -86.9
-IM3 TIA output, 10 mV (dBc)           -81.0              -83.0              -85.1
-IM3 load, 10 mV (dBc)                 -75.9              -77.1              -79.0
-OIP3 from 10 mV (dBm)                 11.3               14.4               10.0
+IM3 quad current, 10 mV (dBc)         -88.9              -88.1              -87.0
+IM3 TIA output, 10 mV (dBc)           -81.0              -82.6              -85.0
+IM3 load, 10 mV (dBc)                 -75.9              -76.9              -78.9
+OIP3 from 10 mV (dBm)                 11.3               14.3               10.0
 tone at the load, 14 mV (dBm)         -23.7              -21.2              -26.6
-IM3 quad current, 14 mV (dBc)         -82.5              -85.0              -86.4
-IM3 TIA output, 14 mV (dBc)           -74.9              -77.0              -78.6
-IM3 load, 14 mV (dBc)                 -69.9              -71.0              -72.8
-OIP3 from 14 mV (dBm)                 11.2               14.3               9.8
+IM3 quad current, 14 mV (dBc)         -82.4              -86.3              -86.3
+IM3 TIA output, 14 mV (dBc)           -74.8              -76.6              -78.5
+IM3 load, 14 mV (dBc)                 -69.9              -70.8              -72.8
+OIP3 from 14 mV (dBm)                 11.2               14.2               9.8
 tone at the load, 20 mV (dBm)         -20.6              -18.1              -23.5
-IM3 quad current, 20 mV (dBc)         -76.1              -81.6              -79.4
-IM3 TIA output, 20 mV (dBc)           -68.5              -70.2              -72.0
-IM3 load, 20 mV (dBc)                 -63.5              -64.3              -66.3
-OIP3 from 20 mV (dBm)                 11.1               14.0               9.7
+IM3 quad current, 20 mV (dBc)         -76.0              -82.1              -79.3
+IM3 TIA output, 20 mV (dBc)           -68.5              -69.9              -72.0
+IM3 load, 20 mV (dBc)                 -63.5              -64.1              -66.3
+OIP3 from 20 mV (dBm)                 11.1               13.9               9.7
 tone at the load, 28 mV (dBm)         -17.7              -15.2              -20.6
-IM3 quad current, 28 mV (dBc)         -70.0              -75.5              -73.2
-IM3 TIA output, 28 mV (dBc)           -62.4              -62.9              -65.9
-IM3 load, 28 mV (dBc)                 -57.4              -57.3              -60.3
-OIP3 from 28 mV (dBm)                 11.0               13.4               9.3
+IM3 quad current, 28 mV (dBc)         -69.9              -74.8              -73.1
+IM3 TIA output, 28 mV (dBc)           -62.4              -62.7              -65.9
+IM3 load, 28 mV (dBc)                 -57.3              -57.2              -60.3
+OIP3 from 28 mV (dBm)                 10.9               13.3               9.3
 tone at the load, 40 mV (dBm)         -14.6              -12.2              -17.5
-IM3 quad current, 40 mV (dBc)         -63.4              -62.5              -66.8
-IM3 TIA output, 40 mV (dBc)           -55.6              -50.1              -59.5
-IM3 load, 40 mV (dBc)                 -50.4              -46.5              -53.7
-OIP3 from 40 mV (dBm)                 10.5               11.1               9.0
+IM3 quad current, 40 mV (dBc)         -63.3              -62.0              -66.7
+IM3 TIA output, 40 mV (dBc)           -55.6              -50.0              -59.5
+IM3 load, 40 mV (dBc)                 -50.4              -46.4              -53.7
+OIP3 from 40 mV (dBm)                 10.5               11.0               8.9
 ====================================  =================  =================  =================
 
 Two-tone linearity before the clamps
@@ -797,35 +864,34 @@ Breakdown with the LO held still
 npn13G2 card range (make card)
 ------------------------------
 
-``signoff sim`` of the card bench at each corner, one after another, on the netlists of
-commit 4032988 (the clamped circuit of de7a91b), extracted core. The card's range is a
-collector current under 3 mA per Nx and a Vce of 0.4 to 2.0 V. The OP1dB state covers
-one IF period at the IF of OP1dB that the bench found. An earlier run of this table was
-labelled as the circuit before the clamps, but its netlists already held them (its
-cells.spice has Q3 and Q4), and this run repeats its figures to the last digit.
+``make card``, the card bench at each corner one after another, on the netlists of
+commit 3374f9d, extracted core. The card's range is a collector current under 3 mA per
+Nx and a Vce of 0.4 to 2.0 V. The OP1dB state covers one IF period at the IF of OP1dB
+that the bench found. The level-shift followers' group holds Q5 and Q8 with the devices
+over their collectors, Q11 at 1.4 Vbe among them.
 
 ======================================================  ==============  ==================  ==============
 Figure                                                  tt              ss_3v0_m40          ff_3v6_85
 ======================================================  ==============  ==================  ==============
-OP1dB (dBm)                                             -3.20           -2.83               -4.01
+OP1dB (dBm)                                             -3.21           -2.83               -4.01
 IF peak per side at OP1dB (mV)                          169.3           131.4               218.9
 wanted in the OP1dB run (dBm)                           -3.18           -2.82               -4.00
 quad, highest ic per Nx at rest (mA)                    0.149           0.246               0.092
-quad, Vce at rest (V)                                   0.504 to 0.626  0.468 to 0.587      0.543 to 0.660
+quad, Vce at rest (V)                                   0.505 to 0.625  0.469 to 0.587      0.544 to 0.660
 quad, highest ic per Nx at OP1dB (mA)                   0.190           0.298               0.129
-quad, Vce at OP1dB (V)                                  0.436 to 0.672  0.398 to 0.646      0.464 to 0.715
-cascode, highest ic per Nx at rest (mA)                 1.671           2.824               0.992
-cascode, Vce at rest (V)                                0.493 to 0.587  0.494 to 0.582      0.529 to 0.621
-cascode, highest ic per Nx at OP1dB (mA)                2.173           3.462               1.455
-cascode, Vce at OP1dB (V)                               0.478 to 0.600  0.473 to 0.605      0.519 to 0.631
-level-shift followers, highest ic per Nx at rest (mA)   0.231           0.181               0.322
-level-shift followers, Vce at rest (V)                  0.714 to 1.128  0.573 to 1.092      0.750 to 1.164
-level-shift followers, highest ic per Nx at OP1dB (mA)  0.239           0.184               0.340
-level-shift followers, Vce at OP1dB (V)                 0.712 to 1.136  0.570 to 1.097      0.751 to 1.178
-bias diodes, highest ic per Nx at rest (mA)             0.222           0.150               0.302
+quad, Vce at OP1dB (V)                                  0.436 to 0.671  0.398 to 0.645      0.465 to 0.714
+cascode, highest ic per Nx at rest (mA)                 1.671           2.823               0.992
+cascode, Vce at rest (V)                                0.493 to 0.586  0.495 to 0.581      0.529 to 0.620
+cascode, highest ic per Nx at OP1dB (mA)                2.172           3.461               1.455
+cascode, Vce at OP1dB (V)                               0.478 to 0.600  0.473 to 0.605      0.516 to 0.631
+level-shift followers, highest ic per Nx at rest (mA)   0.253           0.197               0.351
+level-shift followers, Vce at rest (V)                  0.713 to 1.145  0.572 to 1.223      0.750 to 1.077
+level-shift followers, highest ic per Nx at OP1dB (mA)  0.262           0.199               0.376
+level-shift followers, Vce at OP1dB (V)                 0.712 to 1.148  0.569 to 1.228      0.751 to 1.082
+bias diodes, highest ic per Nx at rest (mA)             0.222           0.151               0.303
 bias diodes, Vce at rest (V)                            0.797 to 0.808  0.850 to 0.860      0.747 to 0.758
-bias diodes, highest ic per Nx at OP1dB (mA)            0.224           0.151               0.305
-bias diodes, Vce at OP1dB (V)                           0.796 to 0.810  0.850 to 0.864      0.745 to 0.760
+bias diodes, highest ic per Nx at OP1dB (mA)            0.224           0.152               0.307
+bias diodes, Vce at OP1dB (V)                           0.796 to 0.810  0.850 to 0.864      0.743 to 0.760
 TIA pair, highest ic per Nx at rest (mA)                0.911           1.074               0.841
 TIA pair, Vce at rest (V)                               0.851 to 0.894  0.922 to 0.970      0.788 to 0.826
 TIA pair, highest ic per Nx at OP1dB (mA)               1.488           1.698               1.369
@@ -836,12 +902,12 @@ TIA reference, highest ic per Nx at OP1dB (mA)          0.100           0.072   
 TIA reference, Vce at OP1dB (V)                         0.929 to 0.929  1.078 to 1.079      0.787 to 0.788
 followers, highest ic per Nx at rest (mA)               0.642           0.796               0.575
 followers, Vce at rest (V)                              0.929 to 0.957  0.936 to 0.968      0.894 to 0.920
-followers, highest ic per Nx at OP1dB (mA)              1.292           1.456               1.183
+followers, highest ic per Nx at OP1dB (mA)              1.292           1.456               1.182
 followers, Vce at OP1dB (V)                             0.483 to 1.284  0.544 to 1.394      0.471 to 1.194
 devices outside the card at rest                        0               0                   0
 devices outside the card at OP1dB                       4               52                  4
 quad outside at OP1dB                                   none            48, Vce -2 mV       none
-cascode outside at OP1dB                                none            4, ic +0.462 mA/Nx  none
+cascode outside at OP1dB                                none            4, ic +0.461 mA/Nx  none
 TIA pair outside at OP1dB                               4, Vce -64 mV   none                4, Vce -86 mV
 ======================================================  ==============  ==================  ==============
 

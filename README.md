@@ -26,53 +26,53 @@ The extracted column has the drawn core (balix_core, extracted by Magic through 
 capacitance only) simulated in place of its schematic and the other blocks on the
 schematic, which is why signoff labels such rows "met on the schematic". The runs are:
 
-- A: `signoff sim` of each bench at the three corners on commit de7a91b, the circuit of
-  this release with the TIA's collector clamps, and on commit 4032988, whose netlists are
-  the same, for gain from power-up, gain change, LO leakage, the replica loop and
-  start-up (doc/runs.rst, breakdown against IF level).
-- B: `make im3` on commit 4032988, OIP3 read on the 3:1 asymptote (doc/runs.rst).
-- C: the model bench of `make model-check` on commit de7a91b, with its fit relaxed for
-  ss_3v0_m40 (doc/runs.rst).
+- A: `signoff run signoff/balix.toml` on the netlists of commit 3374f9d, the circuit of
+  this release, with its model bench (doc/runs.rst, sign-off run of the power-up change).
+- B: `make im3` on commit 3374f9d, OIP3 read on the 3:1 asymptote (doc/runs.rst).
+- C: `make model-check` on commit 3374f9d, the model at every level of B (doc/runs.rst).
 - D: the sign-off run of commit cd38169, before the third cut of the TIA and followers
   (schematic column).
 
 The margin is the distance of the worst corner from the limit.
 
-| Row | Limit | Schematic tt / ss / ff (D) | Extracted tt / ss / ff | Model tt / ss / ff (C) | Margin | Status |
+| Row | Limit | Schematic tt / ss / ff (D) | Extracted tt / ss / ff | Model tt / ss / ff (A) | Margin | Status |
 |---|---|---|---|---|---|---|
 | function, whole circuit from power-up | >= -3 dB | 1.31 / 4.42 / -1.79 dB | 0.72 / 3.28 / -2.34 dB (A) | | 0.66 dB | met |
-| conversion gain, 20 MHz IF | >= -3 dB | 1.34 / 4.40 / -1.93 dB | 0.754 / 3.317 / -2.283 dB (A) | 0.746 / 3.278 / -2.275 dB | 0.72 dB | met |
+| conversion gain, 20 MHz IF | >= -3 dB | 1.34 / 4.40 / -1.93 dB | 0.754 / 3.314 / -2.284 dB (A) | 0.746 / 3.274 / -2.275 dB | 0.72 dB | met |
 | compression at -12 dBm wanted | <= 1 dB | 0.03 / 0.02 / 0.05 dB | 0.03 / 0.01 / 0.05 dB (A) | | 0.95 dB | met |
-| OIP3 - OP1dB, tones at 15 and 25 MHz | >= 14 dB | | 14.51 / 17.24 / 13.90 dB (B) | 13.93 / 15.92 / 13.36 dB | -0.64 dB | missed at tt and ff on the model, pending |
-| LO leakage, worst of 16 samples at -22 dBm wanted, tt | >= 30 dB | 33.25 dB | 31.52 dB, sample 14 (A) | | 1.52 dB | met |
+| OIP3 - OP1dB, tones at 15 and 25 MHz | >= 14 dB | | 14.50 / 17.12 / 13.89 dB (B) | 13.92 / 16.03 / 13.40 dB | -0.60 dB | missed at tt and ff on the model, pending |
+| LO leakage, worst of 16 samples at -22 dBm wanted, tt | >= 30 dB | 33.25 dB | 32.20 dB, sample 6 (A) | | 2.20 dB | met |
 | output return loss at 2.44 GHz | >= 10 dB | 12.8 / 11.4 / 13.3 dB | 16.25 / 17.17 / 15.33 dB (A) | | 5.33 dB | met |
 | highest npn13G2 Vce at 3.6 V, 310 mV IF a side | <= 1.5 V | | 1.423 / 1.452 / 1.386 V (A) | | 0.048 V | met at the three corners; 1.590 V at the ss_3v0_m40_rc_bcs crossing, pending |
-| supply power, tt | <= 90 mW | 88.4 mW | 88.81 mW (A) | | 1.19 mW | met |
+| highest npn13G2 Vce after a supply ramp to 3.6 V, 10 ns to 1 ms, LO and IF idle | <= 1.5 V | | 1.202 / 1.291 / 1.231 V (A) | | 0.209 V | met |
+| the same at ff, 3.6 V, -40 C | <= 1.5 V | | 1.284 V (A) | | 0.216 V | met |
+| supply power, tt | <= 90 mW | 88.4 mW | 88.97 mW (A) | | 1.03 mW | met |
 | TIA loop phase margin | >= 45 deg | 73.9 / 75.0 / 74.5 deg | 71.7 / 73.4 / 72.0 deg (A) | | 26.7 deg | met |
 | replica loop phase margin | >= 45 deg | 69.7 / 73.6 / 65.7 deg | 69.7 / 73.6 / 65.7 deg (A) | | 20.7 deg | met |
 | bias start-up, 10 ns ramp (1 ms ramp reads 0) | <= 10 us | 3.5 / 5.3 / 2.3 us | 3.5 / 5.3 / 2.3 us (A) | | 4.7 us | met |
-| model gain against the transistors, 20 MHz | <= 0.5 dB | | | 0.008 / 0.039 / 0.008 dB | 0.46 dB | met |
-| OIP3 - OP1dB, stretch | >= 18 dB | | | 13.93 / 15.92 / 13.36 dB | | printed |
-| gain flatness 10 to 200 MHz, stretch | <= 1 dB | | | 1.01 / 1.30 / 0.83 dB | | printed |
+| model gain against the transistors, 20 MHz | <= 0.5 dB | | | 0.008 / 0.040 / 0.009 dB | 0.46 dB | met |
+| OIP3 - OP1dB, stretch | >= 18 dB | | | 13.92 / 16.03 / 13.40 dB | | printed |
+| gain flatness 10 to 200 MHz, stretch | <= 1 dB | | | 1.01 / 1.29 / 0.83 dB | | printed |
 
 The specification asks for OIP3 - OP1dB on the model. The transistor figure beside it
 is the im3 bench's 3:1 reading from the lowest pair of levels 3 dB apart whose products
 stand 10 dB over the bench's measured floor, with its reading at 10 dB under OP1dB a tone
 in doc/runs.rst. The model reads its own two-tone sweep by the same rule. Its IM3 agrees
-with the transistors' within 0.61 dB at tt and ff_3v6_85 at every level of the im3 runs,
-but reads 2.0 to 3.3 dB high at ss_3v0_m40 (`make model-check`, signoff/pending). Past OP1dB the
+with the transistors' within 0.51 dB at ff_3v6_85 and at tt at every level of the im3
+runs, but for the lower product at 10 mV at tt (1.18 dB low), and reads 1.8 to 2.9 dB
+high at the levels of the 3:1 reading at ss_3v0_m40 (C, signoff/pending). Past OP1dB the
 TIA pair steers, and each collector now has a Vbe-multiplier clamp to the tail, which
 holds every npn13G2 under 1.5 V up to the datasheet's maximum IF of 310 mV per side. The
 clamps cost 0.77 dB of IM3 at 40 mV tones at tt and lower OP1dB at ss_3v0_m40. At the
 OP1dB peak the TIA pair saturates to 0.31 V of Vce, under the model card's 0.4 V, at tt
 and ff_3v6_85, and the cascode carries 1.15 times the card's current at ss_3v0_m40 (the
-card bench, `make card`, commit 4032988), so OP1dB and the figures built on it are
+card bench, `make card`, commit 3374f9d), so OP1dB and the figures built on it are
 computed with a device outside its card.
 
 The drawn core passes DRC in the kit's deck and LVS, and `signoff run
 signoff/balix_core.toml` ends SIGNOFF PASS with its core_conversion_gain row and the
 planted layout fault (M3 and M4 drains left uncrossed) caught by LVS. Its area is
-0.306 mm2 and its wiring capacitance 10.1 pF (signoff figures, commit 2bef7eb). The
+0.368 mm2 and its wiring capacitance 10.5 pF (signoff figures, commit 3374f9d). The
 layout costs 0.45, 0.32 and 0.53 dB of conversion gain at tt, ss_3v0_m40 and
 ff_3v6_85. In the extracted core self-heating is off in the npn13G2, because with it on
 the operating point fails in most mismatch samples (design notes). The crossings ran on
@@ -87,6 +87,14 @@ Output followers drawn with one emitter take the model's OIP3 - OP1dB at ss_3v0_
 from 14.36 to 5.25 dB (before the clamps), but signoff counts that fault as pending,
 because im3_margin already fails without it at tt and ff_3v6_85.
 Everything that is not met or not built yet is listed in `signoff/pending`.
+
+Every npn13G2 stays at or under 1.5 V from the end of a supply ramp to 3.6 V. The
+powerup rows ramp vcc linearly in 10 ns, 100 ns, 300 ns, 1 us and 1 ms with the LO and
+IF idle, and `signoff sim` of the same bench at 3 to 500 ns reads at most 1.328 V at
+ss_3v0_m40 (doc/runs.rst, power-up breakdown). The quad's level caps return to vcc, so
+vlob rises with the supply, the TIA's common-mode compensation cap returns to gnd, so
+the PMOS sources are on when the bias comes up, and Q5's collector sits under a 1.4 Vbe
+multiplier.
 
 ## Setting up and running
 
