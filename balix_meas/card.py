@@ -351,7 +351,7 @@ def search(measure, small_signal_v=SMALL_SIGNAL_V, start_dbm=START_DBM, compress
 
 
 def crossing_amplitude(points, compression_db=COMPRESSION_DB):
-    """IF peak per side at OP1dB, on the same interpolation as the output level."""
+    """Open-circuit IF peak per side at OP1dB, on the same interpolation as the output level."""
     level = im3.op1db(points, compression_db) + compression_db + (points[0][0] - points[0][1])
     return 10 ** (level / 20)
 
@@ -481,7 +481,7 @@ def group_rows(summaries):
         return "" if value is None else f"{value:.{digits}f}"
 
     rows = [("OP1dB (dBm)", lambda s: number(s.get("op1db_dbm"), 2)),
-            ("IF peak per side at OP1dB (mV)", lambda s: number(s["if_amplitude_v"] * 1e3 if "if_amplitude_v" in s else None, 1)),
+            ("open-circuit IF peak per side at OP1dB (mV)", lambda s: number(s["if_amplitude_v"] * 1e3 if "if_amplitude_v" in s else None, 1)),
             ("wanted in the OP1dB run (dBm)", lambda s: number(s.get("peak_wanted_dbm"), 2))]
     names = [name for name in GROUPS if any(devices_of(summary, name) for summary in summaries.values())]
     names += sorted({entry["group"] for summary in summaries.values() for entry in summary.get("devices", [])} - set(names))

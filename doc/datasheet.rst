@@ -52,10 +52,16 @@ supply ramp                     linear from 0 V, 10 ns or longer
 temperature                     -40 to 85 C
 LO                              2.42 GHz, 0 dBm per side from 50 ohm, in antiphase
 IF                              10 to 200 MHz, from 100 ohm differential
-maximum IF                      310 mV peak per side at the three sign-off corners, 190 mV
-                                over the whole range (see below)
+maximum IF                      310 mV open-circuit peak per side at the three sign-off
+                                corners, 190 mV over the whole range (see below)
 load                            100 ohm differential, 0.2 pF a side to ground
 ==============================  ====================================================
+
+The maximum IF is the open-circuit peak voltage of each 50 ohm half of the 100 ohm
+source, the level that the breakdown bench drives. The pins carry less: a little less at
+20 MHz, and much less toward 200 MHz, where the source's 50 ohm a side and the
+transconductor's input capacitance form a pole near 64 MHz (design review, DR23). A level
+set at ifp and ifn instead of at the source overdrives the circuit, most of all at high IF.
 
 Electrical characteristics
 --------------------------
@@ -94,13 +100,17 @@ OIP3 - OP1dB                            3:1 reading                       13.40 
 OIP3 - OP1dB                            tones 10 dB under OP1dB           11.96   12.72   13.51   dB     model, A
 LO leakage below the wanted sideband    -22 dBm wanted, 16 samples, tt    32.20                   dB     extracted, A
 output return loss                      2.44 GHz, 100 ohm                 15.33   16.25   17.17   dB     extracted, A
-highest npn13G2 Vce                     3.6 V, 310 mV IF per side         1.386   1.423   1.452   V      extracted, A
+highest npn13G2 Vce                     3.6 V, 310 mV open-circuit IF     1.386   1.423   1.452   V      extracted, A
+                                        per side
 highest npn13G2 Vce from power-up       ramp to 3.6 V, 10 ns to 1 ms      1.202   1.202   1.291   V      extracted, A
 supply power                            tt                                        89.0            mW     extracted, A
 TIA loop phase margin                   lower of differential and CM      71.7    71.7    73.4    deg    extracted, A
 replica loop phase margin                                                 65.7    69.7    73.6    deg    extracted, A
-bias start-up                           10 ns supply ramp                 2.3     3.5     5.3     us     extracted, A
-gain flatness                           10 to 200 MHz IF                  0.83    1.01    1.29    dB     model, A
+start-up time                           10 ns supply ramp, until the      2.3     3.5     5.3     us     extracted, A
+                                        supply current stays within
+                                        2 % of its final value
+gain flatness                           10 to 200 MHz IF, model alone,    0.83    1.01    1.29    dB     model, A
+                                        not the circuit (below)
 model gain against transistors          20 MHz IF                         0.008   0.008   0.040   dB     model, A
 ======================================  ================================  ======  ======  ======  =====  ==================
 
@@ -109,7 +119,11 @@ alone. The power-up Vce is the highest of any npn13G2 from the end of a linear s
 ramp until the circuit has settled, with the LO and IF idle, taken at its worst over
 ramps of 10 ns, 100 ns, 300 ns, 1 us and 1 ms at each corner's process and temperature;
 it reads 1.284 V at ff, 3.6 V, -40 C and at most 1.328 V for ramps of 3 to 500 ns
-(doc/runs.rst). With a 1 ms supply ramp the bias has settled before the ramp ends, and start-up
+(doc/runs.rst). The start-up time runs from the end of a 10 ns supply ramp until the
+supply current stays within 2 % of its final value. The bias current itself settles
+within 0.1 us (0.076 to 0.096 us, A), and the supply current is the slower of the two; the
+bench reads no other node, so the figure does not say when every node has settled. With a
+1 ms supply ramp the circuit has settled before the ramp ends, and the start-up time
 reads 0 us. OIP3 depends on the tone level, because the followers and the TIA are soft
 class-A stages: doc/runs.rst gives OIP3 from each level, and the linearity curve below
 shows the IM3 product against IF level.
@@ -129,11 +143,21 @@ tt, but for the lower product at 10 mV (1.18 dB low), and reads 1.8 to 2.9 dB hi
 ss_3v0_m40 (C), so there the model understates the figure. The stretch rows (18 dB of OIP3 -
 OP1dB and 1 dB of flatness) are printed and gate nothing.
 
-The highest Vce holds under 1.5 V at the maximum IF of 310 mV per side at the three
-sign-off corners. At the crossings of the ranges, cold with best-case resistors, the
-clamps' level rises, and the TIA pair passes 1.5 V from about 200 mV per side (1.590 V at
-310 mV at ss_3v0_m40_rc_bcs, extracted core, breakdown bench on commit 4032988, doc/runs.rst). Over the whole range the IF must therefore
-stay under about 190 mV per side, under the IF of OP1dB at ff_3v6_85 (217 mV).
+The gain flatness is the model's figure, and the model does not describe the circuit at
+high IF. On transistors the gain over the voltage at ifp and ifn rises steeply toward
+200 MHz IF, because the long transconductor devices pass the IF to the quad as channel
+displacement current above their transit frequency, which lies inside the IF band. The
+model has no such path, so on transistors the 1 dB flatness stretch row fails by far
+more than the model's figure shows. This comes from conversion runs at 20, 100 and 200 MHz IF recorded
+in the design review of the BALIX plan (review of the model and the clamps, model at high
+IF); no run of the project records the transistors' gain against IF frequency.
+
+The highest Vce holds under 1.5 V at the maximum IF of 310 mV open-circuit per side at
+the three sign-off corners. At the crossings of the ranges, cold with best-case
+resistors, the clamps' level rises, and the TIA pair passes 1.5 V from about 200 mV
+open-circuit per side (1.590 V at 310 mV at ss_3v0_m40_rc_bcs, extracted core, breakdown
+bench on commit 4032988, doc/runs.rst). Over the whole range the IF must therefore stay
+under about 190 mV open-circuit per side, under the IF of OP1dB at ff_3v6_85 (219 mV, D).
 
 Not characterised
 -----------------
@@ -141,6 +165,7 @@ Not characterised
 - Noise. ngspice has no periodic noise analysis and its devices are silent in a
   transient, so the noise of this switching circuit could only be estimated from
   ``.noise`` at a frozen LO phase. No such estimate has been made.
+- The conversion gain against IF frequency on transistors.
 - The TIA loop's phase margin at the ff_3v0_85 crossing, whose operating point did not
   converge on the extracted core.
 
@@ -159,7 +184,8 @@ sample 6), and ``make layout-png`` draws the layout.
 
 .. figure:: if_response.png
 
-   Conversion gain against IF frequency, model.
+   Conversion gain against IF frequency, model alone; the circuit's gain is not flat
+   (Limits met and missed).
 
 .. figure:: output_match.png
 

@@ -287,8 +287,8 @@ landed circuit.
        ss_3v0_m40 and 3.6 V with 300 mV of IF per side.
      - breakdown at full drive
      - A Vbe-multiplier clamp from each TIA collector to the tail (DR31). The datasheet
-       states a maximum IF of 310 mV peak per side, the highest OP1dB drive of the three
-       corners plus 3 dB, and the breakdown bench drives it.
+       states a maximum IF of 310 mV open-circuit peak per side, the highest OP1dB drive
+       of the three corners plus 3 dB, and the breakdown bench drives it.
      - breakdown at every corner at 310 mV; Vce against IF level in doc/runs.rst.
      - run: 1.423, 1.452 and 1.386 V at tt, ss_3v0_m40 and ff_3v6_85 (extracted core,
        commit de7a91b)

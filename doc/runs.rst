@@ -785,8 +785,8 @@ all                           53.9
 Breakdown against IF level
 --------------------------
 
-Highest Vce at 3.6 V, LO on, against the IF peak per side, before the clamps (netlists
-of commit dde8b91) and with them (commit de7a91b), extracted core. The 310 mV rows are
+Highest Vce at 3.6 V, LO on, against the open-circuit IF peak per side, before the
+clamps (netlists of commit dde8b91) and with them (commit de7a91b), extracted core. The 310 mV rows are
 ``signoff sim`` runs of the breakdown bench, the others scratch copies of its deck with
 the IF scaled, which agree with the bench to 0.1 mV at 310 mV. The quad stays at or under
 0.86 V, the cascode at or under 0.72 V and the TIA's reference device at 0.92, 1.06 and
@@ -826,8 +826,8 @@ Breakdown at the crossings
 
 ``signoff sim tools/crossings.toml breakdown`` at the five crossings, one after another,
 on the netlists of commit 4032988 (the clamped circuit of de7a91b), extracted core, 3.6 V
-and 310 mV of IF per side. The bench runs every crossing at 3.6 V, so ff_3v0_85 repeats
-ff_3v6_85. The IF scan at the two cold crossings is from scratch copies of the same
+and 310 mV of open-circuit IF per side. The bench runs every crossing at 3.6 V, so
+ff_3v0_85 repeats ff_3v6_85. The IF scan at the two cold crossings is from scratch copies of the same
 decks with the IF scaled.
 
 ==================  ===========  ========  =========  ==================
@@ -874,7 +874,7 @@ over their collectors, Q11 at 1.4 Vbe among them.
 Figure                                                  tt              ss_3v0_m40          ff_3v6_85
 ======================================================  ==============  ==================  ==============
 OP1dB (dBm)                                             -3.21           -2.83               -4.01
-IF peak per side at OP1dB (mV)                          169.3           131.4               218.9
+open-circuit IF peak per side at OP1dB (mV)             169.3           131.4               218.9
 wanted in the OP1dB run (dBm)                           -3.18           -2.82               -4.00
 quad, highest ic per Nx at rest (mA)                    0.149           0.246               0.092
 quad, Vce at rest (V)                                   0.505 to 0.625  0.469 to 0.587      0.544 to 0.660

@@ -43,16 +43,16 @@ The margin is the distance of the worst corner from the limit.
 | OIP3 - OP1dB, tones at 15 and 25 MHz | >= 14 dB | | 14.50 / 17.12 / 13.89 dB (B) | 13.92 / 16.03 / 13.40 dB | -0.60 dB | missed at tt and ff on the model, pending |
 | LO leakage, worst of 16 samples at -22 dBm wanted, tt | >= 30 dB | 33.25 dB | 32.20 dB, sample 6 (A) | | 2.20 dB | met |
 | output return loss at 2.44 GHz | >= 10 dB | 12.8 / 11.4 / 13.3 dB | 16.25 / 17.17 / 15.33 dB (A) | | 5.33 dB | met |
-| highest npn13G2 Vce at 3.6 V, 310 mV IF a side | <= 1.5 V | | 1.423 / 1.452 / 1.386 V (A) | | 0.048 V | met at the three corners; 1.590 V at the ss_3v0_m40_rc_bcs crossing, pending |
+| highest npn13G2 Vce at 3.6 V, 310 mV open-circuit IF per side | <= 1.5 V | | 1.423 / 1.452 / 1.386 V (A) | | 0.048 V | met at the three corners; 1.590 V at the ss_3v0_m40_rc_bcs crossing, pending |
 | highest npn13G2 Vce after a supply ramp to 3.6 V, 10 ns to 1 ms, LO and IF idle | <= 1.5 V | | 1.202 / 1.291 / 1.231 V (A) | | 0.209 V | met |
 | the same at ff, 3.6 V, -40 C | <= 1.5 V | | 1.284 V (A) | | 0.216 V | met |
 | supply power, tt | <= 90 mW | 88.4 mW | 88.97 mW (A) | | 1.03 mW | met |
 | TIA loop phase margin | >= 45 deg | 73.9 / 75.0 / 74.5 deg | 71.7 / 73.4 / 72.0 deg (A) | | 26.7 deg | met |
 | replica loop phase margin | >= 45 deg | 69.7 / 73.6 / 65.7 deg | 69.7 / 73.6 / 65.7 deg (A) | | 20.7 deg | met |
-| bias start-up, 10 ns ramp (1 ms ramp reads 0) | <= 10 us | 3.5 / 5.3 / 2.3 us | 3.5 / 5.3 / 2.3 us (A) | | 4.7 us | met |
+| start-up: from the end of a 10 ns ramp until the supply current stays within 2 % of its final value (1 ms ramp reads 0) | <= 10 us | 3.5 / 5.3 / 2.3 us | 3.5 / 5.3 / 2.3 us (A) | | 4.7 us | met |
 | model gain against the transistors, 20 MHz | <= 0.5 dB | | | 0.008 / 0.040 / 0.009 dB | 0.46 dB | met |
 | OIP3 - OP1dB, stretch | >= 18 dB | | | 13.92 / 16.03 / 13.40 dB | | printed |
-| gain flatness 10 to 200 MHz, stretch | <= 1 dB | | | 1.01 / 1.29 / 0.83 dB | | printed |
+| gain flatness 10 to 200 MHz, stretch, the model's figure | <= 1 dB | | | 1.01 / 1.29 / 0.83 dB | | printed; the circuit is not flat (below) |
 
 The specification asks for OIP3 - OP1dB on the model. The transistor figure beside it
 is the im3 bench's 3:1 reading from the lowest pair of levels 3 dB apart whose products
@@ -62,12 +62,22 @@ with the transistors' within 0.51 dB at ff_3v6_85 and at tt at every level of th
 runs, but for the lower product at 10 mV at tt (1.18 dB low), and reads 1.8 to 2.9 dB
 high at the levels of the 3:1 reading at ss_3v0_m40 (C, signoff/pending). Past OP1dB the
 TIA pair steers, and each collector now has a Vbe-multiplier clamp to the tail, which
-holds every npn13G2 under 1.5 V up to the datasheet's maximum IF of 310 mV per side. The
-clamps cost 0.77 dB of IM3 at 40 mV tones at tt and lower OP1dB at ss_3v0_m40. At the
-OP1dB peak the TIA pair saturates to 0.31 V of Vce, under the model card's 0.4 V, at tt
-and ff_3v6_85, and the cascode carries 1.15 times the card's current at ss_3v0_m40 (the
-card bench, `make card`, commit 3374f9d), so OP1dB and the figures built on it are
-computed with a device outside its card.
+holds every npn13G2 under 1.5 V at the three corners up to the datasheet's maximum IF of
+310 mV open-circuit per side. Every IF level in this section is the open-circuit peak of
+each 50 ohm half of the 100 ohm source; the pins carry less, and much less toward
+200 MHz IF. The clamps cost 0.77 dB of IM3 at 40 mV tones at tt and lower OP1dB at
+ss_3v0_m40. At the OP1dB peak the TIA pair saturates to 0.31 V of Vce, under the model
+card's 0.4 V, at tt and ff_3v6_85, and the cascode carries 1.15 times the card's current
+at ss_3v0_m40 (the card bench, `make card`, commit 3374f9d), so OP1dB and the figures
+built on it are computed with a device outside its card.
+
+The gain flatness row is the model's figure, and the model does not describe the circuit
+at high IF. On transistors the gain over the voltage at ifp and ifn rises steeply toward
+200 MHz IF, because the long TCA devices pass the IF to the quad as channel displacement
+current above their transit frequency, which lies inside the IF band. So the flatness
+stretch row fails on transistors. This comes from conversion runs at 20, 100 and 200 MHz
+IF recorded in the design review of the BALIX plan (review of the model and the clamps);
+no run of the project records the transistors' gain against IF frequency.
 
 The drawn core passes DRC in the kit's deck and LVS, and `signoff run
 signoff/balix_core.toml` ends SIGNOFF PASS with its core_conversion_gain row and the
@@ -79,10 +89,10 @@ the operating point fails in most mismatch samples (design notes). The crossings
 commit 0b94881 and met every row they measured, but the TIA loop's operating point did not
 converge at ff_3v0_85. With the clamps, the breakdown bench at the crossings (extracted core,
 commit 4032988) reads 1.541 V
-at ff_3v6_m40 and 1.590 V at ss_3v0_m40_rc_bcs at 310 mV of IF, because the clamp level
-spreads with temperature and resistor corner, so the maximum IF holds over the whole
-range only up to about 190 mV per side (signoff/pending). The main configuration carries two planted
-circuit faults. A start-up pull-down on the wrong node is caught by bias_startup.
+at ff_3v6_m40 and 1.590 V at ss_3v0_m40_rc_bcs at 310 mV of open-circuit IF, because the
+clamp level spreads with temperature and resistor corner, so the maximum IF holds over the
+whole range only up to about 190 mV open-circuit per side (signoff/pending). The main
+configuration carries two planted circuit faults. A start-up pull-down on the wrong node is caught by bias_startup.
 Output followers drawn with one emitter take the model's OIP3 - OP1dB at ss_3v0_m40
 from 14.36 to 5.25 dB (before the clamps), but signoff counts that fault as pending,
 because im3_margin already fails without it at tt and ff_3v6_85.
