@@ -220,10 +220,16 @@ set tca_right [expr {$x - 0.27}]
 set centre_x [expr {$x / 2.0}]
 set big_half [expr {[lindex $size_m12 0] / 2.0}]
 
+# The tie diffusion fills the gap between two rows, so no part of a 34 um finger lies
+# more than 20 um from a substrate tie (latch-up rule LU.b), and stops 0.6 um short of
+# each row, clear of the thick oxide (TGO.b) and the gate contacts (Cnt.e).
+set tie_clear [expr {$big_half + 0.6}]
 for {set r 0} {$r < $tca_rows + 2} {incr r} {
     set y [expr {$r * $tca_pitch_y}]
     set tie_y [expr {$y - $big_half - 2.1}]
     tie_row 0.27 $tca_right $tie_y
+    set band_low [expr {$r > 0 ? $y - $tca_pitch_y + $tie_clear : $tie_y - 0.4}]
+    rect psd 0.27 $band_low $tca_right [expr {$y - $tie_clear}]
     set active_row [expr {$r > 0 && $r <= $tca_rows}]
     set body_track [swap_pairs $body_tracks $r]
     set gate_track [swap_pairs $gate_tracks $r]
@@ -261,7 +267,9 @@ for {set r 0} {$r < $tca_rows + 2} {incr r} {
     }
 }
 set tca_top [expr {($tca_rows + 1) * $tca_pitch_y}]
-tie_row 0.27 $tca_right [expr {$tca_top + $tca_pitch_y - $big_half - 2.1}]
+set tie_y [expr {$tca_top + $tca_pitch_y - $big_half - 2.1}]
+tie_row 0.27 $tca_right $tie_y
+rect psd 0.27 [expr {$tca_top + $tie_clear}] $tca_right [expr {$tie_y + 0.4}]
 
 # FOLLOWERS AND SINKS
 # Row: sink, follower pair, sink. Pairs run A B B A down the rows and the sinks swap
