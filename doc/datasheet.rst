@@ -78,7 +78,12 @@ from the behavioural model (model), and which run made it:
 - C: ``make model-check`` on commit 3374f9d, the model at every level of B.
 - D: ``make card`` on commit 3374f9d.
 
-Each run is recorded in doc/runs.rst.
+Each run is recorded in doc/runs.rst. The core of this release has substrate tie
+diffusion between the transconductor rows that the core of A to D lacks (commit
+f895bfc, design notes, substrate ties of the transconductor array). It adds 6.5 to 7.3
+fF to each gate track of 1.16 to 2.04 pF, and the core's conversion gain at the three
+corners reads as in A to the third decimal (``signoff run signoff/balix_core.toml`` on
+f895bfc, extracted core). The other rows were not measured again for this table.
 
 Conversion gain is the wanted sideband on the load over the differential IF voltage at
 ifp and ifn. Figures marked "card" are computed with an npn13G2 outside the range that

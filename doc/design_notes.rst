@@ -695,7 +695,8 @@ the script. From the bottom up the core holds:
 - the TCA array, 8 x 8 units with a ring of gnd-tied dummies. Rows run A B C D D C B A
   (M1 to M4) and odd rows swap the devices of each size, so columns hold one unit size
   (68/15.6 um for M1 and M2, 48/11 um for M3 and M4) and every device has its centroid
-  at the centre;
+  at the centre. Substrate tie diffusion fills the gap between two rows and stops 0.6 um
+  short of each, and a contacted tie row on gnd runs along its middle;
 - the cascode row (QC1 and QC2 as A B B A), with ep and en between three gnd shields at
   equal spacing;
 - four quad rows of 24 kit npn13G2 cells (below);
@@ -1250,3 +1251,33 @@ Attempts at the power-up fault
     - A Vbe multiplier on Q11 without a bleed: when Q5 turns off, R13 and R14 carry no
       current and c5 rises to vcc, so Q5 read 2.0 to 2.2 V cold. The bleed keeps the
       multiplier's own current.
+
+Substrate ties of the transconductor array
+------------------------------------------
+
+N+Activ out of reach of a substrate tie
+    The kit's latch-up rule LU.b (SG13G2 layout rules, 7.2 Latch-up) allows no part of
+    an N+Activ outside NWell further than 20 um from a substrate tie. In the TCA array
+    each row of 34 um fingers had a 0.8 um tie row 1.7 um under it and the next one
+    5.5 um over it, past the gate tracks, so the ties were 41.2 um apart and the middle
+    1.2 um of every finger lay 20.6 um from both: 100 parts, one in each unit and dummy
+    of the 10 by 10 array. The kit's deck flags an N+Activ shape only when no part of
+    it comes within 20 um, so the sign-off DRC passed.
+
+    Fix: tie diffusion (psd) now fills the gap between two rows, from 0.6 um over one
+    row's fingers to 0.6 um under the next, clear of the thick oxide (TGO.b, 0.27 um)
+    and the gate contacts (Cnt.e, 0.14 um), under the gate tracks and with its contacts
+    in the gnd tie row as before. ``tools/tie_reach.py`` reads every part of N+Activ
+    against the ties grown by a polygon inside the circle; on the drawn core of commit
+    f895bfc the worst part lies 17.60 um from a tie, against 20.60 um on bfea06f.
+    tests/test_tie_reach.py runs it on the core and on a copy with the diffusion taken
+    out again, which it fails with the same 100 parts.
+
+    The diffusion sits under the gate tracks, so ``make pex`` (f895bfc against bfea06f)
+    gives gp and gn 7.3 fF more to gnd (2.036 to 2.044 pF) and g3p and g3n 6.5 fF more
+    (1.160 to 1.166 pF), the same on both sides of each pair, and the wiring capacitance
+    grows from 10528 to 10555 fF. The core's conversion gain (``signoff run
+    signoff/balix_core.toml`` on f895bfc, extracted core) reads 0.754, 3.314 and -2.284
+    dB at tt, ss_3v0_m40 and ff_3v6_85, the figures of the main sign-off run on commit
+    3374f9d to the third decimal. The datasheet's extracted rows come from that run on
+    3374f9d, before the change.

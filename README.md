@@ -82,7 +82,12 @@ no run of the project records the transistors' gain against IF frequency.
 The drawn core passes DRC in the kit's deck and LVS, and `signoff run
 signoff/balix_core.toml` ends SIGNOFF PASS with its core_conversion_gain row and the
 planted layout fault (M3 and M4 drains left uncrossed) caught by LVS. Its area is
-0.368 mm2 and its wiring capacitance 10.5 pF (signoff figures, commit 3374f9d). The
+0.368 mm2 and its wiring capacitance 10.6 pF (signoff figures, commit f895bfc). The
+kit's latch-up rule LU.b is also read part by part, which the kit's deck does not do:
+no part of an N+Activ outside NWell lies more than 17.60 um from a substrate tie, under
+the limit of 20 um (`tools/tie_reach.py` in the tests, commit f895bfc). The substrate
+tie diffusion between the transconductor rows that brings this about came after run A;
+the core's conversion gain reads as in A to the third decimal on it. The
 layout costs 0.45, 0.32 and 0.53 dB of conversion gain at tt, ss_3v0_m40 and
 ff_3v6_85. In the extracted core self-heating is off in the npn13G2, because with it on
 the operating point fails in most mismatch samples (design notes). The crossings ran on
