@@ -77,13 +77,15 @@ from the behavioural model (model), and which run made it:
 - B: ``make im3`` on commit 3374f9d.
 - C: ``make model-check`` on commit 3374f9d, the model at every level of B.
 - D: ``make card`` on commit 3374f9d.
+- E: ``signoff run signoff/balix.toml`` on commit 43ea5be, run by ``.ci/run`` on a clean
+  clone, with the core of this release.
 
 Each run is recorded in doc/runs.rst. The core of this release has substrate tie
 diffusion between the transconductor rows that the core of A to D lacks (commit
-f895bfc, design notes, substrate ties of the transconductor array). It adds 6.5 to 7.3
-fF to each gate track of 1.16 to 2.04 pF, and the core's conversion gain at the three
-corners reads as in A to the third decimal (``signoff run signoff/balix_core.toml`` on
-f895bfc, extracted core). The other rows were not measured again for this table.
+f895bfc; design notes, substrate ties of the transconductor array). It adds 6.5 to 7.3
+fF to each gate track of 1.16 to 2.04 pF. E reads every row that the table takes from A
+as A does, to the table's precision, but the model's OIP3 - OP1dB, whose rows come from
+E. B, C and D were not run again on it.
 
 Conversion gain is the wanted sideband on the load over the differential IF voltage at
 ifp and ifn. Figures marked "card" are computed with an npn13G2 outside the range that
@@ -101,8 +103,8 @@ OP1dB                                   20 MHz IF                         -3.88 
 OIP3                                    3:1 reading, 15 and 25 MHz tones  9.88    11.28   14.23   dBm    extracted, B
 OIP3 - OP1dB                            3:1 reading                       13.89   14.50   17.12   dB     extracted, B, card
 OIP3 - OP1dB                            tones 10 dB under OP1dB           12.33   13.36   14.81   dB     extracted, B, card
-OIP3 - OP1dB                            3:1 reading                       13.40   13.92   16.03   dB     model, A
-OIP3 - OP1dB                            tones 10 dB under OP1dB           11.96   12.72   13.51   dB     model, A
+OIP3 - OP1dB                            3:1 reading                       13.37   14.02   15.92   dB     model, E
+OIP3 - OP1dB                            tones 10 dB under OP1dB           11.96   12.71   13.51   dB     model, E
 LO leakage below the wanted sideband    -22 dBm wanted, 16 samples, tt    32.20                   dB     extracted, A
 output return loss                      2.44 GHz, 100 ohm                 15.33   16.25   17.17   dB     extracted, A
 highest npn13G2 Vce                     3.6 V, 310 mV open-circuit IF     1.386   1.423   1.452   V      extracted, A
@@ -139,9 +141,11 @@ Limits met and missed
 Every transistor row of the specification is met at the three corners with the core
 extracted (A), and no npn13G2 passes 1.5 V after a supply ramp to 3.6 V. The model's gain
 agrees with the transistors' within 0.5 dB at every corner (A). OIP3 - OP1dB, which the
-specification asks to be at least 14 dB on the model, reads 13.92 dB at tt, 16.03 dB at
-ss_3v0_m40 and 13.40 dB at ff_3v6_85 (A), so it is missed at tt and ff_3v6_85 and stays
-open. On transistors the 3:1 reading gives 14.50, 17.12 and 13.89 dB (B), so it is missed
+specification asks to be at least 14 dB on the model, reads 14.02 dB at tt, 15.92 dB at
+ss_3v0_m40 and 13.37 dB at ff_3v6_85 (E), so it is missed at ff_3v6_85 and stays open.
+At tt it is met by 0.02 dB, where A, on the core without the tie diffusion, read 13.92
+dB: 6.5 to 7.3 fF on each gate track moved the model's figure by up to 0.11 dB, more
+than that margin. On transistors the 3:1 reading gives 14.50, 17.12 and 13.89 dB (B), so it is missed
 at ff_3v6_85 by 0.11 dB, and 10 dB under OP1dB a tone the difference is 13.36, 14.81 and
 12.33 dB. The model's IM3 agrees with the transistors' within 0.51 dB at ff_3v6_85 and at
 tt, but for the lower product at 10 mV (1.18 dB low), and reads 1.8 to 2.9 dB high at

@@ -1279,5 +1279,6 @@ N+Activ out of reach of a substrate tie
     grows from 10528 to 10555 fF. The core's conversion gain (``signoff run
     signoff/balix_core.toml`` on f895bfc, extracted core) reads 0.754, 3.314 and -2.284
     dB at tt, ss_3v0_m40 and ff_3v6_85, the figures of the main sign-off run on commit
-    3374f9d to the third decimal. The datasheet's extracted rows come from that run on
-    3374f9d, before the change.
+    3374f9d to the third decimal. The main sign-off run on commit 43ea5be reads every
+    row as on 3374f9d, but the model's OIP3 - OP1dB, which moved by up to 0.11 dB
+    (doc/runs.rst, sign-off run of the substrate tie diffusion).

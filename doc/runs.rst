@@ -3,12 +3,45 @@ Recorded runs
 
 The figures in the two model sections, "Extracted core" and "Crossings" have the drawn
 core extracted in place, and the model sections also hold figures of the behavioural
-model, which their tables name. So do the power-up runs and the sign-off run of the
-power-up change. Every other figure is from the schematic: the leaf
+model, which their tables name. So do the power-up runs and the sign-off runs of the
+power-up change and of the substrate tie diffusion. Every other figure is from the schematic: the leaf
 cells netlisted by xschem, with junction areas and estimated wire loads, simulated in
-ngspice 45 with the IHP SG13G2 models. The power-up runs were made on 2026-12-25, the
+ngspice 45 with the IHP SG13G2 models. The sign-off run of the substrate tie diffusion
+was made on 2026-12-26, the power-up runs on 2026-12-25, the
 model runs on 2026-12-24 and the runs after them on 2026-12-23. The core rework runs name their commit, and the
 sections after them were made on the source of commit e1bd755, the first circuit.
+
+Sign-off run of the substrate tie diffusion
+-------------------------------------------
+
+``.ci/run`` on a clean clone of commit 43ea5be, whose core has substrate tie diffusion
+between the transconductor rows (design notes, substrate ties of the transconductor
+array), ran ``signoff run signoff/balix.toml`` whole, extracted core. It ended SIGNOFF
+OPEN with im3_margin and the followers' one-emitter fault pending; its spec check took
+18.2 minutes and its faults 8.7 minutes of wall time. Every row reads as in the sign-off
+run of the power-up change below, to the precision of that table, but function at
+ss_3v0_m40 (3.281 against 3.280 dB) and im3_margin. OP1dB and the gains of the model
+bench are those of 3374f9d to the last digit. The model's OIP3 and the block OIP3s from
+which the bench fits it moved:
+
+=======================================  ========================  ========================  ========================
+Figure, model bench                      tt, 3374f9d / 43ea5be     ss_3v0_m40                ff_3v6_85
+=======================================  ========================  ========================  ========================
+im3_margin, OIP3 - OP1dB (dB)            13.922 / 14.019           16.033 / 15.919           13.396 / 13.370
+OIP3 (dBm)                               10.844 / 10.941           13.421 / 13.307           9.512 / 9.486
+IM3 slope (dB/dB)                        2.986 / 2.972             3.235 / 3.102             3.136 / 3.164
+OIP3 - OP1dB, 10 dB under OP1dB (dB)     12.721 / 12.714           13.514 / 13.512           11.959 / 11.957
+IM3 at 20 mV (dBc)                       -63.459 / -63.541         -61.831 / -61.801         -66.321 / -66.303
+TCA alone, OIP3 (dBm)                    23.861 / 24.042           29.201 / 28.742           21.640 / 21.264
+TIA alone, OIP3 (dBm)                    13.614 / 13.707           15.240 / 15.200           12.141 / 12.088
+followers alone, OIP3 (dBm)              13.894 / 13.739           15.901 / 15.876           11.993 / 11.992
+=======================================  ========================  ========================  ========================
+
+The two netlists differ by 6.5 to 7.3 fF on each gate track. The 3:1 reading is taken at
+the lowest pair of levels 3 dB apart (10 and 14 mV at tt and ff_3v6_85, 7 and 10 mV at
+ss_3v0_m40), where the model's IM3 lies 69 to 82 dBc down (43ea5be). There the reading
+moved by up to 0.11 dB, while the IM3 at 20 mV moved by 0.08 dB at most. At tt the row
+is met by 0.02 dB, less than that movement.
 
 Power-up breakdown
 ------------------

@@ -32,15 +32,19 @@ schematic, which is why signoff labels such rows "met on the schematic". The run
 - C: `make model-check` on commit 3374f9d, the model at every level of B (doc/runs.rst).
 - D: the sign-off run of commit cd38169, before the third cut of the TIA and followers
   (schematic column).
+- E: `signoff run signoff/balix.toml` on commit 43ea5be by `.ci/run` on a clean clone,
+  with the substrate tie diffusion in the core (doc/runs.rst, sign-off run of the
+  substrate tie diffusion). It reads every row of A as A does at this table's precision,
+  but the model's OIP3 - OP1dB, which the table takes from E.
 
 The margin is the distance of the worst corner from the limit.
 
-| Row | Limit | Schematic tt / ss / ff (D) | Extracted tt / ss / ff | Model tt / ss / ff (A) | Margin | Status |
+| Row | Limit | Schematic tt / ss / ff (D) | Extracted tt / ss / ff | Model tt / ss / ff (A unless named) | Margin | Status |
 |---|---|---|---|---|---|---|
 | function, whole circuit from power-up | >= -3 dB | 1.31 / 4.42 / -1.79 dB | 0.72 / 3.28 / -2.34 dB (A) | | 0.66 dB | met |
 | conversion gain, 20 MHz IF | >= -3 dB | 1.34 / 4.40 / -1.93 dB | 0.754 / 3.314 / -2.284 dB (A) | 0.746 / 3.274 / -2.275 dB | 0.72 dB | met |
 | compression at -12 dBm wanted | <= 1 dB | 0.03 / 0.02 / 0.05 dB | 0.03 / 0.01 / 0.05 dB (A) | | 0.95 dB | met |
-| OIP3 - OP1dB, tones at 15 and 25 MHz | >= 14 dB | | 14.50 / 17.12 / 13.89 dB (B) | 13.92 / 16.03 / 13.40 dB | -0.60 dB | missed at tt and ff on the model, pending |
+| OIP3 - OP1dB, tones at 15 and 25 MHz | >= 14 dB | | 14.50 / 17.12 / 13.89 dB (B) | 14.02 / 15.92 / 13.37 dB (E) | -0.63 dB | missed at ff on the model, pending; met at tt by 0.02 dB |
 | LO leakage, worst of 16 samples at -22 dBm wanted, tt | >= 30 dB | 33.25 dB | 32.20 dB, sample 6 (A) | | 2.20 dB | met |
 | output return loss at 2.44 GHz | >= 10 dB | 12.8 / 11.4 / 13.3 dB | 16.25 / 17.17 / 15.33 dB (A) | | 5.33 dB | met |
 | highest npn13G2 Vce at 3.6 V, 310 mV open-circuit IF per side | <= 1.5 V | | 1.423 / 1.452 / 1.386 V (A) | | 0.048 V | met at the three corners; 1.590 V at the ss_3v0_m40_rc_bcs crossing, pending |
@@ -51,7 +55,7 @@ The margin is the distance of the worst corner from the limit.
 | replica loop phase margin | >= 45 deg | 69.7 / 73.6 / 65.7 deg | 69.7 / 73.6 / 65.7 deg (A) | | 20.7 deg | met |
 | start-up: from the end of a 10 ns ramp until the supply current stays within 2 % of its final value (1 ms ramp reads 0) | <= 10 us | 3.5 / 5.3 / 2.3 us | 3.5 / 5.3 / 2.3 us (A) | | 4.7 us | met |
 | model gain against the transistors, 20 MHz | <= 0.5 dB | | | 0.008 / 0.040 / 0.009 dB | 0.46 dB | met |
-| OIP3 - OP1dB, stretch | >= 18 dB | | | 13.92 / 16.03 / 13.40 dB | | printed |
+| OIP3 - OP1dB, stretch | >= 18 dB | | | 14.02 / 15.92 / 13.37 dB (E) | | printed |
 | gain flatness 10 to 200 MHz, stretch, the model's figure | <= 1 dB | | | 1.01 / 1.29 / 0.83 dB | | printed; the circuit is not flat (below) |
 
 The specification asks for OIP3 - OP1dB on the model. The transistor figure beside it
@@ -86,8 +90,8 @@ planted layout fault (M3 and M4 drains left uncrossed) caught by LVS. Its area i
 kit's latch-up rule LU.b is also read part by part, which the kit's deck does not do:
 no part of an N+Activ outside NWell lies more than 17.60 um from a substrate tie, under
 the limit of 20 um (`tools/tie_reach.py` in the tests, commit f895bfc). The substrate
-tie diffusion between the transconductor rows that brings this about came after run A;
-the core's conversion gain reads as in A to the third decimal on it. The
+tie diffusion between the transconductor rows that brings this about came after run A
+and is in run E. The
 layout costs 0.45, 0.32 and 0.53 dB of conversion gain at tt, ss_3v0_m40 and
 ff_3v6_85. In the extracted core self-heating is off in the npn13G2, because with it on
 the operating point fails in most mismatch samples (design notes). The crossings ran on
@@ -100,7 +104,7 @@ whole range only up to about 190 mV open-circuit per side (signoff/pending). The
 configuration carries two planted circuit faults. A start-up pull-down on the wrong node is caught by bias_startup.
 Output followers drawn with one emitter take the model's OIP3 - OP1dB at ss_3v0_m40
 from 14.36 to 5.25 dB (before the clamps), but signoff counts that fault as pending,
-because im3_margin already fails without it at tt and ff_3v6_85.
+because im3_margin already fails without it at ff_3v6_85 (E).
 Everything that is not met or not built yet is listed in `signoff/pending`.
 
 Every npn13G2 stays at or under 1.5 V from the end of a supply ramp to 3.6 V. The
@@ -144,7 +148,8 @@ OpenVAF, Magic, KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with ven
 project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`. The Python
 packages (numpy, scipy, scikit-rf, matplotlib, pytest) are installed from PyPI into
-`build/venv` by the build.
+`build/venv` by the build, and `.ci/run` installs make, rsync and patch from apt where
+the machine lacks them.
 
 ## Ports
 
